@@ -1,0 +1,19 @@
+* ---------------------------------------------------------------------------
+* noise.sp  Input-referred noise density with a 1 kOhm source
+* ---------------------------------------------------------------------------
+.param vdd=3.3 cm_side=0
+.include openloop_fixture.spice
+
+.control
+op
+let tail_ua = 1e6*abs(@n.xdut.xinput.xmt.nsg13_hv_pmos[ids])
+print tail_ua
+
+* The 1 kOhm source is inside the input-referred figure
+noise v(out) vsrc lin 1 1meg 1meg
+setplot noise1
+let noise_hz   = frequency
+let vn_1mhz_nv = 1e9*inoise_spectrum
+print noise_hz vn_1mhz_nv
+.endc
+.end

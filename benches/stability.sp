@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* stability.sp  Follower loop gain and phase margin
+* ---------------------------------------------------------------------------
+.include ../cells/rropamp.spice
+
+.param vdd=3.3 cm_side=0
+.param vcm={cm_side < 0 ? 0.15 : (cm_side > 0 ? vdd-0.15 : vdd/2)}
+
+VSUP    VDD  0    {vdd}
+VMID    MID  0    {vdd/2}
+VSRC    SRC  0    DC {vcm}
+RSRC    SRC  INP  1k
+XDUT    VDD  0    INP  INN  OUT  rropamp
+RLOAD   OUT  MID  10k
+CLOAD   OUT  0    10p
+
+* Voltage injection between the low-impedance output and the gate of INN
+VINJ    INN  OUT  DC 0 AC 1
+
+.control
+op
+let tail_ua = 1e6*abs(@n.xdut.xinput.xmt.nsg13_hv_pmos[ids])
+let out_v   = v(out)
+print tail_ua out_v
+
+ac dec 40 1k 1G
+let loop     = -v(out)/v(inn)
+let loop_db  = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac loop_ugf_hz when loop_db=0
+meas ac phase_at_ugf find loop_deg when loop_db=0
+let pm_deg = 180 + phase_at_ugf
+let loop_ugf_mhz = loop_ugf_hz/1e6
+print pm_deg loop_ugf_mhz
+.endc
+.end

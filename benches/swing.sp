@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* swing.sp  Follower output driven into each rail
+* ---------------------------------------------------------------------------
+.include ../cells/rropamp.spice
+
+.param vdd=3.3
+
+VSUP    VDD  0    {vdd}
+VMID    MID  0    {vdd/2}
+VSRC    SRC  0    PWL(0 {vdd/2} 5u {vdd/2} 6u 0 30u 0 31u {vdd} 55u {vdd})
+RSRC    SRC  INP  1k
+XDUT    VDD  0    INP  OUT  OUT  rropamp
+RLOAD   OUT  MID  10k
+CLOAD   OUT  0    10p
+
+.control
+save v(out) v(vdd) @n.xdut.xinput.xmt.nsg13_hv_pmos[ids]
+tran 20n 55u 0 50n
+meas tran low_v find v(out) at=29u
+meas tran out_high_v find v(out) at=54u
+let high_gap_v = v(vdd)[0] - out_high_v
+print high_gap_v
+let tail = 1e6*abs(@n.xdut.xinput.xmt.nsg13_hv_pmos[ids])
+meas tran tail_ua find tail at=4u
+.endc
+.end

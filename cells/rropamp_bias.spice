@@ -1,0 +1,83 @@
+* ---------------------------------------------------------------------------
+* rropamp_bias.spice  Constant-gm bias, start-up and references
+* ---------------------------------------------------------------------------
+
+.subckt rropamp_bias VDD VSS VBP VBPC VBN VBNC VREF VREFL VREFH
+
+* ===========================================================================
+* Beta multiplier
+* ===========================================================================
+* The NMOS pair runs in moderate inversion with its bulk at VSS, so IREF
+* follows T/R closely. XMP1 is the unit PMOS diode and its gate is VBP.
+
+* PMOS mirror
+XMP1  VBP   VBP   VDD   VDD   sg13_hv_pmos w=12u   l=2u            $ unit source, diode gives VBP
+XMP2  NG    VBP   VDD   VDD   sg13_hv_pmos w=12u   l=2u            $ unit source, feeds XMN1
+
+* NMOS pair and resistor
+XMN1  NG    NG    VSS   VSS   sg13_hv_nmos w=48u   l=2u            $ gm/ID near 15 at tt, l=2u for low DIBL
+XMN2  VBP   NG    NR    VSS   sg13_hv_nmos w=384u  l=2u   ng=8     $ eight fingers of XMN1, ratio 8
+XR1   NR    VSS   VSS   rppd         w=2u    l=64.9u b=0           $ trimmed for IREF = 10 uA at tt
+
+* ===========================================================================
+* Bias lines
+* ===========================================================================
+
+* VBN diode
+XMP3  VBN   VBP   VDD   VDD   sg13_hv_pmos w=12u   l=2u            $ unit source, copies IREF
+XMN3  VBN   VBN   VSS   VSS   sg13_hv_nmos w=4u    l=2u            $ unit sink, diode gives VBN
+
+* NMOS cascode replica
+* XMN4 copies the cascode at its density and a quarter of its current. XMN5 runs
+* in triode from the same gate, so its drop scales with the sink's Vdsat.
+XMP4  VBNC  VBP   VDD   VDD   sg13_hv_pmos w=3u    l=2u            $ quarter unit, IREF/4 saves current
+XMN4  VBNC  VBNC  NX    VSS   sg13_hv_nmos w=1u    l=2u            $ cascode replica at unit density
+XMN5  NX    VBNC  VSS   VSS   sg13_hv_nmos w=1u    l=8.5u          $ triode, sets sink Vds near 1.25 Vdsat
+
+* PMOS cascode replica
+XMN6  VBPC  VBN   VSS   VSS   sg13_hv_nmos w=1u    l=2u            $ quarter unit, IREF/4 saves current
+XMP6  VBPC  VBPC  PX    VDD   sg13_hv_pmos w=3u    l=2u            $ cascode replica at unit density
+XMP7  PX    VBPC  VDD   VDD   sg13_hv_pmos w=3u    l=8u            $ triode, sets source Vds near 1.35 Vdsat
+
+* ===========================================================================
+* Start-up
+* ===========================================================================
+* XMPU holds SU high while XMN1 carries no current, and XMSU then pulls VBP
+* down into NG. Once the loop runs, XMSD pulls SU to VSS and XMSU sits at
+* a negative Vgs.
+XMPU  SU    VSS   VDD   VDD   sg13_hv_pmos w=0.5u  l=100u          $ weak pull-up, 0.3 to 0.7 uA
+XMSD  SU    NG    VSS   VSS   sg13_hv_nmos w=4u    l=1u            $ sinks far more than XMPU gives
+XMSU  VBP   SU    NG    VSS   sg13_hv_nmos w=2u    l=1u            $ start-up injector
+
+* ===========================================================================
+* Reference divider
+* ===========================================================================
+* Each tap moves with the length of one segment (XR2 sets VREFL, XR3 and
+* XR4 the spacing around VREF, XR5 the top).
+XR2   VSS   VREFL VSS   rhigh        w=0.5u  l=191u  b=0           $ VREFL = 0.460 VDD
+XR3   VREFL VREF  VSS   rhigh        w=0.5u  l=4u    b=0           $ VREF - VREFL = 0.0096 VDD
+XR4   VREF  VREFH VSS   rhigh        w=0.5u  l=4u    b=0           $ VREFH - VREF = 0.0096 VDD
+XR5   VREFH VDD   VSS   rhigh        w=0.5u  l=216u  b=0           $ VREF = 0.470 VDD, 2.5 uA at tt
+
+* Tap decoupling
+XC1   VREFL VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
+XC2   VREF  VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
+XC3   VREFH VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
+
+* ===========================================================================
+* Wire loads
+* ===========================================================================
+XCW1  VBP   VSS   cparasitic   c=5f                                $ estimated wire load
+XCW2  VBN   VSS   cparasitic   c=5f                                $ estimated wire load
+XCW3  VBPC  VSS   cparasitic   c=5f                                $ estimated wire load
+XCW4  VBNC  VSS   cparasitic   c=5f                                $ estimated wire load
+XCW5  VREF  VSS   cparasitic   c=5f                                $ estimated wire load
+XCW6  VREFL VSS   cparasitic   c=5f                                $ estimated wire load
+XCW7  VREFH VSS   cparasitic   c=5f                                $ estimated wire load
+XCW8  NG    VSS   cparasitic   c=3f                                $ estimated node load
+XCW9  NR    VSS   cparasitic   c=3f                                $ estimated node load
+XCW10 NX    VSS   cparasitic   c=2f                                $ estimated node load
+XCW11 PX    VSS   cparasitic   c=2f                                $ estimated node load
+XCW12 SU    VSS   cparasitic   c=2f                                $ estimated node load
+
+.ends rropamp_bias

@@ -1,0 +1,44 @@
+=======================
+rropamp design failures
+=======================
+
+Each note gives what failed, its cause and the fix. Figures name the run that made them; all are on the schematic, since no block is drawn yet.
+
+1. PMOS pair at gm/ID 20
+========================
+
+The plan sized both pairs for gm/ID 20 at 30 uA. The gm/ID tables (``sizing/tables``, L = 1 um) give 0.040 uA/um for the PMOS at gm/ID 20, so each PMOS device would need 750 um of width and 750 um2 of gate, near 4 pF of input capacitance per input. The PMOS pair was sized at W = 320 um, L = 1 um instead (gm/ID 17, gm 510 uS at 30 uA). The NMOS tail mirror was then trimmed so that the NMOS pair gives the same gm near VDD (section 2). The Miller capacitance follows from the lower gm (section 3).
+
+2. gm hump and rail mismatch
+============================
+
+Without correction, the gm bench reads a hump where both pairs conduct. In scratch runs of the gm bench with both correction stacks disconnected (drains of XLA and XHA moved to VSS), the deviation was 8.9 % at tt, 8.8 % at ss_cold, 8.7 % at ss_hot and 9.3 % at ff_hot.
+
+The first correction had its windows at VREF - 0.12 V and VREF + 0.12 V and a mirror ratio of 8/11. With ideal fold-node voltages it reached 4 %, but on the whole amplifier the gm bench read 6.9 % at tt and 7.7 % at ss_cold (sign-off run of 2026-12-24, before the change). Two causes were found from the 25 mV sweep. The NMOS plateau sat 6.7 % above the PMOS plateau, because the real fold nodes sit closer to the rails than the ideal ones. The windows were too far apart, so the low window cut gm before the hump began (a dip at 1.4 V) and the hump at 1.62 V stayed partly uncorrected. The mirror ratio was changed to 11/16 and the taps to VREF -/+ 0.0096 VDD (32 mV at 3.3 V), chosen from 19 scratch runs of the gm bench at tt. The deviation is now 3.5 % at tt, 3.8 % at ss_cold, 4.2 % at ss_hot and 3.8 % at ff_hot.
+
+3. UGF at ss_hot
+================
+
+With two Miller halves of 3.2 pF the UGF was 9.0 MHz at ss_hot with the NMOS pair alone (first sign-off run of 2026-12-24), against the limit of 10 MHz. At 95 C the pairs' gm/ID falls, and the wcs capacitor corner adds 10 %. Each half was reduced to 2.5 pF (41 um by 41 um). That alone cut the phase margin at ff_hot to 60 deg, so the nulling resistors were lengthened from 2.1 to 3.1 kOhm, which moves the zero onto the output pole. UGF is now at least 11.7 MHz and phase margin at least 70 deg at every corner.
+
+4. Summing stage and output budgets
+===================================
+
+The summing devices run at gm/ID 6.6 to 6.9 at their 60 uA peak against the plan's 6, and the output pair at gm/ID 8 instead of 10, with gm_out 3.5 mS at ff_hot against 4 mS. At ff_hot the output cascodes must stay saturated under GATEP and GATEN while the fold nodes stay within 0.38 V of the rails, and with the replica cascode bias only 40 to 100 mV of margin is left. The DC gain at ff_hot is therefore 83.9 dB against the plan's 95 dB target (the limit is 75 dB). The input noise still meets its limit with margin (15.1 nV/rtHz worst, at ss_hot).
+
+5. Bias block current
+=====================
+
+The plan gave the bias block 20 uA. The beta multiplier, the VBN diode, the two cascode replicas at a quarter of IREF and the reference divider draw 38 uA at tt and 52 uA at ff_hot. The amplifier draws 392 to 430 uA at tt in all, inside the 1 mA limit.
+
+The start-up detector (XMPU into XMSD) carries 0.3 to 0.7 uA at all times, 3 to 7 % of the loop current, in scratch runs of the bias block alone at the four corners. It does not flow into the loop. The injector XMSU, which the row startup_branch judges, carries under 1e-22 % of the loop current after the ramp.
+
+6. Operating points that fell back to a transient
+=================================================
+
+In the first sign-off run the gm bench read a deviation of 100 % at ss_cold. At 30 of the 121 common modes the operating point failed gmin and source stepping, and ngspice's transient fallback cannot settle the 1 GH and 1 GF servo, so the output stood at a rail and gm read zero. Without help, the start-up bench's operating point also landed in the bias loop's zero-current state at three corners, which its tail-current figure caught (4e14 % from the operating point). Every simulation now runs with ``rshunt=1e12`` (1 TOhm from each node to ground, four decades above the highest node resistance), and every operating point converges by gmin stepping.
+
+7. Transients that stalled
+==========================
+
+The start-up and swing benches stopped with 'timestep too small' at tt and ss_cold, on the supply ramp and on the rail-to-rail input steps. Every simulation now uses Gear integration with reltol 1e-4.
