@@ -5,7 +5,7 @@ rropamp design review results
 1. Findings on the plan
 =======================
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table below keeps each finding with its failing case, the fix that went into the design (or the reason for none) and the run that covers it. A second reading of the plan added case S1.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table below keeps each finding with its failing case, the fix that went into the design (or the reason for none) and the run that covers it. A second reading of the plan added case S1. Every figure in the last column comes from simulations of the schematic (no block is drawn yet): the sign-off run of 2026-12-24, ``make noise-shares`` at tt, or the scratch runs that the text names.
 
 .. list-table::
    :header-rows: 1
