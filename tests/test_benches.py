@@ -2,10 +2,7 @@
 # test_benches.py  Bench measurements read on a linear stand-in
 # ---------------------------------------------------------------------------
 import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -16,13 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 import gmid  # noqa: E402
 
+from tests.ngspice import SpiceError, run  # noqa: E402
+
 STANDIN = ROOT / "tests" / "cases" / "standin_rropamp.spice"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.M | re.I)
-FAILED = re.compile(r"(?im)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted")
-
-
-class BenchError(Exception):
-    pass
 
 
 def spice_options():
@@ -33,8 +26,6 @@ def spice_options():
 
 def run_bench(name, parameters=(), standin=None):
     """Run benches/NAME.sp at tt around the stand-in, with .param overrides after the deck."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not installed")
     root = gmid.pdk_root()
     library = gmid.pdk_file(root, "models/cornerMOShv.lib")
     with tempfile.TemporaryDirectory(prefix="bench_") as folder:
@@ -48,12 +39,7 @@ def run_bench(name, parameters=(), standin=None):
                 *(f".param {key}={value}" for key, value in parameters), ".end", ""]
         (folder / "benches" / "run.sp").write_text("\n".join(deck))
         (folder / "benches" / ".spiceinit").write_text(gmid.spiceinit_text(root))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder / "benches", capture_output=True, text=True,
-                              timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or FAILED.search(text):
-        raise BenchError(f"bench {name} failed:\n{text[-3000:]}")
-    return {key: float(value) for key, value in VALUE.findall(done.stdout)}
+        return run("run.sp", folder / "benches", {"PDK": "ihp-sg13g2"})
 
 
 class GmBenchTest(unittest.TestCase):
@@ -116,7 +102,7 @@ class StartupBenchTest(unittest.TestCase):
 
     def test_missing_bias_fails(self):
         standin = STANDIN.read_text().replace("XBIAS   VDD   VSS   standin_bias\n", "")
-        with self.assertRaises(BenchError):
+        with self.assertRaises(SpiceError):
             run_bench("startup", standin=standin)
 
 

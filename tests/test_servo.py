@@ -2,25 +2,17 @@
 # test_servo.py  Open-loop servo read against a known linear amplifier
 # ---------------------------------------------------------------------------
 import pathlib
-import re
-import shutil
-import subprocess
 import tempfile
 import unittest
 
+from tests.ngspice import run
+
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def run_deck(deck):
-    """Run one ngspice deck in batch mode and return its printed values by name."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not installed")
     with tempfile.TemporaryDirectory() as folder:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed on {deck.name}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    return {name: float(value) for name, value in VALUE.findall(done.stdout)}
+        return run(deck, folder)
 
 
 class ServoTest(unittest.TestCase):
