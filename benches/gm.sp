@@ -10,7 +10,7 @@
 let points   = floor(supply/0.025 + 1.5)
 let level    = vector(points)*0.025
 let gm_mhz   = vector(points)
-let tail     = vector(points)
+let loop_now = vector(points)
 let nfold    = vector(points)
 let pfold    = vector(points)
 let index    = 0
@@ -23,7 +23,7 @@ while index < points
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
   op
-  let tail[index] = 1e6*abs(@n.xdut.xinput.xmt.nsg13_hv_pmos[ids])
+  let loop_now[index] = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
   let nfold[index] = (v(xdut.nfold1) + v(xdut.nfold2) + abs(v(xdut.nfold1) - v(xdut.nfold2)))/2
   let pfold[index] = v(vdd) - (v(xdut.pfold1) + v(xdut.pfold2) - abs(v(xdut.pfold1) - v(xdut.pfold2)))/2
   ac lin 1 1meg 1meg
@@ -34,12 +34,12 @@ end
 let gm_max_mhz    = maximum(gm_mhz)
 let gm_min_mhz    = minimum(gm_mhz)
 let deviation_pct = 100*(gm_max_mhz - gm_min_mhz)/(gm_max_mhz + gm_min_mhz)
-let tail_min_ua   = minimum(tail)
-let tail_max_ua   = maximum(tail)
+let loop_min_ua   = minimum(loop_now)
+let loop_max_ua   = maximum(loop_now)
 
 * Fold-node headroom where each pair works alone: NFOLD at 0 V, PFOLD at VDD
 let nfold_v       = nfold[0]
 let pfold_gap_v   = pfold[points - 1]
-print gm_max_mhz gm_min_mhz deviation_pct tail_min_ua tail_max_ua nfold_v pfold_gap_v
+print gm_max_mhz gm_min_mhz deviation_pct loop_min_ua loop_max_ua nfold_v pfold_gap_v
 .endc
 .end

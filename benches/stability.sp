@@ -19,9 +19,9 @@ VINJ    INN  OUT  DC 0 AC 1
 
 .control
 op
-let tail_ua = 1e6*abs(@n.xdut.xinput.xmt.nsg13_hv_pmos[ids])
+let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
 let out_v   = v(out)
-print tail_ua out_v
+print loop_ua out_v
 
 ac dec 40 1k 1G
 let loop     = -v(out)/v(inn)

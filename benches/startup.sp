@@ -26,13 +26,12 @@ CLOADH  OUTH  0     10p
 
 .control
 * Operating point at full supply, the reference for the ramped run
-let tail_op = vector(2)
+let loop_op = vector(2)
 op
-let tail_op[0] = abs(@n.xlow.xinput.xmt.nsg13_hv_pmos[ids])
-let tail_op[1] = abs(@n.xhigh.xinput.xmt.nsg13_hv_pmos[ids])
+let loop_op[0] = abs(@n.xlow.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_op[1] = abs(@n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids])
 
 save v(outl) v(outh) v(srcl) v(srch)
-+ @n.xlow.xinput.xmt.nsg13_hv_pmos[ids]  @n.xhigh.xinput.xmt.nsg13_hv_pmos[ids]
 + @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids]   @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]
 + @n.xlow.xbias.xmsu.nsg13_hv_nmos[ids]  @n.xhigh.xbias.xmsu.nsg13_hv_nmos[ids]
 tran 1u 1.2m 0 1u
@@ -42,8 +41,6 @@ meas tran out_low     find v(outl) at=1.2m
 meas tran out_high    find v(outh) at=1.2m
 meas tran src_low     find v(srcl) at=1.2m
 meas tran src_high    find v(srch) at=1.2m
-meas tran tail_low    find @n.xlow.xinput.xmt.nsg13_hv_pmos[ids]  at=1.2m
-meas tran tail_high   find @n.xhigh.xinput.xmt.nsg13_hv_pmos[ids] at=1.2m
 meas tran loop_low    find @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids]   at=1.2m
 meas tran loop_high   find @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]  at=1.2m
 meas tran start_low   find @n.xlow.xbias.xmsu.nsg13_hv_nmos[ids]  at=1.2m
@@ -52,13 +49,13 @@ meas tran start_high  find @n.xhigh.xbias.xmsu.nsg13_hv_nmos[ids] at=1.2m
 let error_low         = 1000*abs(out_low - src_low)
 let error_high        = 1000*abs(out_high - src_high)
 let error_mv          = (error_low + error_high + abs(error_low - error_high))/2
-let tail_error_low    = 100*abs(abs(tail_low)/tail_op[0] - 1)
-let tail_error_high   = 100*abs(abs(tail_high)/tail_op[1] - 1)
-let tail_error_pct    = (tail_error_low + tail_error_high + abs(tail_error_low - tail_error_high))/2
+let loop_error_low    = 100*abs(abs(loop_low)/loop_op[0] - 1)
+let loop_error_high   = 100*abs(abs(loop_high)/loop_op[1] - 1)
+let loop_error_pct    = (loop_error_low + loop_error_high + abs(loop_error_low - loop_error_high))/2
 let share_low         = 100*abs(start_low/loop_low)
 let share_high        = 100*abs(start_high/loop_high)
 let branch_share_pct  = (share_low + share_high + abs(share_low - share_high))/2
-let tail_ua           = 1e6*abs(tail_low)
-print error_low error_high error_mv tail_error_pct branch_share_pct tail_ua
+let loop_ua           = 1e6*abs(loop_low)
+print error_low error_high error_mv loop_error_pct branch_share_pct loop_ua
 .endc
 .end

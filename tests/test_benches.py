@@ -75,7 +75,7 @@ class OpenloopBenchTest(unittest.TestCase):
         values = run_bench("openloop")
         self.assertAlmostEqual(values["gain_db"], 20 * math.log10(628.3185e-6 * 1e9), delta=0.1)
         self.assertAlmostEqual(values["ugf_mhz"], 10 * math.sqrt((math.sqrt(5) - 1) / 2), delta=0.05)
-        self.assertAlmostEqual(values["tail_ua"], 60, delta=0.01)
+        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
 
 
 class TrackBenchTest(unittest.TestCase):
@@ -93,7 +93,7 @@ class StartupBenchTest(unittest.TestCase):
         values = run_bench("startup", [("osb", 1e-3)])
         self.assertAlmostEqual(values["error_mv"], 2.31, delta=0.02)
         self.assertAlmostEqual(values["branch_share_pct"], 1.0, delta=0.01)
-        self.assertLess(values["tail_error_pct"], 0.01)
+        self.assertLess(values["loop_error_pct"], 0.01)
 
     def test_worst_follower_low(self):
         # Offset 3 mV less 1 mV per volt: 2.01 mV at 0.3 VDD, 0.69 mV at 0.7 VDD

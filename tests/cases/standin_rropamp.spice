@@ -6,7 +6,7 @@
 * may carry an offset, so that each bench figure has a known answer. The
 * devices and nodes that the benches probe are stand-ins of the same names.
 .param gm0=628.3185u slope=0 cint=10p rint=1G rpole=1k cpole=15.91549p
-.param osa=0 osb=0 itail=60u iloop=10u istart=0.1u
+.param osa=0 osb=0 iloop=10u istart=0.1u
 
 .subckt rropamp VDD VSS INP INN OUT
 
@@ -28,15 +28,9 @@ VPF1    VDD   PFOLD1 0.32
 VPF2    VDD   PFOLD2 0.33
 
 * Probed devices, their currents scaled with the supply
-XINPUT  VDD   VSS   standin_input
 XOUTPUT VDD   VSS   standin_output
 XBIAS   VDD   VSS   standin_bias
 .ends rropamp
-
-.subckt standin_input VDD VSS
-XMT     TAIL  TAIL  VDD  VDD  sg13_hv_pmos w=12u l=2u
-BMT     TAIL  VSS   I = {itail}*v(VDD, VSS)/3.3
-.ends standin_input
 
 .subckt standin_output VDD VSS
 XMPO    PD    PD    VDD  VDD  sg13_hv_pmos w=12u l=2u
