@@ -1,18 +1,19 @@
 * ---------------------------------------------------------------------------
 * gm.sp  Input gm over a common mode of 0 V to VDD
 * ---------------------------------------------------------------------------
-.param vdd=3.3 cm_side=0
+.param vdd=3.3 cm_side=0 step=0.025
 .csparam supply={vdd}
+.csparam step={step}
 .include openloop_fixture.spice
 
 .control
-* gm/(2 pi Cc) is read as |A| f at 1 MHz, at every 25 mV of common mode
-let points   = floor(supply/0.025 + 1.5)
-let level    = vector(points)*0.025
+* gm/(2 pi Cc) is read as |A| f at 1 MHz, at every step of common mode.
+* The ac analysis finds its own operating point, so no op runs in the loop.
+let points   = floor(supply/step + 1.5)
+let level    = vector(points)*step
 let gm_mhz   = vector(points)
 let loop_now = vector(points)
-let nfold    = vector(points)
-let pfold    = vector(points)
+let fold     = vector(2)
 let index    = 0
 while index < points
   let common = level[index]
@@ -22,24 +23,31 @@ while index < points
   let offset = supply/2 - common
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
-  op
-  let loop_now[index] = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-  let nfold[index] = (v(xdut.nfold1) + v(xdut.nfold2) + abs(v(xdut.nfold1) - v(xdut.nfold2)))/2
-  let pfold[index] = v(vdd) - (v(xdut.pfold1) + v(xdut.pfold2) - abs(v(xdut.pfold1) - v(xdut.pfold2)))/2
   ac lin 1 1meg 1meg
   let gm_mhz[index] = abs(v(out))
+  let loop_now[index] = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
   let index = index + 1
 end
+
+* Fold-node headroom where each pair works alone: NFOLD at 0 V, PFOLD at VDD
+alter vsrc dc = 0
+let offset = supply/2
+alter v.xservo.vservo dc = $&offset
+op
+let fold[0] = (v(xdut.nfold1) + v(xdut.nfold2) + abs(v(xdut.nfold1) - v(xdut.nfold2)))/2
+alter vsrc dc = $&supply
+let offset = -supply/2
+alter v.xservo.vservo dc = $&offset
+op
+let fold[1] = v(vdd) - (v(xdut.pfold1) + v(xdut.pfold2) - abs(v(xdut.pfold1) - v(xdut.pfold2)))/2
 
 let gm_max_mhz    = maximum(gm_mhz)
 let gm_min_mhz    = minimum(gm_mhz)
 let deviation_pct = 100*(gm_max_mhz - gm_min_mhz)/(gm_max_mhz + gm_min_mhz)
 let loop_min_ua   = minimum(loop_now)
 let loop_max_ua   = maximum(loop_now)
-
-* Fold-node headroom where each pair works alone: NFOLD at 0 V, PFOLD at VDD
-let nfold_v       = nfold[0]
-let pfold_gap_v   = pfold[points - 1]
+let nfold_v       = fold[0]
+let pfold_gap_v   = fold[1]
 print gm_max_mhz gm_min_mhz deviation_pct loop_min_ua loop_max_ua nfold_v pfold_gap_v
 .endc
 .end

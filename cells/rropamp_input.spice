@@ -46,17 +46,4 @@ XHSD   HSD    HSD    VSS    VSS  sg13_hv_nmos w=4u   l=2u        $ unit diode
 XHA    PTAIL  HPD    HMID   VSS  sg13_hv_nmos w=8u   l=2u        $ as XLA
 XHB    HMID   HSD    VSS    VSS  sg13_hv_nmos w=8u   l=2u        $ as XLB
 
-* Wire loads
-XCW1   PTAIL  VSS  cparasitic c=40f
-XCW2   NTAIL  VSS  cparasitic c=30f
-XCW3   SWD    VSS  cparasitic c=10f
-XCW4   PFOLD1 VSS  cparasitic c=20f
-XCW5   PFOLD2 VSS  cparasitic c=20f
-XCW6   NFOLD1 VSS  cparasitic c=20f
-XCW7   NFOLD2 VSS  cparasitic c=20f
-XCW8   INP    VSS  cparasitic c=15f
-XCW9   INN    VSS  cparasitic c=15f
-XCW10  LTAIL  VSS  cparasitic c=5f
-XCW11  HTAIL  VSS  cparasitic c=5f
-
 .ends rropamp_input

@@ -2,7 +2,7 @@
 rropamp design failures
 =======================
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them; all are on the schematic, since no block is drawn yet.
+Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn; notes 8 and 9 concern the drawn input stage.
 
 1. PMOS pair at gm/ID 20
 ========================
@@ -42,3 +42,19 @@ In the first sign-off run the gm bench read a deviation of 100 % at ss_cold. At 
 ==========================
 
 The start-up and swing benches stopped with 'timestep too small' at tt and ss_cold, on the supply ramp and on the rail-to-rail input steps. Every simulation now uses Gear integration with reltol 1e-4.
+
+8. First rule checks of the drawn input stage
+=============================================
+
+The first DRC runs of ``signoff run signoff/rropamp_input.toml`` on the drawn input stage found three kinds of error, all in the script's own shapes rather than the kit's PCells.
+
+- NW.e1: the NWell reached 0.60 um beyond the ntap ring, but under thick gate oxide the rule asks 0.62 um. The enclosure is now 0.70 um, and the thick-oxide ring was widened to cover it.
+- Contacts of the vertical ring strips landed on the horizontal tap strips that cross them, where the two contact rows merged into one long contact shape. The vertical strips now leave out their contacts over each crossing strip.
+- Where two rows take their gates from one shared gate track, their gate stubs could land less than 0.8 um apart, so the two vias broke the Via1 space (V1.b) and the two Metal1 pads the Metal1 space (M1.b). Stubs that close now share one via with a Metal1 bridge between them.
+
+After these fixes DRC reports zero errors and LVS a match; the own check of LU.b and the wide-metal space (``make rules``) passes, with the farthest N+ point 14.1 um from a substrate tie against 20 um.
+
+9. gm bench too slow on the extracted input stage
+=================================================
+
+The gm bench ran an operating point and then an AC analysis at each of the 121 common modes, so ngspice solved every operating point twice. On the schematic a corner took 66 s; with the input stage extracted (some 180 finger devices in place of 24) it took about 5 minutes, and the gm_flat_mismatch row's 30 samples would have made the whole CI run far longer than 30 minutes on 8 cores. The AC analysis finds its own operating point, so the deck now runs only the AC analysis in the loop and takes the fold-node headroom from two operating points after it. On the schematic at tt every printed figure is the same as before to ten digits (gm deviation 3.4720706704 %), and a corner takes 38 s on the schematic.

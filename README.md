@@ -29,6 +29,10 @@ The figure below shows the five blocks and the nets between them. Each block is 
                                 +-----------------------------+
 ```
 
+The input stage is drawn by `layout/rropamp_input.py` from the kit's sg13_hv PCells; the other four blocks are schematic. In the NWell (top) the PMOS pair sits common-centroid in two rows, with the steering switch split evenly about the centre and the tail device's own fingers at the row ends, above the PMOS row of the two correction windows, interleaved about one centre. Inside the substrate ring (bottom) the NMOS pair sits common-centroid in two rows, above the interdigitated tail mirror with its odd finger at the centre and the NMOS row of the correction windows. Every row ends in dummies with gate, source and drain on their rail. The picture is made by `make plot` from the built GDS.
+
+![Layout of the input stage](doc/rropamp_input_layout.png)
+
 The ports of the top cell are given in the table below.
 
 | Port | Direction | Function |
@@ -41,33 +45,45 @@ The ports of the top cell are given in the table below.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-24, simulated on the schematic (every block as transistors with estimated wire loads, no layout extracted yet). The typical column is tt, 3.3 V, 27 C (the start-up row runs at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The table holds one line per row of the specification's limits.
+Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-24 23:22 UTC, with the input stage extracted from its drawn layout (Magic, devices and wiring capacitance) and the other four blocks simulated from their schematics. The sign-off table labels these rows "met on the schematic" because four of the five blocks are schematic, but every one of its 175 simulations read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column but one gives the worst figure of the earlier run of 2026-12-24 on the schematic alone, with estimated wire loads on the input stage. The table holds one line per row of the specification's limits.
 
-| Row | Figure | Limit | Typical | Worst (where) | Met |
-|-----|--------|-------|---------|---------------|-----|
-| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.4 mV | 10.4 mV (tt) | yes |
-| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.4 mV | 13.3 mV (ss_hot) | yes |
-| startup | follower error 200 us after a 1 ms ramp | at most 20 mV | 0.002 mV | 0.005 mV (ss_cold) | yes |
-| gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.5 % | 4.2 % (ss_hot) | yes |
-| dc_gain | open-loop gain | at least 75 dB | 96.2 dB | 83.9 dB (ff_hot, cm -1) | yes |
-| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.8 MHz | 11.7 MHz (ss_hot, cm +1) | yes |
-| phase_margin | follower phase margin | at least 55 deg | 76.0 deg | 70.0 deg (ff_hot, cm 0) | yes |
-| swing_low | follower output, input at 0 V | at most 0.15 V | 0.009 V | 0.012 V (ss_hot) | yes |
-| swing_high | VDD less follower output, input at VDD | at most 0.15 V | 0.008 V | 0.011 V (ss_hot) | yes |
-| input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.6 nV/rtHz | 15.1 nV/rtHz (ss_hot, cm 0) | yes |
-| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 0.94 mV | 0.94 mV (tt, cm +1) | yes |
-| supply_current | quiescent supply current | at most 1000 uA | 430 uA | typical only | yes |
-| model_ugf_agreement | model against transistors, UGF | at most 10 % | not built | not built | pending |
-| gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.5 % | 4.2 % (ss_hot) | yes |
-| thd_model | follower THD on the model (stretch) | at most -60 dBc | not built | not built | pending |
+| Row | Figure | Limit | Typical | Worst, extracted (where) | Worst, schematic | Met |
+|-----|--------|-------|---------|--------------------------|------------------|-----|
+| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.4 mV | 10.4 mV (tt) | 10.4 mV | yes |
+| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.4 mV | 13.2 mV (ss_hot) | 13.3 mV | yes |
+| startup | follower error 200 us after a 1 ms ramp | at most 20 mV | 0.002 mV | 0.005 mV (ss_cold) | 0.005 mV | yes |
+| gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.4 % | 4.2 % (ss_hot) | 4.2 % | yes |
+| dc_gain | open-loop gain | at least 75 dB | 96.2 dB | 83.9 dB (ff_hot, cm -1) | 83.9 dB | yes |
+| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.7 MHz | 11.7 MHz (ss_hot, cm +1) | 11.7 MHz | yes |
+| phase_margin | follower phase margin | at least 55 deg | 75.8 deg | 69.9 deg (ff_hot, cm 0) | 70.0 deg | yes |
+| swing_low | follower output, input at 0 V | at most 0.15 V | 0.009 V | 0.012 V (ss_hot) | 0.012 V | yes |
+| swing_high | VDD less follower output, input at VDD | at most 0.15 V | 0.008 V | 0.011 V (ss_hot) | 0.011 V | yes |
+| input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.0 nV/rtHz (ss_hot, cm 0) | 15.1 nV/rtHz | yes |
+| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 0.95 mV | 0.95 mV (tt, cm +1) | 0.94 mV | yes |
+| supply_current | quiescent supply current | at most 1000 uA | 430 uA | typical only | 430 uA | yes |
+| model_ugf_agreement | model against transistors, UGF | at most 10 % | not built | not built | not built | pending |
+| gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.4 % | 4.2 % (ss_hot) | 4.2 % | yes |
+| thd_model | follower THD on the model (stretch) | at most -60 dBc | not built | not built | not built | pending |
 
-The project adds two start-up rows of its own, because a bias loop left at a fraction of its current still holds a slow follower within the start-up error. The tail current after the ramp lies within 1e-5 % of the operating point at every corner (limit 5 %), and the start-up injector carries under 1e-22 % of the loop current (limit 1 %).
+The drawn input stage is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-24 23:22 UTC. DRC reports zero errors, LVS a match, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.4 % at tt and 4.2 % at worst (ss_hot), against at most 20 %.
 
-What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, and the result of the plan's design review is in `doc/design_review.rst`.
+The project adds rows of its own, listed below with the extracted run's figures.
+
+| Row | Figure | Limit | Worst (where) |
+|-----|--------|-------|---------------|
+| startup_loop | bias loop current 200 us after the ramp, from the operating point | at most 5 % | 3e-6 % (ff_hot) |
+| startup_branch | start-up injector current as a share of the loop current | at most 1 % | 1.4e-23 % (ff_hot) |
+| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 3.85 % (sample 28) |
+
+A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve: the 30 samples lie between 3.17 % and 3.85 %.
+
+Both planted faults were caught in these runs. The start-up injector's gate wired to VSS fails startup_loop, and a PMOS pair unit whose gate lands on the other input fails LVS.
+
+What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, the result of the plan's design review is in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners is in `doc/crossings.rst`.
 
 ## 3. Tools
 
-The project needs GNU make, Python 3.11 or newer (standard library only), ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification on the transistors at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
+The project needs GNU make, Python 3.11 or newer, the KLayout Python module (`klayout`, which `$PYTHON_EXE` has and `.ci/run` installs where it is missing) for the layout script, its rule check and its plot, ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification on the transistors at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
 ## 4. Use
 
@@ -84,18 +100,23 @@ Other targets are listed below.
 |--------|--------|
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` from ngspice |
 | `make test` | the project's own tests only |
+| `make layout` | draws the input stage into `build/gds/rropamp_input.gds` |
+| `make rules` | the project's own check of two kit rules (LU.b and wide-metal space) on the built GDS |
+| `make plot` | redraws `doc/rropamp_input_layout.png` from the built GDS |
+| `make crossings` | each block's shortest bench at the supply, temperature and process crossings, outside CI (`doc/crossings.rst`) |
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
 
-CI runs `.ci/run`, which installs what is missing and calls `make check`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`make check` runs the tests, draws the layout, runs `make rules`, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row). CI runs `.ci/run`, which installs what is missing and calls `make check`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | `cells/` | one subcircuit per block and the top level |
+| `layout/` | the input stage's layout script, the own rule check and the plot script |
 | `benches/` | one ngspice deck per figure group of the limits, the DC servo and the open-loop fixture |
 | `sizing/` | `gmid.py` and the gm/ID tables it writes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds decks written for them |
-| `doc/` | design review and design failures |
+| `tests/` | unit tests; `tests/cases/` holds decks written for them, `tests/faults/` the planted faults that sign-off must catch |
+| `doc/` | design review, design failures, crossing results and the layout picture |
