@@ -7,8 +7,10 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FIGURES := step input_range rejection swing
+CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: tables sim test layout rules plot signoff check noise-shares crossings clean
+.PHONY: tables sim test layout rules plot curves datasheet model thd signoff check noise-shares crossings characterise overlap clean
 
 # gm/ID tables that the cells are sized from
 tables:
@@ -33,7 +35,27 @@ rules: layout
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rropamp_input.gds --out doc/rropamp_input_layout.png
 
-signoff: layout
+# Datasheet plots from the curve benches, outside CI
+# Two simulations at a time, so the curves can run beside other work
+curves: layout
+	$(SIGNOFF) sim signoff/rropamp.toml gm_curve --corner tt,ss_cold,ss_hot,ff_hot -j 2
+	$(SIGNOFF) sim signoff/rropamp.toml bode --corner tt -j 1
+	$(PYTHON) doc/curves.py gm bode
+	$(SIGNOFF) sim signoff/rropamp.toml step --corner tt -j 1
+	$(PYTHON) doc/curves.py step
+
+# Datasheet tables from the last sign-off run in build/
+datasheet:
+	$(PYTHON) doc/tables.py
+
+# Verilog-A model, compiled for ngspice
+model: build/model/rropamp.osdi
+
+build/model/rropamp.osdi: model/rropamp.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
@@ -48,9 +70,26 @@ noise-shares:
 	  echo "== $$listing"; $(PYTHON) benches/noise_shares.py $$listing || exit 1; \
 	done
 
+# Follower THD of the transistors and the model at tt, and the model against frequency
+thd: model layout
+	$(SIGNOFF) sim signoff/rropamp.toml model --corner tt
+	$(SIGNOFF) sim signoff/rropamp.toml thd --corner tt
+	$(PYTHON) model/thd.py report
+
 # Block benches at the supply and temperature crossings, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF)
+
+# Datasheet figures at the four corners, two runs at a time
+characterise: layout
+	@for bench in $(FIGURES); do \
+	  echo "== signoff sim $$bench"; \
+	  $(SIGNOFF) sim signoff/rropamp.toml $$bench --corner $(CORNERS) -j 2 || exit 1; \
+	done
+
+# Lowest supply with the input gm within its flatness limit, at typical
+overlap: layout
+	$(PYTHON) benches/overlap.py --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

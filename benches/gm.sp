@@ -8,7 +8,8 @@
 
 .control
 * gm/(2 pi Cc) is read as |A| f at 1 MHz, at every step of common mode.
-* The ac analysis finds its own operating point, so no op runs in the loop.
+* The ac analysis finds its own operating point, so no op runs in the loop,
+* and each plot is destroyed once read, or the extracted run grows to gigabytes.
 let points   = floor(supply/step + 1.5)
 let level    = vector(points)*step
 let gm_mhz   = vector(points)
@@ -26,6 +27,7 @@ while index < points
   ac lin 1 1meg 1meg
   let gm_mhz[index] = abs(v(out))
   let loop_now[index] = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
+  destroy all
   let index = index + 1
 end
 

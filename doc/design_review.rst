@@ -60,7 +60,7 @@ The plan was reviewed before design work by working concrete cases through it at
 2. Findings on the drawn input stage
 ====================================
 
-A second review, of the layout plan and the model, added R8 to R12. R11 and R12 concern the Verilog-A model, which is not built yet, so they stand in ``signoff/pending`` with the model. The runs named below are ``signoff run signoff/rropamp.toml`` and ``signoff run signoff/rropamp_input.toml`` of 2026-12-24 23:22 UTC, with the input stage extracted from its layout.
+A second review, of the layout plan and the model, added R8 to R12. The runs named below are ``signoff run signoff/rropamp.toml`` and ``signoff run signoff/rropamp_input.toml`` of 2026-12-24 23:22 UTC for R8 to R10, and ``signoff run signoff/rropamp.toml`` of 2026-12-25 00:13 UTC for R11 and R12, all with the input stage extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +89,12 @@ A second review, of the layout plan and the model, added R8 to R12. R11 and R12 
    * - R11
      - OpenVAF has no table model and no arrays, and a fixed tanh knee at the swing limits sets the model's distortion whatever the amplifier does.
      - medium
-     - gm as scalar parameters on a grid normalised to VDD, and output limits fitted to the transistors' gain against output level.
-     - Not built yet. Pending with the model and its bench.
+     - gm as 21 scalar parameters on a grid normalised to VDD, and output limits fitted to the transistors' gain against output level, applied to the first stage's load so that they lower the DC gain and leave the gain-bandwidth alone.
+     - The model bench at every corner: the UGF error is under 0.09 %. ``make thd`` at tt gives -97.3 dBc on the transistors and -102.1 dBc on the model (``doc/thd.rst``). A knee placed outside the Miller integrator first gave -78.6 dBc (``doc/failures.rst``, note 11).
    * - R12
      - A model fault that the model's parameters follow is not caught, and a signed error passes a lone maximum by being negative.
      - medium
-     - The planted slip breaks the model's structure (nulling resistors ten times too long), and the error is printed unsigned.
-     - Not built yet. Pending as the model fault.
+     - The planted slip breaks the model's structure (nulling resistors ten times too long), because the model has poles and no zero, and the error is printed unsigned.
+     - The [[fault]] entry ``tests/faults/nulling_resistors_long.patch`` fails model_ugf_agreement with 62 % to 72 % at the four corners. A Miller half halved was not tried as a fault, for the reason given in the failing case.
 
 The review also judged the extracted wiring at about one degree of phase margin at ff_hot. The extracted run reads 69.9 deg there against 70.0 deg on the schematic with estimated wire loads.

@@ -2,7 +2,7 @@
 rropamp design failures
 =======================
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn; notes 8 and 9 concern the drawn input stage.
+Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model.
 
 1. PMOS pair at gm/ID 20
 ========================
@@ -58,3 +58,18 @@ After these fixes DRC reports zero errors and LVS a match; the own check of LU.b
 =================================================
 
 The gm bench ran an operating point and then an AC analysis at each of the 121 common modes, so ngspice solved every operating point twice. On the schematic a corner took 66 s; with the input stage extracted (some 180 finger devices in place of 24) it took about 5 minutes, and the gm_flat_mismatch row's 30 samples would have made the whole CI run far longer than 30 minutes on 8 cores. The AC analysis finds its own operating point, so the deck now runs only the AC analysis in the loop and takes the fold-node headroom from two operating points after it. On the schematic at tt every printed figure is the same as before to ten digits (gm deviation 3.4720706704 %), and a corner takes 38 s on the schematic.
+
+10. Model UGF 14 % low with one non-dominant pole
+=================================================
+
+The first model had one real non-dominant pole, placed from the open-loop phase at the UGF. In ``signoff sim signoff/rropamp.toml model --corner tt`` on the extracted input stage it gave a UGF of 14.0 MHz against the transistors' 16.3 MHz, an error of 13.8 % against the limit of 10 %. The transistors' ``|A| f`` rises from 14.4 MHz at 1 MHz to 18.3 MHz near 32 MHz before it falls, because the non-dominant poles form a lightly damped pair. No real pole can raise ``|A| f``, so the model's UGF stayed below the 1 MHz reading. The model now has a pole pair, with its natural frequency and Q fitted to the phase at the UGF and to the rise of ``|A| f`` from 1 MHz to the UGF. The error is now under 0.1 % at the four corners in the same bench. The pair still cannot give phase lead, so a Miller zero pulled down near 2 MHz is not followed (the planted fault on the nulling resistors).
+
+11. Model THD 19 dB above the transistors
+=========================================
+
+The first model applied its output limits after the first stage, as a soft clip of the internal voltage. The fitted knee lowers the gain to half at 1.3 V from mid-supply, and because the clip sat outside the Miller integrator, it lowered the loop gain at 10 kHz as well. ``make thd`` at tt gave -78.6 dBc on the model against -97.3 dBc on the transistors. In a Miller amplifier the output stage sits inside the integrator, so its falling gain lowers only the DC gain and leaves the gain-bandwidth alone. The output limits now act on the first stage's load (r1 divided by the fitted relative gain), which gives the same DC gain against output level and saturates the output as the load conductance grows near a rail. The model then reads -102.1 dBc at tt, 4.8 dB below the transistors (``doc/thd.rst``).
+
+12. gm sweeps that grew to gigabytes
+====================================
+
+With the input stage extracted, each ac plot of the gm sweep holds every node of the netlist, about 25 MB. ngspice keeps every plot of a run in memory, so one run of the gm curve deck grew to 3.8 GB, and eight such runs at once would not fit in the machine's 23 GB. The gm deck and the model bench now destroy each plot once its figure is read. The gm figures at tt are the same as before to the last printed digit (3.4271 %).

@@ -1,0 +1,59 @@
+* ---------------------------------------------------------------------------
+* rejection.sp  Supply and common-mode rejection at mid-supply
+* ---------------------------------------------------------------------------
+* Three copies of the amplifier are held open loop by the DC servo, each at
+* a mid-supply common mode and output, and each driven from one AC source:
+* the differential input, both inputs together, or VDD. A rejection is the
+* differential gain over the gain from the disturbance to the output, so
+* both are referred to the input. The load reference stays at a fixed
+* VDD/2 when VDD moves.
+.include ../cells/rropamp.spice
+.include servo.spice
+
+.param vdd=3.3
+
+VSUP     VDD    0      {vdd}
+VMID     MID    0      {vdd/2}
+
+* Differential input
+VSRC     SRC    0      DC {vdd/2} AC 1
+RSRC     SRC    INP    1k
+XDUT     VDD    0      INP    INN    OUT    rropamp
+XSERVO   OUT    INN    servo
+RLOAD    OUT    MID    10k
+CLOAD    OUT    0      10p
+
+* Common mode, VCM moves INN with INP
+VSRCC    SRCC   0      DC {vdd/2} AC 1
+RSRCC    SRCC   INPC   1k
+XCOMMON  VDD    0      INPC   INNC   OUTC   rropamp
+XSERVOC  OUTC   HOLDC  servo
+VCM      INNC   HOLDC  DC 0 AC 1
+RLOADC   OUTC   MID    10k
+CLOADC   OUTC   0      10p
+
+* Supply
+VSUPS    VDDS   0      DC {vdd} AC 1
+VSRCS    SRCS   0      DC {vdd/2}
+RSRCS    SRCS   INPS   1k
+XSUPPLY  VDDS   0      INPS   INNS   OUTS   rropamp
+XSERVOS  OUTS   INNS   servo
+RLOADS   OUTS   MID    10k
+CLOADS   OUTS   0      10p
+
+.control
+op
+let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
+let out_v   = v(out)
+print loop_ua out_v
+
+ac dec 10 1 100
+let cmrr = db(v(out)/v(outc))
+let psrr = db(v(out)/v(outs))
+meas ac gain_db       find vdb(out) at=1
+meas ac cmrr_db       find cmrr     at=1
+meas ac psrr_db       find psrr     at=1
+meas ac cmrr_100hz_db find cmrr     at=100
+meas ac psrr_100hz_db find psrr     at=100
+.endc
+.end

@@ -1,0 +1,99 @@
+// ---------------------------------------------------------------------------
+// rropamp.va  Behavioural model of the rail-to-rail op-amp
+// ---------------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Weight of grid point K in a piecewise-linear interpolation over x
+`define HAT(K) max(0.0, 1.0 - abs(20.0*x - K))
+
+module rropamp(VDD, VSS, INP, INN, OUT);
+    inout VDD, VSS, INP, INN, OUT;
+    electrical VDD, VSS, INP, INN, OUT;
+    electrical first, second, slope;
+
+    // ========================================================================
+    // Parameters
+    // ========================================================================
+    // Gain-bandwidth gm/(2 pi Cc) at common mode x = k/20 of the supply
+    parameter real gbw00 = 15e6 from (0:inf);
+    parameter real gbw01 = 15e6 from (0:inf);
+    parameter real gbw02 = 15e6 from (0:inf);
+    parameter real gbw03 = 15e6 from (0:inf);
+    parameter real gbw04 = 15e6 from (0:inf);
+    parameter real gbw05 = 15e6 from (0:inf);
+    parameter real gbw06 = 15e6 from (0:inf);
+    parameter real gbw07 = 15e6 from (0:inf);
+    parameter real gbw08 = 15e6 from (0:inf);
+    parameter real gbw09 = 15e6 from (0:inf);
+    parameter real gbw10 = 15e6 from (0:inf);
+    parameter real gbw11 = 15e6 from (0:inf);
+    parameter real gbw12 = 15e6 from (0:inf);
+    parameter real gbw13 = 15e6 from (0:inf);
+    parameter real gbw14 = 15e6 from (0:inf);
+    parameter real gbw15 = 15e6 from (0:inf);
+    parameter real gbw16 = 15e6 from (0:inf);
+    parameter real gbw17 = 15e6 from (0:inf);
+    parameter real gbw18 = 15e6 from (0:inf);
+    parameter real gbw19 = 15e6 from (0:inf);
+    parameter real gbw20 = 15e6 from (0:inf);
+
+    parameter real gain_db   = 100    from (0:200);    // DC gain, common mode and output at mid-supply
+    parameter real fp2       = 50e6   from (0:inf);    // non-dominant pole pair, natural frequency, Hz
+    parameter real qp2       = 0.5    from (0:inf);    // non-dominant pole pair, quality factor
+    parameter real vlin      = 0.075  from (0:inf);    // input range before slewing, V; 6.8 V/us at tt
+    parameter real gap_low   = 0.01   from (0:inf);    // closest approach of OUT to VSS, V
+    parameter real gap_high  = 0.01   from (0:inf);    // closest approach of OUT to VDD, V
+    parameter real knee_low  = 8      from [1:100];    // sharpness of the lower output limit
+    parameter real knee_high = 8      from [1:100];    // sharpness of the upper output limit
+    parameter real rout      = 10     from (0:inf);    // output resistance inside the loop, Ohm
+    parameter real idd       = 430e-6 from [0:inf);    // quiescent supply current, A
+
+    // Miller capacitance of the first stage, normalised
+    localparam real cc = 1e-12;
+
+    real supply, middle, x, gbw, gm, r1, half, knee, room, share;
+
+    analog begin
+
+        // Common mode as a share of the supply, held inside the rails
+        supply = max(V(VDD, VSS), 1e-3);
+        middle = supply/2;
+        x = min(max((V(INP, VSS) + V(INN, VSS))/2/supply, 0.0), 1.0);
+
+        // gm against common mode
+        gbw = gbw00*`HAT(0)  + gbw01*`HAT(1)  + gbw02*`HAT(2)  + gbw03*`HAT(3)
+            + gbw04*`HAT(4)  + gbw05*`HAT(5)  + gbw06*`HAT(6)  + gbw07*`HAT(7)
+            + gbw08*`HAT(8)  + gbw09*`HAT(9)  + gbw10*`HAT(10) + gbw11*`HAT(11)
+            + gbw12*`HAT(12) + gbw13*`HAT(13) + gbw14*`HAT(14) + gbw15*`HAT(15)
+            + gbw16*`HAT(16) + gbw17*`HAT(17) + gbw18*`HAT(18) + gbw19*`HAT(19)
+            + gbw20*`HAT(20);
+        gm = `M_TWO_PI*gbw*cc;
+
+        // DC gain against output level, (1 - |u|^n)^(1 + 1/n) with u the share
+        // of the room to the rail, floored smoothly beyond the rail
+        if (V(first) >= 0)
+            half = max(middle - gap_high, 1e-3);
+        else
+            half = max(middle - gap_low, 1e-3);
+        knee = V(first) >= 0 ? knee_high : knee_low;
+        room = 1 - pow(abs(V(first))/half, knee);
+        room = (room + sqrt(room*room + 1e-8))/2;
+        share = pow(room, (knee + 1)/knee) + 1e-7;
+
+        // First stage: gm into the Miller capacitance and a load r1/share, so the
+        // DC gain falls as the output nears a rail while the gain-bandwidth holds
+        r1 = pow(10, gain_db/20)/(`M_TWO_PI*gbw10*cc);
+        I(first) <+ -gm*vlin*tanh(V(INP, INN)/vlin) + V(first)/(r1*share) + cc*ddt(V(first));
+
+        // Non-dominant pole pair: V(second)(1 + s/(q w2) + s^2/w2^2) = V(first),
+        // with V(slope) = dV(second)/dt / w2
+        I(slope)  <+ V(slope) - ddt(V(second))/(`M_TWO_PI*fp2);
+        I(second) <+ V(second) + V(slope)/qp2 + ddt(V(slope))/(`M_TWO_PI*fp2) - V(first);
+
+        I(OUT, VSS) <+ (V(OUT, VSS) - middle - V(second))/rout;
+
+        // Quiescent current
+        I(VDD, VSS) <+ idd;
+    end
+endmodule

@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# thd.py  Follower distortion of the transistors and the model
+# ---------------------------------------------------------------------------
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import extract  # noqa: E402
+
+ROOT        = extract.ROOT
+MODEL_RUN   = ROOT / "build" / "signoff" / "rropamp.sim.model" / "spec" / "model" / "tt"
+CIRCUIT_RUN = ROOT / "build" / "signoff" / "rropamp.sim.thd" / "spec" / "thd" / "tt"
+SWEEP       = ROOT / "build" / "thd"
+DOCUMENT    = ROOT / "doc" / "thd.rst"
+FREQUENCIES = [1e3, 3e3, 10e3, 30e3, 100e3, 300e3]
+VDD         = 3.3
+
+
+def post():
+    """Figure of a thd bench run, from the waveform in its run folder."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("thd: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        distortion = extract.thd_dbc(*extract.read_waveform(Path(folder) / "follower.txt"), extract.THD_FREQUENCY)
+    except extract.ExtractError as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+    print(f"thd_dbc = {distortion:.6g}")
+    return 0
+
+
+def git(*arguments):
+    done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip()
+
+
+def stamp(folder):
+    when = datetime.datetime.fromtimestamp((folder / "follower.txt").stat().st_mtime, datetime.timezone.utc)
+    return when.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def report():
+    """Both figures at 10 kHz, the model against frequency, and the document."""
+    circuit = extract.thd_dbc(*extract.read_waveform(CIRCUIT_RUN / "follower.txt"), extract.THD_FREQUENCY)
+    model = extract.thd_dbc(*extract.read_waveform(MODEL_RUN / "follower.txt"), extract.THD_FREQUENCY)
+    card = (MODEL_RUN / "rropamp_fit.spice").read_text()
+
+    swept = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    SWEEP.mkdir(parents=True, exist_ok=True)
+    extract.spiceinit(SWEEP)
+    sweep = []
+    for frequency in FREQUENCIES:
+        name = f"follower_{frequency:.0f}"
+        extract.simulate(SWEEP, name, extract.follower_deck(
+            VDD, "NDUT    VDD  0    INP  OUT  OUT  rropamp_fit", card, f"{name}.txt", frequency))
+        sweep.append((frequency, extract.thd_dbc(*extract.read_waveform(SWEEP / f"{name}.txt"), frequency)))
+
+    changed = git("status", "--porcelain", "--", "cells", "benches", "model", "signoff")
+    tree = f"commit {git('rev-parse', '--short', 'HEAD')}" + (", with uncommitted changes" if changed else "")
+    lines = [
+        f".. Written by model/thd.py (make thd) from the runs named below, on {tree}",
+        "",
+        "=====================",
+        "rropamp follower THD",
+        "=====================",
+        "",
+        "The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/2 and 10 pF) is "
+        "simulated at tt, 3.3 V, 27 C, once on the transistors with the input stage extracted and once on "
+        "the Verilog-A model fitted at the same corner. THD is taken over two periods after three periods "
+        "of settling, from the second to the ninth harmonic.",
+        "",
+        "1. At 10 kHz",
+        "============",
+        "",
+        f"The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of {stamp(CIRCUIT_RUN)}, "
+        f"and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of {stamp(MODEL_RUN)}.",
+        "",
+        "===========  =========",
+        "Netlist      THD (dBc)",
+        "===========  =========",
+        f"Transistors  {circuit:9.1f}",
+        f"Model        {model:9.1f}",
+        f"Difference   {model - circuit:+9.1f}",
+        "===========  =========",
+        "",
+        "2. Model against frequency",
+        "==========================",
+        "",
+        f"The model fitted in that run was simulated at each frequency below by this script on {swept}.",
+        "",
+        "================  =========",
+        "Frequency (kHz)   THD (dBc)",
+        "================  =========",
+    ]
+    lines += [f"{frequency/1e3:16g}  {distortion:9.1f}" for frequency, distortion in sweep]
+    lines += ["================  =========", ""]
+    DOCUMENT.write_text("\n".join(lines))
+    print(f"thd: transistors {circuit:.1f} dBc, model {model:.1f} dBc at 10 kHz; wrote {DOCUMENT}")
+    return 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="follower THD of the transistors and the model")
+    parser.add_argument("step", choices=["post", "report"])
+    options = parser.parse_args(argv)
+    if options.step == "post":
+        return post()
+    try:
+        return report()
+    except (extract.ExtractError, OSError) as error:
+        print(f"thd: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -45,7 +45,7 @@ The ports of the top cell are given in the table below.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-24 23:22 UTC, with the input stage extracted from its drawn layout (Magic, devices and wiring capacitance) and the other four blocks simulated from their schematics. The sign-off table labels these rows "met on the schematic" because four of the five blocks are schematic, but every one of its 175 simulations read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column but one gives the worst figure of the earlier run of 2026-12-24 on the schematic alone, with estimated wire loads on the input stage. The table holds one line per row of the specification's limits.
+Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 00:13 UTC, which ended SIGNOFF PASS, with the input stage extracted from its drawn layout (Magic, devices and wiring capacitance) and the other four blocks simulated from their schematics. The sign-off table labels these rows "met on the schematic" because four of the five blocks are schematic, but every simulation of the run read the extracted input stage. The transistor figures are the same as those of the first extracted run, of 2026-12-24 23:22 UTC. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column but one gives the worst figure of the earlier run of 2026-12-24 on the schematic alone, with estimated wire loads on the input stage. The table holds one line per row of the specification's limits.
 
 | Row | Figure | Limit | Typical | Worst, extracted (where) | Worst, schematic | Met |
 |-----|--------|-------|---------|--------------------------|------------------|-----|
@@ -61,9 +61,9 @@ Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-24 2
 | input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.0 nV/rtHz (ss_hot, cm 0) | 15.1 nV/rtHz | yes |
 | offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 0.95 mV | 0.95 mV (tt, cm +1) | 0.94 mV | yes |
 | supply_current | quiescent supply current | at most 1000 uA | 430 uA | typical only | 430 uA | yes |
-| model_ugf_agreement | model against transistors, UGF | at most 10 % | not built | not built | not built | pending |
+| model_ugf_agreement | model against transistors, UGF | at most 10 % | 0.07 % | 0.09 % (ss_cold) | not run | yes |
 | gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.4 % | 4.2 % (ss_hot) | 4.2 % | yes |
-| thd_model | follower THD on the model (stretch) | at most -60 dBc | not built | not built | not built | pending |
+| thd_model | follower THD on the model (stretch) | at most -60 dBc | -102.1 dBc | -89.7 dBc (ss_hot) | not run | yes |
 
 The drawn input stage is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-24 23:22 UTC. DRC reports zero errors, LVS a match, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.4 % at tt and 4.2 % at worst (ss_hot), against at most 20 %.
 
@@ -77,13 +77,13 @@ The project adds rows of its own, listed below with the extracted run's figures.
 
 A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve: the 30 samples lie between 3.17 % and 3.85 %.
 
-Both planted faults were caught in these runs. The start-up injector's gate wired to VSS fails startup_loop, and a PMOS pair unit whose gate lands on the other input fails LVS.
+The three planted faults were caught in these runs. The start-up injector's gate wired to VSS fails startup_loop (100 % at ss_cold), nulling resistors ten times too long fail model_ugf_agreement (62 % to 72 % at the four corners), and a PMOS pair unit whose gate lands on the other input fails LVS.
 
-What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, the result of the plan's design review is in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners is in `doc/crossings.rst`.
+The full datasheet, with the user figures (slew rate, settling, input range, CMRR and PSRR), the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, and every part not built, would be listed in `signoff/pending`, which CI prints; the list is empty. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, the result of the plan's design review is in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners is in `doc/crossings.rst`.
 
 ## 3. Tools
 
-The project needs GNU make, Python 3.11 or newer, the KLayout Python module (`klayout`, which `$PYTHON_EXE` has and `.ci/run` installs where it is missing) for the layout script, its rule check and its plot, ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification on the transistors at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
+The project needs GNU make, Python 3.11 or newer, the KLayout Python module (`klayout`, which `$PYTHON_EXE` has and `.ci/run` installs where it is missing) for the layout script, its rule check and its plot, ngspice 45 with OSDI, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `make curves` also needs matplotlib, which CI does not use. `signoff` judges every row of the specification on the transistors at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
 ## 4. Use
 
@@ -103,20 +103,27 @@ Other targets are listed below.
 | `make layout` | draws the input stage into `build/gds/rropamp_input.gds` |
 | `make rules` | the project's own check of two kit rules (LU.b and wide-metal space) on the built GDS |
 | `make plot` | redraws `doc/rropamp_input_layout.png` from the built GDS |
+| `make model` | compiles the Verilog-A model `model/rropamp.va` with OpenVAF |
+| `make thd` | follower THD of the transistors and the model at tt, and the model against frequency (`doc/thd.rst`) |
+| `make characterise` | the datasheet's step, input range, rejection and swing benches at the four corners |
+| `make overlap` | the lowest supply at which the input gm stays within its flatness limit, at tt |
+| `make curves` | the datasheet's curves, from the gm curve, open-loop and step benches |
+| `make datasheet` | the datasheet's generated tables, from the last sign-off run in `build/` |
 | `make crossings` | each block's shortest bench at the supply, temperature and process crossings, outside CI (`doc/crossings.rst`) |
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
 
-`make check` runs the tests, draws the layout, runs `make rules`, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row). CI runs `.ci/run`, which installs what is missing and calls `make check`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`make check` runs the tests, draws the layout, runs `make rules`, compiles the model, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row). CI runs `.ci/run`, which installs what is missing and calls `make check`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | `cells/` | one subcircuit per block and the top level |
+| `model/` | the Verilog-A model, the bench that fits it to the transistors, and the THD comparison |
 | `layout/` | the input stage's layout script, the own rule check and the plot script |
 | `benches/` | one ngspice deck per figure group of the limits, the DC servo and the open-loop fixture |
 | `sizing/` | `gmid.py` and the gm/ID tables it writes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds decks written for them, `tests/faults/` the planted faults that sign-off must catch |
-| `doc/` | design review, design failures, crossing results and the layout picture |
+| `doc/` | datasheet with its generated tables and curves, design review, design failures, crossing and THD results, and the scripts that write the tables and curves |
