@@ -36,12 +36,14 @@ plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rropamp_input.gds --out doc/rropamp_input_layout.png
 
 # Datasheet plots from the curve benches, outside CI
-# Two simulations at a time, so the curves can run beside other work
+# Two simulations at a time, so the curves can run beside other work. The
+# step bench runs at every corner, as in characterise, because each sim
+# empties the bench's folder.
 curves: layout
 	$(SIGNOFF) sim signoff/rropamp.toml gm_curve --corner tt,ss_cold,ss_hot,ff_hot -j 2
 	$(SIGNOFF) sim signoff/rropamp.toml bode --corner tt -j 1
 	$(PYTHON) doc/curves.py gm bode
-	$(SIGNOFF) sim signoff/rropamp.toml step --corner tt -j 1
+	$(SIGNOFF) sim signoff/rropamp.toml step --corner $(CORNERS) -j 2
 	$(PYTHON) doc/curves.py step
 
 # Datasheet tables from the last sign-off run in build/
