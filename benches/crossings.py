@@ -4,17 +4,17 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import csv
 import dataclasses
 import datetime
-import math
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from runfiles import RunFileError, read_config, read_values, table  # noqa: E402
 
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/rropamp.toml"
@@ -25,7 +25,7 @@ PARALLEL = 3
 SOURCES  = ["cells", "benches", "signoff"]
 
 
-class CrossingError(Exception):
+class CrossingError(RunFileError):
     pass
 
 
@@ -95,21 +95,6 @@ class Row:
         return min([sign * (value - bar) for sign, bar in bars if bar is not None], default=0)
 
 
-def read_config(path, root=ROOT):
-    try:
-        config = tomllib.loads((root / path).read_text())
-    except (OSError, ValueError) as error:
-        raise CrossingError(f"{path}: {error}") from None
-    included = config.pop("include", [])
-    merged = {}
-    for other in [included] if isinstance(included, str) else included:
-        for key, value in read_config(other, root).items():
-            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
-    for key, value in config.items():
-        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
-    return merged
-
-
 def block_benches(config):
     cells = [(cell["name"], cell["bench"]) for cell in config.get("cell", []) if "bench" in cell]
     if not cells:
@@ -156,33 +141,11 @@ def read_printed(text):
     return dict(ROW_LINE.findall(text)), stage
 
 
-def read_values(path):
-    """values.csv of a run, as {row: [(value, where)]}."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrossingError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise CrossingError(f"{path}: the header is not row,where,value,unit,netlist")
-    values = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if len(line) != 5:
-            raise CrossingError(f"{path} line {number}: {len(line)} fields in place of 5")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise CrossingError(f"{path} line {number}: {line[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{path} line {number}: {line[2]} is not finite")
-        values.setdefault(line[0], []).append((value, line[1]))
-    return values
-
-
 def worst(row, values):
+    """The Value with the least margin; the first one on a tie."""
     if not values:
         raise CrossingError(f"no value of {row.name}")
-    return min(values, key=lambda pair: row.margin(pair[0]))
+    return min(values, key=lambda value: row.margin(value.value))
 
 
 # ===========================================================================
@@ -210,7 +173,7 @@ def judge(rows, crossing, code, text, folder):
             raise CrossingError(f"signoff sim exited {code}: {last_line(text)}")
         verdicts, stage = read_printed(text)
         values = read_values(Path(folder) / "spec" / "values.csv")
-    except CrossingError as error:
+    except RunFileError as error:
         return [Entry(row, crossing, problem=str(error)) for row in rows]
 
     entries = []
@@ -220,8 +183,9 @@ def judge(rows, crossing, code, text, folder):
         try:
             if row.name not in values:
                 raise CrossingError(f"no value, signoff says {said[:200]}")
-            entry.value, where = worst(row, values[row.name])
-            entry.where = " ".join(word for word in where.split()
+            least = worst(row, values[row.name])
+            entry.value = least.value
+            entry.where = " ".join(word for word in least.where.split()
                                    if word != crossing.name and not word.startswith("temp="))
             if said.split()[0] != ("missed" if entry.missed else "met"):
                 raise CrossingError(f"the figure disagrees with signoff, which says {said[:200]}")
@@ -267,13 +231,6 @@ def git(*words):
 # ===========================================================================
 # Document
 # ===========================================================================
-
-def table(header, lines):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule, *map(line, lines), rule]
-
 
 def result(entry):
     if entry.problem:
@@ -376,7 +333,7 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff")
     args = parser.parse_args(argv)
 
-    config = read_config(CONFIG)
+    config = read_config(CONFIG, ROOT)
     cells = block_benches(config)
     benches = list(dict.fromkeys(bench for _, bench in cells))
     rows = rows_of(config, benches)

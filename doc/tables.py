@@ -4,15 +4,15 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import csv
 import dataclasses
 import datetime
-import math
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from runfiles import RunFileError, Value, read_config, read_values, table  # noqa: E402
+
 CONFIG    = "signoff/rropamp.toml"
 RUN       = "build/signoff/rropamp"
 INPUT     = "signoff/rropamp_input.limits.toml"
@@ -20,10 +20,9 @@ INPUT_RUN = "build/signoff/rropamp_input"
 DOCUMENT  = "doc/datasheet_tables.rst"
 PARAMETERS = "doc/model_parameters.rst"
 CORNERS   = ("tt", "ss_cold", "ss_hot", "ff_hot")
-COLUMNS   = ("row", "where", "value", "unit", "netlist")
 
 
-class TableError(Exception):
+class TableError(RunFileError):
     pass
 
 
@@ -51,24 +50,6 @@ class Row:
         return min(sign * (value - bar) for sign, bar in bars if bar is not None)
 
 
-def read_config(path, root=ROOT):
-    """A configuration with its included files, lists joined."""
-    try:
-        config = tomllib.loads((Path(root) / path).read_text())
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror or error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: {error}") from None
-    included = config.pop("include", [])
-    merged = {}
-    for other in [included] if isinstance(included, str) else included:
-        for key, value in read_config(other, root).items():
-            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
-    for key, value in config.items():
-        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
-    return merged
-
-
 def rows_of(config, path):
     rows = []
     for entry in config.get("spec", []):
@@ -87,50 +68,6 @@ def rows_of(config, path):
 # ===========================================================================
 # Values of a run
 # ===========================================================================
-
-@dataclasses.dataclass(frozen=True)
-class Value:
-    value: float
-    where: str
-    unit: str
-    netlist: str
-
-    @property
-    def corner(self):
-        return self.where.replace(",", " ").split()[0]
-
-
-def read_values(path):
-    """values.csv of a run, as {row: [Value]} in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        reader = csv.reader(stream)
-        header = next(reader, None)
-        if header is None:
-            raise TableError(f"{path} is empty")
-        missing = [name for name in COLUMNS if name not in header]
-        if missing:
-            raise TableError(f"{path}: no column {', '.join(missing)} in the header {','.join(header)}")
-        place = {name: header.index(name) for name in COLUMNS}
-        values = {}
-        for line in reader:
-            number = reader.line_num
-            if len(line) != len(header):
-                raise TableError(f"{path} line {number}: {len(line)} fields in place of {len(header)}")
-            field = {name: line[index].strip() for name, index in place.items()}
-            try:
-                value = float(field["value"])
-            except ValueError:
-                raise TableError(f"{path} line {number}: value {field['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path} line {number}: value {field['value']} is not finite")
-            if not field["row"] or not field["where"]:
-                raise TableError(f"{path} line {number}: no row name or no corner")
-            values.setdefault(field["row"], []).append(Value(value, field["where"], field["unit"], field["netlist"]))
-    return values
-
 
 # ===========================================================================
 # Typical and worst
@@ -176,13 +113,6 @@ def summarize(rows, values, path):
 
 def number(value):
     return "not measured" if value is None else f"{value.value:.4g}"
-
-
-def table(header, lines):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header), rule, *map(line, lines), rule]
 
 
 def figures_table(entries):
@@ -390,7 +320,7 @@ def main(argv=None):
 
     try:
         entries, sources = build(args.root, args.config, args.run, args.input_config, args.input_run)
-    except TableError as error:
+    except RunFileError as error:
         print(f"tables.py: error: {error}", file=sys.stderr)
         return 1
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -398,7 +328,7 @@ def main(argv=None):
     out.write_text(document(entries, sources, stamp))
     try:
         text = parameters_document(Path(args.root) / args.run, stamp)
-    except TableError as error:
+    except RunFileError as error:
         print(f"tables.py: error: {error}", file=sys.stderr)
         return 1
     (Path(args.root) / args.parameters).write_text(text.replace(str(Path(args.root)) + "/", ""))

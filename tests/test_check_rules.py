@@ -15,6 +15,8 @@ SCRIPT = LAYOUT / "check_rules.py"
 sys.path.insert(0, str(LAYOUT))
 import check_rules  # noqa: E402
 
+# The kit's layer numbers, written out apart from the check's own table so
+# that a wrong number there fails here
 ACTIV     = (1, 0)
 CONT      = (6, 0)
 METAL1    = (8, 0)

@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import crossings  # noqa: E402
 from crossings import CrossingError, Crossing, Row  # noqa: E402
+from runfiles import Value  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
 CELLS  = "rropamp_bias, rropamp_input, rropamp_summing, rropamp_classab, rropamp_output"
@@ -46,33 +47,14 @@ class CrossingsTest(unittest.TestCase):
         entries = crossings.judge([GAIN, MARGIN, SWING], COLD, code, text, self.root)
         return {entry.row.name: entry for entry in entries}
 
-    # Values file
-    def test_values_known(self):
-        path = self.root / "spec" / "values.csv"
-        path.write_text(values_text())
-        values = crossings.read_values(path)
-        self.assertEqual(values["dc_gain"][0], (83.9, "ss_3v6_cold cm_side=-1"))
-        self.assertEqual(values["phase_margin"], [(61.25, "ss_3v6_cold cm_side=0")])
-        self.assertEqual(values["swing_low"], [(-0.0125, "ss_3v6_cold")])
-
-    def test_values_missing_or_garbled_fail(self):
-        path = self.root / "spec" / "values.csv"
-        with self.assertRaises(CrossingError):
-            crossings.read_values(path)
-        for text in ("", "row,value\n", HEADER + "dc_gain,ss_3v6_cold,n/a,dB,schematic\n",
-                     HEADER + "dc_gain,ss_3v6_cold,nan,dB,schematic\n", HEADER + "dc_gain,83.9\n",
-                     HEADER + "dc_gain,ss_3v6_cold,,dB,schematic\n"):
-            path.write_text(text)
-            with self.assertRaises(CrossingError, msg=text):
-                crossings.read_values(path)
-
     # Worst value
     def test_worst_either_order(self):
-        values = [(84.0, "a"), (96.0, "b")]
-        self.assertEqual(crossings.worst(GAIN, values), (84.0, "a"))
-        self.assertEqual(crossings.worst(GAIN, values[::-1]), (84.0, "a"))
-        self.assertEqual(crossings.worst(SWING, [(0.02, "a"), (-0.05, "b")]), (0.02, "a"))
-        self.assertEqual(crossings.worst(SWING, [(-0.05, "b"), (0.02, "a")]), (0.02, "a"))
+        values = [Value(84.0, "a"), Value(96.0, "b")]
+        self.assertEqual(crossings.worst(GAIN, values), Value(84.0, "a"))
+        self.assertEqual(crossings.worst(GAIN, values[::-1]), Value(84.0, "a"))
+        values = [Value(0.02, "a"), Value(-0.05, "b")]
+        self.assertEqual(crossings.worst(SWING, values), Value(0.02, "a"))
+        self.assertEqual(crossings.worst(SWING, values[::-1]), Value(0.02, "a"))
         with self.assertRaises(CrossingError):
             crossings.worst(GAIN, [])
 

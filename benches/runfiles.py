@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# runfiles.py  Sign-off configurations and run values as the crossings and
+#              the datasheet tables read them, and the reST tables they write
+# ---------------------------------------------------------------------------
+
+import csv
+import dataclasses
+import math
+import tomllib
+from pathlib import Path
+
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+class RunFileError(Exception):
+    pass
+
+
+def read_config(path, root):
+    """A configuration with its included files, lists joined."""
+    try:
+        config = tomllib.loads((Path(root) / path).read_text())
+    except OSError as error:
+        raise RunFileError(f"{path}: {error.strerror or error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RunFileError(f"{path}: {error}") from None
+    included = config.pop("include", [])
+    merged = {}
+    for part in [read_config(other, root) for other in ([included] if isinstance(included, str) else included)] + [config]:
+        for key, value in part.items():
+            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    return merged
+
+
+@dataclasses.dataclass(frozen=True)
+class Value:
+    value: float
+    where: str
+    unit: str = ""
+    netlist: str = ""
+
+    @property
+    def corner(self):
+        return self.where.replace(",", " ").split()[0]
+
+
+def read_values(path):
+    """values.csv of a run, as {row: [Value]} in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunFileError(f"{path} is missing")
+    with open(path, newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header is None:
+            raise RunFileError(f"{path} is empty")
+        missing = [name for name in COLUMNS if name not in header]
+        if missing:
+            raise RunFileError(f"{path}: no column {', '.join(missing)} in the header {','.join(header)}")
+        place = {name: header.index(name) for name in COLUMNS}
+        values = {}
+        for line in reader:
+            number = reader.line_num
+            if len(line) != len(header):
+                raise RunFileError(f"{path} line {number}: {len(line)} fields in place of {len(header)}")
+            field = {name: line[index].strip() for name, index in place.items()}
+            try:
+                value = float(field["value"])
+            except ValueError:
+                raise RunFileError(f"{path} line {number}: value {field['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise RunFileError(f"{path} line {number}: value {field['value']} is not finite")
+            if not field["row"] or not field["where"]:
+                raise RunFileError(f"{path} line {number}: no row name or no corner")
+            values.setdefault(field["row"], []).append(Value(value, field["where"], field["unit"], field["netlist"]))
+    return values
+
+
+def table(header, lines):
+    """A reST simple table, as a list of lines."""
+    widths = [max(len(cell) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *map(line, lines), rule]

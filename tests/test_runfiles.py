@@ -1,0 +1,81 @@
+# ---------------------------------------------------------------------------
+# test_runfiles.py  Configurations and run values read from known files
+# ---------------------------------------------------------------------------
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import runfiles  # noqa: E402
+from runfiles import RunFileError, Value  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+class RunFilesTest(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    # values.csv
+    def test_values_known(self):
+        path = self.root / "values.csv"
+        path.write_text(HEADER + "dc_gain,ss_3v6_cold cm_side=-1,83.9,dB,layout\n"
+                        "dc_gain,tt cm_side=0,101.2,dB,layout\n"
+                        "swing_low,ss_3v6_cold,-0.0125,V,schematic\n")
+        values = runfiles.read_values(path)
+        self.assertEqual(values["dc_gain"], [Value(83.9, "ss_3v6_cold cm_side=-1", "dB", "layout"),
+                                             Value(101.2, "tt cm_side=0", "dB", "layout")])
+        self.assertEqual(values["swing_low"], [Value(-0.0125, "ss_3v6_cold", "V", "schematic")])
+        self.assertEqual(values["dc_gain"][1].corner, "tt")
+
+    def test_columns_in_another_order(self):
+        path = self.root / "values.csv"
+        path.write_text("netlist,unit,value,where,row\nlayout,dB,-83.9,ff_hot,dc_gain\n")
+        self.assertEqual(runfiles.read_values(path), {"dc_gain": [Value(-83.9, "ff_hot", "dB", "layout")]})
+
+    def test_values_missing_or_garbled_fail(self):
+        path = self.root / "values.csv"
+        with self.assertRaises(RunFileError):
+            runfiles.read_values(path)
+        for text in ("", "row,value\n", HEADER + "dc_gain,ss_3v6_cold,n/a,dB,schematic\n",
+                     HEADER + "dc_gain,ss_3v6_cold,nan,dB,schematic\n", HEADER + "dc_gain,83.9\n",
+                     HEADER + "dc_gain,ss_3v6_cold,,dB,schematic\n", HEADER + ",tt,1,dB,layout\n"):
+            path.write_text(text)
+            with self.assertRaises(RunFileError, msg=text):
+                runfiles.read_values(path)
+
+    # Configurations
+    def test_include_joins_lists(self):
+        (self.root / "limits.toml").write_text('kind = "analog"\n[[spec]]\nname = "dc_gain"\n')
+        (self.root / "top.toml").write_text('include = "limits.toml"\nname = "top"\n'
+                                            '[[spec]]\nname = "startup_loop"\n')
+        config = runfiles.read_config("top.toml", self.root)
+        self.assertEqual([spec["name"] for spec in config["spec"]], ["dc_gain", "startup_loop"])
+        self.assertEqual((config["kind"], config["name"]), ("analog", "top"))
+        self.assertNotIn("include", config)
+
+    def test_config_missing_or_garbled_fails(self):
+        with self.assertRaises(RunFileError):
+            runfiles.read_config("none.toml", self.root)
+        (self.root / "top.toml").write_text('include = "none.toml"\n')
+        with self.assertRaises(RunFileError):
+            runfiles.read_config("top.toml", self.root)
+        (self.root / "bad.toml").write_text('name = \n')
+        with self.assertRaises(RunFileError):
+            runfiles.read_config("bad.toml", self.root)
+
+    # Tables
+    def test_table_known(self):
+        lines = runfiles.table(("Row", "Worst"), [("dc_gain", "83.9"), ("gm_flat", "4.2")])
+        self.assertEqual(lines, ["=======  =====", "Row      Worst", "=======  =====",
+                                 "dc_gain  83.9", "gm_flat  4.2", "=======  ====="])
+
+
+if __name__ == "__main__":
+    unittest.main()
