@@ -14,7 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from runfiles import RunFileError, read_config, read_values, table  # noqa: E402
+import runfiles  # noqa: E402
+from runfiles import RunFileError, bars, last_line, margin, read_config, read_values, table  # noqa: E402
 
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/rropamp.toml"
@@ -87,12 +88,10 @@ class Row:
 
     @property
     def limit(self):
-        bars = [f"{word} {bar:g}" for word, bar in (("min", self.minimum), ("max", self.maximum)) if bar is not None]
-        return f"{', '.join(bars)} {self.unit}".strip()
+        return f"{bars(self.minimum, self.maximum)} {self.unit}".strip()
 
     def margin(self, value):
-        bars = [(1, self.minimum), (-1, self.maximum)]
-        return min([sign * (value - bar) for sign, bar in bars if bar is not None], default=0)
+        return margin(value, self.minimum, self.maximum)
 
 
 def block_benches(config):
@@ -142,10 +141,11 @@ def read_printed(text):
 
 
 def worst(row, values):
-    """The Value with the least margin; the first one on a tie."""
-    if not values:
+    """The Value with the least margin, as the datasheet tables pick it."""
+    least = runfiles.worst(values, row.minimum, row.maximum)
+    if least is None:
         raise CrossingError(f"no value of {row.name}")
-    return min(values, key=lambda value: row.margin(value.value))
+    return least
 
 
 # ===========================================================================
@@ -198,11 +198,6 @@ def judge(rows, crossing, code, text, folder):
         for entry in entries:
             entry.problem = entry.problem or f"signoff sim exited 1: {last_line(text)}"
     return entries
-
-
-def last_line(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1][:200] if lines else "no output"
 
 
 # ===========================================================================

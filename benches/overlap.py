@@ -13,6 +13,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from runfiles import last_line  # noqa: E402
+
 ROOT       = Path(__file__).resolve().parent.parent
 CONFIG     = "signoff/rropamp.toml"
 FOLDER     = "build/overlap"
@@ -85,11 +88,6 @@ def same_supply(printed, millivolts):
         return abs(float(printed) * 1000 - millivolts) < 1e-6
     except ValueError:
         return False
-
-
-def last_line(text):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return lines[-1][:200] if lines else "no output"
 
 
 # ===========================================================================

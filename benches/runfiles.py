@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
-# runfiles.py  Sign-off configurations and run values as the crossings and
-#              the datasheet tables read them, and the reST tables they write
+# runfiles.py  Sign-off configurations, run values and their worst as the
+#              crossings, the overlap sweep and the datasheet tables read
+#              them, and the reST tables they write
 # ---------------------------------------------------------------------------
 
 import csv
@@ -74,6 +75,33 @@ def read_values(path):
                 raise RunFileError(f"{path} line {number}: no row name or no corner")
             values.setdefault(field["row"], []).append(Value(value, field["where"], field["unit"], field["netlist"]))
     return values
+
+
+def bars(minimum=None, maximum=None):
+    """A row's limit as text, such as 'min 55' or 'min 1, max 2'."""
+    return ", ".join(f"{word} {bar:g}" for word, bar in (("min", minimum), ("max", maximum)) if bar is not None)
+
+
+def margin(value, minimum=None, maximum=None):
+    """How far a value lies inside its bars, negative outside; 0 where there is no bar."""
+    return min([sign * (value - bar) for sign, bar in ((1, minimum), (-1, maximum)) if bar is not None], default=0)
+
+
+def worst(values, minimum=None, maximum=None):
+    """The Value with the least margin, None where there is none.
+
+    Margins of values far inside a bar round to the bar itself (1 - 1e-23 is 1), so the value
+    breaks such ties: the higher one under a maximum, the lower one over a minimum. On an exact
+    tie the first one is taken.
+    """
+    side = -1 if maximum is not None else 1
+    return min(values, key=lambda one: (margin(one.value, minimum, maximum), side * one.value), default=None)
+
+
+def last_line(text):
+    """The last line that a command printed, cut to 200 characters."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return lines[-1][:200] if lines else "no output"
 
 
 def table(header, lines):

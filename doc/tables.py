@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from runfiles import RunFileError, Value, read_config, read_values, table  # noqa: E402
+from runfiles import RunFileError, Value, bars, read_config, read_values, table, worst  # noqa: E402
 
 CONFIG    = "signoff/rropamp.toml"
 RUN       = "build/signoff/rropamp"
@@ -42,12 +42,7 @@ class Row:
 
     @property
     def limit(self):
-        bars = [f"{word} {bar:g}" for word, bar in (("min", self.minimum), ("max", self.maximum)) if bar is not None]
-        return ", ".join(bars)
-
-    def margin(self, value):
-        bars = [(1, self.minimum), (-1, self.maximum)]
-        return min(sign * (value - bar) for sign, bar in bars if bar is not None)
+        return bars(self.minimum, self.maximum)
 
 
 def rows_of(config, path):
@@ -66,10 +61,6 @@ def rows_of(config, path):
 
 
 # ===========================================================================
-# Values of a run
-# ===========================================================================
-
-# ===========================================================================
 # Typical and worst
 # ===========================================================================
 
@@ -82,13 +73,8 @@ class Entry:
 
 
 def worst_of(row, values):
-    """The value with the least margin; the first one on a tie.
-
-    Margins of values far below the bar round to the bar itself (1 - 1e-23 is 1), so the value
-    breaks such ties: the higher one under a maximum, the lower one over a minimum.
-    """
-    side = -1 if row.maximum is not None else 1
-    return min(values, key=lambda value: (row.margin(value.value), side*value.value)) if values else None
+    """The value with the least margin, None where there is none."""
+    return worst(values, row.minimum, row.maximum)
 
 
 def summarize(rows, values, path):

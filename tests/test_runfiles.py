@@ -70,6 +70,31 @@ class RunFilesTest(unittest.TestCase):
         with self.assertRaises(RunFileError):
             runfiles.read_config("bad.toml", self.root)
 
+    # Limits and the worst value
+    def test_bars_and_margin_known(self):
+        self.assertEqual(runfiles.bars(minimum=75), "min 75")
+        self.assertEqual(runfiles.bars(1, 2.5), "min 1, max 2.5")
+        self.assertEqual(runfiles.margin(83.9, minimum=75), 83.9 - 75)
+        self.assertEqual(runfiles.margin(15.0, maximum=20), 5.0)
+        self.assertEqual(runfiles.margin(25.0, maximum=20), -5.0)
+        self.assertEqual(runfiles.margin(1.2, 1, 2), 1.2 - 1)
+        self.assertEqual(runfiles.margin(3.0), 0)
+
+    def test_worst_in_both_orders(self):
+        gain = [Value(96.2, "tt"), Value(83.9, "ff_hot")]
+        noise = [Value(12.5, "tt"), Value(15.0, "ss_hot")]
+        tiny = [Value(3.3e-25, "tt"), Value(1.4e-23, "ff_hot")]
+        for values, bar, expected in ((gain, {"minimum": 75}, "ff_hot"), (noise, {"maximum": 20}, "ss_hot"),
+                                      (tiny, {"maximum": 1}, "ff_hot")):
+            for order in (values, values[::-1]):
+                self.assertEqual(runfiles.worst(order, **bar).where, expected, msg=(order, bar))
+        self.assertIsNone(runfiles.worst([], maximum=1))
+
+    def test_last_line(self):
+        self.assertEqual(runfiles.last_line("one\n two \n\n"), "two")
+        self.assertEqual(runfiles.last_line("x" * 300), "x" * 200)
+        self.assertEqual(runfiles.last_line(" \n"), "no output")
+
     # Tables
     def test_table_known(self):
         lines = runfiles.table(("Row", "Worst"), [("dc_gain", "83.9"), ("gm_flat", "4.2")])
