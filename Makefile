@@ -17,7 +17,7 @@ tables:
 	$(PYTHON) sizing/gmid.py tables --out sizing/tables
 
 # Follower tracking the 2.6 Vpp 100 kHz sine at typical
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/rropamp.toml track --corner tt
 
 # Project tests, then every sign-off configuration
@@ -66,7 +66,7 @@ signoff: layout model
 check: test rules signoff
 
 # Share of the input noise at 1 MHz of each block and device, at typical
-noise-shares:
+noise-shares: layout
 	$(SIGNOFF) sim signoff/rropamp.toml noise_shares --corner tt --at cm_side=-1,0,1
 	@for listing in build/signoff/rropamp.sim.noise_shares/spec/noise_shares/*/noise_devices.txt; do \
 	  echo "== $$listing"; $(PYTHON) benches/noise_shares.py $$listing || exit 1; \
@@ -79,7 +79,7 @@ thd: model layout
 	$(PYTHON) model/thd.py report
 
 # Block benches at the supply and temperature crossings, outside CI
-crossings:
+crossings: layout
 	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF)
 
 # Datasheet figures at the four corners, two runs at a time

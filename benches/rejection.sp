@@ -47,7 +47,7 @@ let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
 let out_v   = v(out)
 print loop_ua out_v
 
-ac dec 10 1 100
+ac dec 10 1 10meg
 let cmrr = db(v(out)/v(outc))
 let psrr = db(v(out)/v(outs))
 meas ac gain_db       find vdb(out) at=1
@@ -55,5 +55,7 @@ meas ac cmrr_db       find cmrr     at=1
 meas ac psrr_db       find psrr     at=1
 meas ac cmrr_100hz_db find cmrr     at=100
 meas ac psrr_100hz_db find psrr     at=100
+meas ac cmrr_1mhz_db  find cmrr     at=1meg
+meas ac psrr_1mhz_db  find psrr     at=1meg
 .endc
 .end

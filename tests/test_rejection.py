@@ -31,6 +31,8 @@ class RejectionBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["cmrr_100hz_db"], 80, delta=0.05)
         self.assertAlmostEqual(values["psrr_db"], decibels(gain(1) / 0.5), delta=0.05)
         self.assertAlmostEqual(values["psrr_100hz_db"], decibels(gain(100) / 0.5), delta=0.05)
+        self.assertAlmostEqual(values["cmrr_1mhz_db"], 80, delta=0.05)
+        self.assertAlmostEqual(values["psrr_1mhz_db"], decibels(gain(1e6) / 0.5), delta=0.05)
         self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
 
     def test_other_supply_share_and_offset_sign(self):
