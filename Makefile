@@ -46,9 +46,10 @@ curves: layout
 	$(SIGNOFF) sim signoff/rropamp.toml step --corner $(CORNERS) -j 2
 	$(PYTHON) doc/curves.py step
 
-# Datasheet tables from the last sign-off run in build/
+# Datasheet tables from the last sign-off, characterise and overlap runs in build/
 datasheet:
 	$(PYTHON) doc/tables.py
+	$(PYTHON) doc/characteristics.py
 
 # Verilog-A model, compiled for ngspice
 model: build/model/rropamp.osdi
