@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FIGURES := step input_range rejection swing
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 
-.PHONY: tables sim test layout rules plot curves datasheet model thd signoff check noise-shares crossings characterise overlap clean
+.PHONY: tables sim test layout rules plot caps curves datasheet model thd signoff check noise-shares crossings characterise overlap clean
 
 # gm/ID tables that the cells are sized from
 tables:
@@ -34,6 +34,11 @@ rules: layout
 # Picture of the drawn input stage for the documents
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/rropamp_input.gds --out doc/rropamp_input_layout.png
+
+# Wiring capacitance of the matched nets, from the extracted input stage
+caps: layout
+	$(SIGNOFF) extract signoff/rropamp_input.toml rropamp_input
+	$(PYTHON) layout/caps.py build/extracted/rropamp_input.spice
 
 # Datasheet plots from the curve benches, outside CI
 # Two simulations at a time, so the curves can run beside other work. The
