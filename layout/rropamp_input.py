@@ -3,8 +3,7 @@
 # rropamp_input.py  Common-centroid layout of the input stage
 # ---------------------------------------------------------------------------
 # Run with $PYTHON_EXE (its klayout module). The kit's sg13_hv PCells draw
-# every device; this script places unit devices in rows, straps their gates
-# and routes each row to horizontal Metal2 tracks and Metal3 buses.
+# every device.
 
 import argparse
 import os
@@ -22,165 +21,293 @@ TOP = "rropamp_input"
 # ============================================================================
 
 LAYERS = {
-    "activ":   (1, 0),
-    "poly":    (5, 0),
-    "cont":    (6, 0),
-    "metal1":  (8, 0),
-    "via1":    (19, 0),
-    "metal2":  (10, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
+    "activ":      (1, 0),
+    "poly":       (5, 0),
+    "cont":       (6, 0),
+    "metal1":     (8, 0),
+    "via1":       (19, 0),
+    "metal2":     (10, 0),
+    "via2":       (29, 0),
+    "metal3":     (30, 0),
     "metal3_pin": (30, 2),
-    "psd":     (14, 0),
-    "nwell":   (31, 0),
-    "thickox": (44, 0),
+    "psd":        (14, 0),
+    "nwell":      (31, 0),
+    "thickox":    (44, 0),
 }
 
 CONT        = 0.16    # contact side
 CONT_PITCH  = 0.36
-VIA         = 0.19    # via side, Via1 and Via2
+VIA         = 0.19    # Via1 and Via2 side
+VIA_OFFSET  = 0.205   # each via of a pair from the pair's centre, 0.22 apart
 STRAP       = 0.26    # Metal1 strips and gate stubs
-PAD         = 0.29    # Metal1 under a via, 0.05 end cap
-TRACK       = 0.38    # Metal2 and Metal3 lines, under the 0.39 um wide-metal limit
-TRACK_PITCH = 0.72
-BUS_PITCH   = 0.90
+PAD         = 0.29    # Metal1 under a via pair, along the track
+PAD_LENGTH  = 0.70    # Metal1 and Metal3 under a via pair, across the track
+TRACK       = 0.38    # Metal2 tracks and Metal3 buses, under the 0.39 um wide-metal limit
 UNIT_GAP    = 0.60    # Activ to Activ between units
 BAR_NEAR    = 0.30    # gate bar to Activ
 BAR_HEIGHT  = 0.30
-CHANNEL_GAP = 0.70    # first track to the row's last shape
 TAP_WIDTH   = 1.00
 TAP_METAL   = 0.50
-RING_GAP    = 1.50    # ring to the nearest unit
 NWELL_OVER  = 0.70    # NWell beyond the ntap ring, NW.e1 asks 0.62 under thick oxide
-ARRAY_GAP   = 4.00    # NWell to the ptap ring
-BUS_GAP     = 1.50    # ring to the first bus line
+THICKOX_OVER = 0.90
 SPACE_M1    = 0.18
-
-# ============================================================================
-# Placement
-# ============================================================================
-# A unit is (device, finger width, length, fingers, gate net, source net,
-# drain net). Each row lists its units from left to right in three groups:
-# the middle group is centred on x = 0, the side groups are packed outwards.
+CENTROID_LIMIT = 0.05
 
 PMOS, NMOS = "pmosHV", "nmosHV"
 
+# ============================================================================
+# Units
+# ============================================================================
+# symbol: (device, kind, finger width, length, fingers, gate, source, drain)
 
-def unit(kind, width, length, fingers, gate, source, drain):
-    return {"kind": kind, "w": width, "l": length, "ng": fingers,
-            "gate": gate, "source": source, "drain": drain}
+PMOS_UNITS = {
+    "d":   ("dummy", PMOS, 12.0, 2.0, 1, "VDD",   "VDD",   "VDD"),
+    "D":   ("dummy", PMOS, 12.0, 2.0, 2, "VDD",   "VDD",   "VDD"),
+    "t":   ("XMT",   PMOS, 12.0, 2.0, 1, "VBP",   "VDD",   "PTAIL"),
+    "T":   ("XMT",   PMOS, 12.0, 2.0, 2, "VBP",   "VDD",   "PTAIL"),
+    "s":   ("XMSW",  PMOS, 10.0, 1.0, 2, "VREF",  "PTAIL", "SWD"),
+    "p":   ("XMP1",  PMOS, 10.0, 1.0, 2, "INP",   "PTAIL", "NFOLD2"),
+    "n":   ("XMP2",  PMOS, 10.0, 1.0, 2, "INN",   "PTAIL", "NFOLD1"),
+    "c":   ("dummy", PMOS,  8.0, 1.0, 1, "VDD",   "VDD",   "VDD"),
+    "LT":  ("XLT",   PMOS,  6.0, 2.0, 1, "VBP",   "VDD",   "LTAIL"),
+    "HT":  ("XHT",   PMOS,  6.0, 2.0, 1, "VBP",   "VDD",   "HTAIL"),
+    "LS":  ("XLS",   PMOS,  4.0, 1.0, 1, "VREFL", "LTAIL", "LSD"),
+    "HS":  ("XHS",   PMOS,  4.0, 1.0, 1, "VREFH", "HTAIL", "HSD"),
+    "LP1": ("XLP1",  PMOS,  8.0, 1.0, 1, "INP",   "LTAIL", "LPD"),
+    "LP2": ("XLP2",  PMOS,  8.0, 1.0, 1, "INN",   "LTAIL", "LPD"),
+    "HP1": ("XHP1",  PMOS,  8.0, 1.0, 1, "INP",   "HTAIL", "HPD"),
+    "HP2": ("XHP2",  PMOS,  8.0, 1.0, 1, "INN",   "HTAIL", "HPD"),
+}
 
+# The odd XMM2 finger is drawn as two halves of 2 um ("b"), one in each
+# mirror row; LVS adds their widths back to the schematic's 44 um.
+NMOS_UNITS = {
+    "d":   ("dummy", NMOS, 10.0, 1.0, 1, "VSS",   "VSS",   "VSS"),
+    "p":   ("XMN1",  NMOS, 10.0, 1.0, 2, "INP",   "NTAIL", "PFOLD2"),
+    "n":   ("XMN2",  NMOS, 10.0, 1.0, 2, "INN",   "NTAIL", "PFOLD1"),
+    "m":   ("dummy", NMOS,  4.0, 4.0, 1, "VSS",   "VSS",   "VSS"),
+    "A":   ("XMM1",  NMOS,  4.0, 4.0, 2, "SWD",   "VSS",   "SWD"),
+    "B":   ("XMM2",  NMOS,  4.0, 4.0, 1, "SWD",   "VSS",   "NTAIL"),
+    "b":   ("XMM2",  NMOS,  2.0, 4.0, 1, "SWD",   "VSS",   "NTAIL"),
+    "c":   ("dummy", NMOS,  4.0, 2.0, 1, "VSS",   "VSS",   "VSS"),
+    "LPD": ("XLPD",  NMOS,  2.0, 2.0, 1, "LPD",   "VSS",   "LPD"),
+    "HPD": ("XHPD",  NMOS,  2.0, 2.0, 1, "HPD",   "VSS",   "HPD"),
+    "LSD": ("XLSD",  NMOS,  2.0, 2.0, 1, "LSD",   "VSS",   "LSD"),
+    "HSD": ("XHSD",  NMOS,  2.0, 2.0, 1, "HSD",   "VSS",   "HSD"),
+    "LA":  ("XLA",   NMOS,  4.0, 2.0, 1, "LPD",   "LMID",  "PTAIL"),
+    "HA":  ("XHA",   NMOS,  4.0, 2.0, 1, "HPD",   "HMID",  "PTAIL"),
+    "LB":  ("XLB",   NMOS,  4.0, 2.0, 1, "LSD",   "VSS",   "LMID"),
+    "HB":  ("XHB",   NMOS,  4.0, 2.0, 1, "HSD",   "VSS",   "HMID"),
+}
 
-def tail(fingers):
-    return unit(PMOS, 12.0, 2.0, fingers, "VBP", "VDD", "PTAIL")
+# ============================================================================
+# Floor plan
+# ============================================================================
+# Rows from the top of the cell. Each row is written left to right as its
+# units appear and is centred on x = 0. The gate edge is the Activ edge that
+# faces the gate bars; "down" rows have their gates below.
+#
+# row: (units, gate edge y, gates, gate channel, strip channel, left to right)
 
+ROWS = {
+    "P1": (PMOS_UNITS, -16.54, "down", "P1/P2 gates", "P1 strips",
+           "d T s s p n n p p n n p p n n p p n n p s s t D"),
+    "P2": (PMOS_UNITS, -24.12, "up", "P1/P2 gates", "P2 strips",
+           "D t s s n p p n n p p n n p p n n p p n s s T d"),
+    "P3": (PMOS_UNITS, -47.50, "up", "P3 gates", "P3 strips",
+           "c LT HT LS HS LP1 HP1 LP2 HP2 HP2 LP2 HP1 LP1 HS LS HT LT c"),
+    "N1": (NMOS_UNITS, -78.20, "down", "N1/N2 gates", "N1 strips",
+           "d p n n p p n n p p n d"),
+    "N2": (NMOS_UNITS, -83.30, "up", "N1/N2 gates", "N2 strips",
+           "d n p p n n p p n n p d"),
+    "M1": (NMOS_UNITS, -104.52, "down", "M1/M2 gates", "M1 strips",
+           "m B A B A B b A B A B m"),
+    "M2": (NMOS_UNITS, -107.76, "up", "M1/M2 gates", "M2 strips",
+           "m B A B A b B A B A B m"),
+    "N5": (NMOS_UNITS, -118.54, "up", "N5 gates", "N5 strips",
+           "c LPD HPD LSD HSD LA HA LB HB HB LB HA LA HSD LSD HPD LPD c"),
+}
 
-P_DUMMY = unit(PMOS, 10.0, 1.0, 1, "VDD", "VDD", "VDD")
-P_SWITCH = unit(PMOS, 10.0, 1.0, 2, "VREF", "PTAIL", "SWD")
-P_INP = unit(PMOS, 10.0, 1.0, 2, "INP", "PTAIL", "NFOLD2")
-P_INN = unit(PMOS, 10.0, 1.0, 2, "INN", "PTAIL", "NFOLD1")
-N_DUMMY = unit(NMOS, 10.0, 1.0, 1, "VSS", "VSS", "VSS")
-N_INP = unit(NMOS, 10.0, 1.0, 2, "INP", "NTAIL", "PFOLD2")
-N_INN = unit(NMOS, 10.0, 1.0, 2, "INN", "NTAIL", "PFOLD1")
-M_DUMMY = unit(NMOS, 4.0, 4.0, 1, "VSS", "VSS", "VSS")
-M_DIODE = unit(NMOS, 4.0, 4.0, 2, "SWD", "VSS", "SWD")
-M_TAIL = unit(NMOS, 4.0, 4.0, 1, "SWD", "VSS", "NTAIL")
+# Metal2 tracks of each channel from the top down, (net, centre y) across
+# the whole cell or (net, centre y, from x, to x). Tail and switch nets run
+# nearest the row, a rail track shields them from the two drains, and INP and
+# INN have rail tracks on both sides. Drain and input tracks are mirror
+# images that end past their last unit.
+TRACK_END = 47.44
 
-# Correction windows: every device in two single-finger units, mirrored
-# about the centre, so both windows share one centroid
-CORRECTION_P = [
-    ("XLT", unit(PMOS, 6.0, 2.0, 1, "VBP", "VDD", "LTAIL")),
-    ("XHT", unit(PMOS, 6.0, 2.0, 1, "VBP", "VDD", "HTAIL")),
-    ("XLS", unit(PMOS, 4.0, 1.0, 1, "VREFL", "LTAIL", "LSD")),
-    ("XHS", unit(PMOS, 4.0, 1.0, 1, "VREFH", "HTAIL", "HSD")),
-    ("XLP1", unit(PMOS, 8.0, 1.0, 1, "INP", "LTAIL", "LPD")),
-    ("XHP1", unit(PMOS, 8.0, 1.0, 1, "INP", "HTAIL", "HPD")),
-    ("XLP2", unit(PMOS, 8.0, 1.0, 1, "INN", "LTAIL", "LPD")),
-    ("XHP2", unit(PMOS, 8.0, 1.0, 1, "INN", "HTAIL", "HPD")),
+CHANNELS = {
+    "P1 strips":   [("NFOLD1",  -1.19, -44.04,  28.00),
+                    ("NFOLD2",  -1.81, -28.00,  44.04),
+                    ("VDD",     -2.43),
+                    ("SWD",     -3.05),
+                    ("PTAIL",   -3.67)],
+    "P1/P2 gates": [("VBP",    -17.85),
+                    ("VREF",   -18.47),
+                    ("VDD",    -19.09),
+                    ("INP",    -19.71, -45.84,  29.00),
+                    ("VDD",    -20.33),
+                    ("INN",    -20.95, -29.00,  45.84),
+                    ("VDD",    -21.57),
+                    ("VREF",   -22.19),
+                    ("VBP",    -22.81)],
+    "P2 strips":   [("PTAIL",  -36.99),
+                    ("SWD",    -37.61),
+                    ("VDD",    -38.23),
+                    ("NFOLD1", -38.85, -44.04,  28.00),
+                    ("NFOLD2", -39.47, -28.00,  44.04)],
+    "P3 gates":    [("VDD",    -41.85),
+                    ("INN",    -42.47, -22.30,  45.84),
+                    ("VDD",    -43.09),
+                    ("INP",    -43.71, -45.84,  22.30),
+                    ("VDD",    -44.33),
+                    ("VREFH",  -44.95),
+                    ("VREFL",  -45.57),
+                    ("VBP",    -46.19)],
+    "P3 strips":   [("LTAIL",  -56.37),
+                    ("HTAIL",  -56.99),
+                    ("LSD",    -57.61),
+                    ("HSD",    -58.23),
+                    ("VDD",    -58.85),
+                    ("LPD",    -59.47),
+                    ("HPD",    -60.09)],
+    "N1 strips":   [("PFOLD1", -65.47, -43.14,  17.00),
+                    ("PFOLD2", -66.09, -17.00,  43.14),
+                    ("VSS",    -66.71),
+                    ("NTAIL",  -67.33)],
+    "N1/N2 gates": [("VSS",    -79.51),
+                    ("INP",    -80.13, -45.84,  18.70),
+                    ("VSS",    -80.75),
+                    ("INN",    -81.37, -18.70,  45.84),
+                    ("VSS",    -81.99)],
+    "N2 strips":   [("NTAIL",  -94.17),
+                    ("VSS",    -94.79),
+                    ("PFOLD1", -95.41, -43.14,  17.00),
+                    ("PFOLD2", -96.03, -17.00,  43.14)],
+    "M1 strips":   [("VSS",    -98.41),
+                    ("SWD",    -99.03),
+                    ("NTAIL",  -99.65)],
+    "M1/M2 gates": [("SWD",   -105.83),
+                    ("VSS",   -106.45)],
+    "M2 strips":   [("NTAIL", -112.63),
+                    ("SWD",   -113.25),
+                    ("VSS",   -113.87)],
+    "N5 gates":    [("VSS",   -114.75),
+                    ("HSD",   -115.37),
+                    ("LSD",   -115.99),
+                    ("HPD",   -116.61),
+                    ("LPD",   -117.23)],
+    "N5 strips":   [("PTAIL", -123.41),
+                    ("LMID",  -124.03),
+                    ("HMID",  -124.65),
+                    ("VSS",   -125.27),
+                    ("LPD",   -125.89),
+                    ("HPD",   -126.51),
+                    ("LSD",   -127.13),
+                    ("HSD",   -127.75)],
+}
+
+# Tap lines, centre y of the rings' top and bottom lines and of the ties
+NTAP_LINES  = [0.00, -40.66, -61.28]
+PTAP_LINES  = [-64.28, -97.22, -128.94]
+NTAP_RING_X = 47.24     # centre of the ring's sides, from P1 and P2
+PTAP_RING_X = 42.14     # from the mirror rows
+
+# Metal3 buses from the outside in, at -x and at +x. INP and INN have rails
+# on both sides, a rail parts the drains from the tails, and the tails have
+# a bus on each side.
+BUSES = [
+    # left      right      |x|     top    bottom
+    ("VDD",    "VDD",    46.34,  -1.00,  -81.56),
+    ("INP",    "INN",    45.44, -19.52,  -81.56),
+    ("VSS",    "VSS",    44.54, -19.52, -125.46),
+    ("NFOLD1", "NFOLD2", 43.64,  -1.00,  -39.66),
+    ("PFOLD1", "PFOLD2", 42.74, -65.28,  -96.22),
+    ("VDD",    "VDD",    41.84,  -1.00,  -96.22),
+    ("PTAIL",  "PTAIL",  40.94,  -3.48, -123.60),
+    ("NTAIL",  "NTAIL",  40.04, -67.14, -112.82),
+    ("SWD",    "SWD",    39.14,  -2.86, -113.44),
+    ("VBP",    "VREF",   38.24, -17.66,  -46.38),
+    ("VREFL",  "VREFH",  37.34, -44.76,  -45.76),
+    ("LPD",    "HPD",    36.44, -59.28, -126.70),
+    ("LSD",    "HSD",    35.54, -57.42, -127.94),
 ]
-CORRECTION_N = [
-    ("XLPD", unit(NMOS, 2.0, 2.0, 1, "LPD", "VSS", "LPD")),
-    ("XHPD", unit(NMOS, 2.0, 2.0, 1, "HPD", "VSS", "HPD")),
-    ("XLSD", unit(NMOS, 2.0, 2.0, 1, "LSD", "VSS", "LSD")),
-    ("XHSD", unit(NMOS, 2.0, 2.0, 1, "HSD", "VSS", "HSD")),
-    ("XLA", unit(NMOS, 4.0, 2.0, 1, "LPD", "LMID", "PTAIL")),
-    ("XHA", unit(NMOS, 4.0, 2.0, 1, "HPD", "HMID", "PTAIL")),
-    ("XLB", unit(NMOS, 4.0, 2.0, 1, "LSD", "VSS", "LMID")),
-    ("XHB", unit(NMOS, 4.0, 2.0, 1, "HSD", "VSS", "HMID")),
-]
-C_DUMMY_P = unit(PMOS, 8.0, 1.0, 1, "VDD", "VDD", "VDD")
-C_DUMMY_N = unit(NMOS, 4.0, 2.0, 1, "VSS", "VSS", "VSS")
 
-
-def pair_pattern(first, second, units):
-    """ABBA repeated, so that with the complement in the other row both devices share a centroid."""
-    cycle = [first, second, second, first]
-    return [cycle[index % 4] for index in range(units)]
-
-
-def mirrored(sequence):
-    return sequence + sequence[::-1]
-
-
-def interdigitated_mirror():
-    """XMM1 (two-finger units) and XMM2 (one-finger units) alternating, the odd XMM2 finger at the centre."""
-    side = [M_TAIL, M_DIODE, M_TAIL, M_DIODE, M_TAIL, M_DIODE, M_TAIL, M_DIODE, M_TAIL]
-    return side + [M_TAIL] + side[::-1]
-
-
-# Rows from the top: (name, gate side, left, middle, right)
-PMOS_ROWS = [
-    ("P1", "down", [P_SWITCH, P_SWITCH, tail(2), P_DUMMY], pair_pattern(P_INP, P_INN, 16),
-     [P_SWITCH, P_SWITCH, tail(1), P_DUMMY]),
-    ("P2", "up", [P_SWITCH, P_SWITCH, tail(1), P_DUMMY], pair_pattern(P_INN, P_INP, 16),
-     [P_SWITCH, P_SWITCH, tail(2), P_DUMMY]),
-    ("P3", "up", [C_DUMMY_P], mirrored([device for _, device in CORRECTION_P]), [C_DUMMY_P]),
-]
-NMOS_ROWS = [
-    ("N1", "down", [N_DUMMY], pair_pattern(N_INP, N_INN, 10), [N_DUMMY]),
-    ("N2", "up", [N_DUMMY], pair_pattern(N_INN, N_INP, 10), [N_DUMMY]),
-    ("N3", "down", [M_DUMMY], interdigitated_mirror(), [M_DUMMY]),
-    ("N4", "up", [C_DUMMY_N], mirrored([device for _, device in CORRECTION_N]), [C_DUMMY_N]),
-]
-
-# Tracks of each channel, listed from the row outwards. Gate channels shared
-# by two rows are listed from top to bottom, INP and INN at equal distances
-# from the channel's centre line.
-PMOS_STACK = [
-    ("ring",),
-    ("tracks", "P1", ["PTAIL", "NFOLD2", "NFOLD1", "SWD", "VDD"]),
-    ("row", "P1"),
-    ("gates", ["VREF", "INP", "VDD", "INN", "VBP"]),
-    ("row", "P2"),
-    ("tracks", "P2", ["PTAIL", "NFOLD1", "NFOLD2", "SWD", "VDD"]),
-    ("tie",),
-    ("gates", ["VBP", "VREFL", "INP", "VDD", "INN", "VREFH"]),
-    ("row", "P3"),
-    ("tracks", "P3", ["LTAIL", "HTAIL", "LPD", "HPD", "LSD", "HSD", "VDD"]),
-    ("ring",),
-]
-NMOS_STACK = [
-    ("ring",),
-    ("tracks", "N1", ["NTAIL", "PFOLD2", "PFOLD1", "VSS"]),
-    ("row", "N1"),
-    ("gates", ["INP", "VSS", "INN"]),
-    ("row", "N2"),
-    ("tracks", "N2", ["NTAIL", "PFOLD1", "PFOLD2", "VSS"]),
-    ("tie",),
-    ("tracks", "N3", ["SWD", "NTAIL", "VSS"]),
-    ("row", "N3"),
-    ("gates", ["SWD", "VSS", "LPD", "HPD", "LSD", "HSD"]),
-    ("row", "N4"),
-    ("tracks", "N4", ["PTAIL", "LMID", "HMID", "LPD", "HPD", "LSD", "HSD", "VSS"]),
-    ("ring",),
-]
-
-# Metal3 buses beside the arrays; INP and INN, and the drains of each pair,
-# sit at equal distances on opposite sides
-LEFT_BUS = ["INP", "NFOLD1", "PFOLD1", "VREFL", "VBP", "LPD", "LSD", "PTAIL", "VDD"]
-RIGHT_BUS = ["INN", "NFOLD2", "PFOLD2", "VREFH", "VREF", "HPD", "HSD", "SWD", "NTAIL", "VSS"]
 PORTS = ["VDD", "VSS", "INP", "INN", "VBP", "VREF", "VREFL", "VREFH",
          "PFOLD1", "PFOLD2", "NFOLD1", "NFOLD2"]
+
+# Matched groups: (pair, devices that share the pair's centre)
+CENTROIDS = [
+    (("XMP1", "XMP2"), ("XMSW", "XMT")),
+    (("XMN1", "XMN2"), ()),
+    (("XMM1", "XMM2"), ()),
+    (("XLP1", "XLP2"), ()),
+    (("XHP1", "XHP2"), ()),
+]
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Placement and centroids
+# ============================================================================
+
+def unit_width(length, fingers):
+    """Activ width of a kit PCell of single-finger diffusions."""
+    return fingers * length + 0.68 + (fingers - 1) * 0.38
+
+
+def placement(rows=ROWS):
+    """Every unit of every row as (row, symbol, x of its left edge, gate edge y, gates)."""
+    placed = []
+    for name, (units, base, side, _, _, text) in rows.items():
+        symbols = text.split()
+        for end in (symbols[0], symbols[-1]):
+            if units[end][0] != "dummy":
+                raise LayoutError(f"row {name} does not end in a dummy")
+        widths = [unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
+        x = -(sum(widths) + UNIT_GAP * (len(widths) - 1)) / 2
+        for symbol, width in zip(symbols, widths):
+            placed.append((name, units[symbol], x, base, side))
+            x += width + UNIT_GAP
+    return placed
+
+
+def centroids(placed):
+    """Width-weighted centre of every device, from the placed units."""
+    sums = {}
+    for _, (device, _, width, length, fingers, *_), x, base, side in placed:
+        weight = width * fingers
+        centre_x = x + unit_width(length, fingers) / 2
+        centre_y = base + width / 2 if side == "down" else base - width / 2
+        total = sums.setdefault(device, [0.0, 0.0, 0.0])
+        total[0] += weight
+        total[1] += weight * centre_x
+        total[2] += weight * centre_y
+    return {device: (x / weight, y / weight) for device, (weight, x, y) in sums.items()}
+
+
+def check_centroids(placed, limit=CENTROID_LIMIT):
+    """Offsets of every matched group from its pair's centre; stops beyond the limit."""
+    centres = centroids(placed)
+    lines, failures = [], []
+    for pair, followers in CENTROIDS:
+        weights = {device: sum(unit[1][2] * unit[1][4] for unit in placed if unit[1][0] == device)
+                   for device in pair}
+        total = sum(weights.values())
+        centre_x = sum(weights[device] * centres[device][0] for device in pair) / total
+        centre_y = sum(weights[device] * centres[device][1] for device in pair) / total
+        for device in pair + followers:
+            dx = round(centres[device][0] - centre_x, 3) + 0.0
+            dy = round(centres[device][1] - centre_y, 3) + 0.0
+            lines.append(f"centroid {device:<5} from {pair[0]}/{pair[1]} centre"
+                         f"  dx {dx:+.3f}  dy {dy:+.3f} um")
+            if abs(dx) > limit or abs(dy) > limit:
+                failures.append(f"{device} lies {dx:+.3f}, {dy:+.3f} um from the {pair[0]}/{pair[1]} centre")
+    print("\n".join(lines))
+    if failures:
+        raise LayoutError("centroid off: " + "; ".join(failures))
 
 
 # ============================================================================
@@ -195,8 +322,8 @@ class Drawing:
         self.top = self.layout.create_cell(TOP)
         self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.devices = {}
-        self.metal1 = []          # (box, net) for the overlap check
-        self.gate_vias = {}       # track y -> [(x, net)]
+        self.metal1 = []          # (box, net) for the spacing check
+        self.gate_pads = {}       # track y -> [(x, net)]
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -208,119 +335,84 @@ class Drawing:
     def square(self, layer, x, y, side, net=None):
         return self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2, net)
 
-    def device(self, spec):
+    def via_pair(self, via, metal, x, y, net=None):
+        """Two vias across a track with their lower or upper metal pad."""
+        self.box(metal, x - PAD_LENGTH / 2, y - PAD / 2 if metal == "metal1" else y - TRACK / 2,
+                 x + PAD_LENGTH / 2, y + PAD / 2 if metal == "metal1" else y + TRACK / 2, net)
+        for offset in (-VIA_OFFSET, VIA_OFFSET):
+            self.square(via, x + offset, y, VIA)
+
+    def device(self, kind, width, length, fingers):
         """The kit's PCell for a unit, with its strip and gate positions in um."""
-        key = (spec["kind"], spec["w"], spec["l"], spec["ng"])
+        key = (kind, width, length, fingers)
         if key not in self.devices:
-            parameters = {"w": f"{spec['w'] * spec['ng']:.3f}u", "l": f"{spec['l']:.3f}u",
-                          "ng": spec["ng"]}
-            cell = self.layout.create_cell(spec["kind"], "SG13_dev", parameters)
+            parameters = {"w": f"{width * fingers:.3f}u", "l": f"{length:.3f}u", "ng": fingers}
+            cell = self.layout.create_cell(kind, "SG13_dev", parameters)
             if cell is None:
-                raise RuntimeError(f"the kit's library gives no {spec['kind']} PCell")
-            metal = self.layout.layer(8, 0)
-            poly = self.layout.layer(5, 0)
-            activ = self.layout.layer(1, 0)
-            strips = sorted({round(shape.bbox().center().x * self.layout.dbu, 3)
-                             for shape in cell.each_shape(metal)})
-            gates = sorted((shape.bbox().left * self.layout.dbu, shape.bbox().right * self.layout.dbu)
-                           for shape in cell.each_shape(poly))
-            width = max(shape.bbox().width() for shape in cell.each_shape(activ)) * self.layout.dbu
-            if len(strips) != spec["ng"] + 1 or len(gates) != spec["ng"]:
-                raise RuntimeError(f"unexpected PCell geometry for {key}: {strips} {gates}")
-            self.devices[key] = {"cell": cell, "strips": strips, "gates": gates, "width": width}
+                raise LayoutError(f"the kit's library gives no {kind} PCell")
+            dbu = self.layout.dbu
+            strips = sorted({round(shape.bbox().center().x * dbu, 3)
+                             for shape in cell.each_shape(self.layout.layer(8, 0))})
+            gates = sorted((shape.bbox().left * dbu, shape.bbox().right * dbu)
+                           for shape in cell.each_shape(self.layout.layer(5, 0)))
+            activ = max(shape.bbox().width() for shape in cell.each_shape(self.layout.layer(1, 0))) * dbu
+            if len(strips) != fingers + 1 or len(gates) != fingers:
+                raise LayoutError(f"unexpected PCell geometry for {key}: {strips} {gates}")
+            if abs(activ - unit_width(length, fingers)) > 0.001:
+                raise LayoutError(f"PCell {key} is {activ:.3f} um wide, placement assumed "
+                                  f"{unit_width(length, fingers):.3f} um")
+            self.devices[key] = {"cell": cell, "strips": strips, "gates": gates}
         return self.devices[key]
 
-    def place(self, spec, x, y, flip):
-        device = self.device(spec)
+    def unit(self, spec, x, base, side, gate_track, strip_tracks):
+        """One unit: the PCell, its gate bar and stub, and its strips to their tracks."""
+        _, kind, width, length, fingers, gate, source, drain = spec
+        device = self.device(kind, width, length, fingers)
+        flip = side == "up"
         mirror = db.DTrans.M0 if flip else db.DTrans.R0
-        self.top.insert(db.DCellInstArray(device["cell"].cell_index(), db.DTrans(mirror, x, y)))
-        return device
+        self.top.insert(db.DCellInstArray(device["cell"].cell_index(), db.DTrans(mirror, x, base)))
 
+        def at(y):
+            return base - y if flip else base + y
 
+        outward = 1 if flip else -1        # from the row into its gate channel
 
-class Row:
-    """Units side by side. Local y runs from the gate edge (0) outwards, and a
-    row whose gates face up is drawn mirrored about its gate edge."""
+        # Gate bar and stub
+        first, last = device["gates"][0][0], device["gates"][-1][1]
+        y_near, y_far = at(-BAR_NEAR), at(-BAR_NEAR - BAR_HEIGHT)
+        y_contact = at(-BAR_NEAR - BAR_HEIGHT / 2)
+        for left, right in device["gates"]:
+            self.box("poly", x + left, at(-0.18), x + right, y_far)
+        self.box("poly", x + first, y_near, x + last, y_far)
+        stub_x = x + (first + 0.30 if flip else last - 0.30)
+        self.square("cont", stub_x, y_contact, CONT)
+        y_track = gate_track[gate]
+        self.box("metal1", stub_x - STRAP / 2, y_contact - outward * (CONT / 2 + 0.05),
+                 stub_x + STRAP / 2, y_track + outward * PAD / 2, gate)
+        self.gate_pad(stub_x, y_track, gate)
 
-    def __init__(self, drawing, name, gate_side, left, middle, right):
-        self.drawing = drawing
-        self.name = name
-        self.flip = gate_side == "up"
-        self.units = []
-        x = -self.span(middle) / 2
-        for spec in middle:
-            self.units.append((spec, x))
-            x += drawing.device(spec)["width"] + UNIT_GAP
-        for spec in right:
-            self.units.append((spec, x))
-            x += drawing.device(spec)["width"] + UNIT_GAP
-        x = -self.span(middle) / 2
-        for spec in reversed(left):
-            x -= UNIT_GAP + drawing.device(spec)["width"]
-            self.units.insert(0, (spec, x))
-        self.height = max(spec["w"] for spec, _ in self.units)
-        self.left = self.units[0][1]
-        self.right = self.units[-1][1] + drawing.device(self.units[-1][0])["width"]
-
-    def span(self, specs):
-        return sum(self.drawing.device(spec)["width"] for spec in specs) + UNIT_GAP * (len(specs) - 1)
-
-    def to_global(self, y):
-        return self.base - y if self.flip else self.base + y
-
-    def draw(self, base, stub_side):
-        """Place the units with their gate edge at y = base and strap each unit's gates."""
-        self.base = base
-        draw = self.drawing
-        self.stubs, self.strips = [], []
-        y_near = self.to_global(-BAR_NEAR)
-        y_far = self.to_global(-BAR_NEAR - BAR_HEIGHT)
-        y_contact = self.to_global(-BAR_NEAR - BAR_HEIGHT / 2)
-        for spec, x in self.units:
-            device = draw.place(spec, x, base, self.flip)
-            first, last = device["gates"][0][0], device["gates"][-1][1]
-            for left, right in device["gates"]:
-                draw.box("poly", x + left, self.to_global(-0.18), x + right, y_far)
-            draw.box("poly", x + first, y_near, x + last, y_far)
-            stub_x = x + (first + 0.30 if stub_side == "left" else last - 0.30)
-            draw.square("cont", stub_x, y_contact, CONT)
-            self.stubs.append((stub_x, spec["gate"]))
-            for index, strip in enumerate(device["strips"]):
-                net = spec["source"] if index % 2 == 0 else spec["drain"]
-                self.strips.append((x + strip, net))
-        if self.units[0][0]["kind"] == PMOS:
-            draw.box("psd", self.left - 0.18, self.to_global(-0.40),
-                     self.right + 0.18, self.to_global(self.height + 0.40))
-
-    def route(self, gate_tracks, strip_tracks, connections):
-        """Gate stubs and S/D strips in Metal1, each ending on its track with a Via1."""
-        draw = self.drawing
-        y_contact = self.to_global(-BAR_NEAR - BAR_HEIGHT / 2)
-        inward = -1 if self.flip else 1      # from the gate bar towards the row
-        for x, net in self.stubs:
-            y_track = gate_tracks[net]
-            draw.box("metal1", x - STRAP / 2, y_contact + inward * (CONT / 2 + 0.05),
-                     x + STRAP / 2, y_track - inward * PAD / 2, net)
-
-            # Stubs of the rows above and below can meet on a shared gate
-            # track; a second via there breaks V1.b, so the pads are joined
-            placed = draw.gate_vias.setdefault(round(y_track, 3), [])
-            near = [(other, name) for other, name in placed if abs(other - x) < 0.8]
-            if near:
-                other, name = near[0]
-                if name != net:
-                    raise RuntimeError(f"gate stubs of {net} and {name} meet at x = {x:.2f}")
-                draw.box("metal1", min(x, other) - STRAP / 2, y_track - PAD / 2,
-                         max(x, other) + STRAP / 2, y_track + PAD / 2, net)
-                continue
-            placed.append((x, net))
-            draw.square("via1", x, y_track, VIA)
-            connections.append((net, y_track, x))
-        for x, net in self.strips:
+        # Strips, sources and drains alternating
+        for index, strip in enumerate(device["strips"]):
+            net = source if index % 2 == 0 else drain
             y_track = strip_tracks[net]
-            draw.box("metal1", x - STRAP / 2, self.base, x + STRAP / 2, y_track + inward * PAD / 2, net)
-            draw.square("via1", x, y_track, VIA)
-            connections.append((net, y_track, x))
+            self.box("metal1", x + strip - STRAP / 2, base, x + strip + STRAP / 2,
+                     y_track - outward * PAD / 2, net)
+            self.via_pair("via1", "metal1", x + strip, y_track, net)
+
+    def gate_pad(self, x, y_track, net):
+        """Stubs of the rows above and below can land close together on a
+        shared track; a second via pair there would break V1.b, so the pads
+        are joined instead."""
+        placed = self.gate_pads.setdefault(round(y_track, 3), [])
+        for other, name in placed:
+            if abs(other - x) < PAD_LENGTH + 0.22:
+                if name != net:
+                    raise LayoutError(f"gate stubs of {net} and {name} meet at x = {x:.2f}")
+                self.box("metal1", min(x, other) - PAD_LENGTH / 2, y_track - PAD / 2,
+                         max(x, other) + PAD_LENGTH / 2, y_track + PAD / 2, net)
+                return
+        placed.append((x, net))
+        self.via_pair("via1", "metal1", x, y_track, net)
 
 
 # ============================================================================
@@ -328,9 +420,9 @@ class Row:
 # ============================================================================
 
 def tap_strip(draw, kind, x0, x1, y, vertical=False, crossings=()):
-    """A tap of TAP_WIDTH along a line, with one row of contacts and a Metal1
-    strip. Contacts stay clear of the strips that cross it (crossings), so the
-    corners hold no contacts of two strips."""
+    """A tap of TAP_WIDTH along a line with one row of contacts. Contacts
+    stay clear of the lines that cross it, so no corner holds contacts of
+    two strips."""
     net = "VDD" if kind == "ntap" else "VSS"
     half = TAP_WIDTH / 2
     if vertical:
@@ -360,117 +452,90 @@ def tap_strip(draw, kind, x0, x1, y, vertical=False, crossings=()):
                 draw.square("cont", along, y, CONT)
 
 
+def ring(draw, kind, lines, ring_x):
+    half = TAP_WIDTH / 2
+    for y in lines:
+        tap_strip(draw, kind, -ring_x - half, ring_x + half, y)
+    for x in (-ring_x, ring_x):
+        tap_strip(draw, kind, lines[-1] - half, lines[0] + half, x, vertical=True, crossings=lines)
+
+
 # ============================================================================
 # Assembly
 # ============================================================================
 
 def build(out):
+    check_centroids(placement())
     load_kit()
     draw = Drawing()
-    rows = {name: Row(draw, name, side, left, middle, right)
-            for name, side, left, middle, right in PMOS_ROWS + NMOS_ROWS}
-    inner_left = min(row.left for row in rows.values()) - RING_GAP
-    inner_right = max(row.right for row in rows.values()) + RING_GAP
-    ring_left = inner_left - TAP_WIDTH / 2
-    ring_right = inner_right + TAP_WIDTH / 2
 
-    connections = []      # (net, track y, x)
-    y = 0.0
-    for kind, stack in (("ntap", PMOS_STACK), ("ptap", NMOS_STACK)):
-        positions = []
-        channels = {}
-        for number, item in enumerate(stack):
-            if number:
-                y -= CHANNEL_GAP
-            if item[0] in ("ring", "tie"):
-                positions.append(y - TAP_WIDTH / 2)
-                y -= TAP_WIDTH
-            elif item[0] in ("tracks", "gates"):
-                if item[0] == "tracks":
-                    names = item[2] if rows[item[1]].flip else item[2][::-1]
-                else:
-                    names = item[1]
-                channel = {}
-                for net in names:
-                    channel[net] = y - TRACK / 2
-                    y -= TRACK_PITCH
-                y += TRACK_PITCH - TRACK
-                channels[number] = channel
-            else:
-                row = rows[item[1]]
-                gate_extent = BAR_NEAR + BAR_HEIGHT + 0.02
-                outer_extent = row.height + 0.18
-                if row.flip:
-                    y -= gate_extent
-                    row.draw(y, "right")
-                    y -= outer_extent
-                else:
-                    y -= outer_extent
-                    row.draw(y, "left")
-                    y -= gate_extent
+    # Rows, each unit to the tracks of its nets nearest the row
+    for name, spec, x, base, side in placement():
+        _, _, _, gate_channel, strip_channel, _ = ROWS[name]
+        draw.unit(spec, x, base, side, nearest(CHANNELS[gate_channel], base),
+                  nearest(CHANNELS[strip_channel], base))
 
-        # Gate tracks sit next to each row's gate edge, S/D tracks next to its far edge
-        for number, item in enumerate(stack):
-            if item[0] != "row":
-                continue
-            row = rows[item[1]]
-            gate_index = number - 1 if row.flip else number + 1
-            strip_index = number + 1 if row.flip else number - 1
-            if stack[gate_index][0] != "gates" or stack[strip_index][0] != "tracks":
-                raise RuntimeError(f"row {row.name} needs gate tracks and strip tracks beside it")
-            row.route(channels[gate_index], channels[strip_index], connections)
+    # pSD over each PMOS row
+    for name, (units, base, side, _, _, text) in ROWS.items():
+        if units is not PMOS_UNITS:
+            continue
+        height = max(units[symbol][2] for symbol in text.split())
+        half = (sum(unit_width(units[symbol][3], units[symbol][4]) for symbol in text.split())
+                + UNIT_GAP * (len(text.split()) - 1)) / 2
+        sign = -1 if side == "up" else 1
+        draw.box("psd", -half - 0.18, base - sign * 0.40, half + 0.18, base + sign * (height + 0.40))
 
-        # Ring and tie strips
-        ring_top, ring_bottom = positions[0], positions[-1]
-        for line in positions:
-            tap_strip(draw, kind, ring_left - TAP_WIDTH / 2, ring_right + TAP_WIDTH / 2, line)
-        for x in (ring_left, ring_right):
-            tap_strip(draw, kind, ring_bottom - TAP_WIDTH / 2, ring_top + TAP_WIDTH / 2, x,
-                      vertical=True, crossings=positions)
-        outer = TAP_WIDTH / 2
-        if kind == "ntap":
-            draw.box("nwell", ring_left - outer - NWELL_OVER, ring_bottom - outer - NWELL_OVER,
-                     ring_right + outer + NWELL_OVER, ring_top + outer + NWELL_OVER)
-        draw.box("thickox", ring_left - outer - 0.9, ring_bottom - outer - 0.9,
-                 ring_right + outer + 0.9, ring_top + outer + 0.9)
-        y -= ARRAY_GAP
+    # Rings, wells and thick oxide
+    ring(draw, "ntap", NTAP_LINES, NTAP_RING_X)
+    ring(draw, "ptap", PTAP_LINES, PTAP_RING_X)
+    outer = TAP_WIDTH / 2
+    draw.box("nwell", -NTAP_RING_X - outer - NWELL_OVER, NTAP_LINES[-1] - outer - NWELL_OVER,
+             NTAP_RING_X + outer + NWELL_OVER, NTAP_LINES[0] + outer + NWELL_OVER)
+    draw.box("thickox", -NTAP_RING_X - outer - THICKOX_OVER, PTAP_LINES[-1] - outer - THICKOX_OVER,
+             NTAP_RING_X + outer + THICKOX_OVER, NTAP_LINES[0] + outer + THICKOX_OVER)
 
-    # Buses
-    bus_x = {}
-    for number, net in enumerate(LEFT_BUS):
-        bus_x[net] = ring_left - TAP_WIDTH / 2 - BUS_GAP - number * BUS_PITCH
-    for number, net in enumerate(RIGHT_BUS):
-        bus_x[net] = ring_right + TAP_WIDTH / 2 + BUS_GAP + number * BUS_PITCH
+    # Tracks, rails tied down to their ring at both sides
+    buses = [(left, -x, top, bottom) for left, _, x, top, bottom in BUSES]
+    buses += [(right, x, top, bottom) for _, right, x, top, bottom in BUSES]
+    for tracks in CHANNELS.values():
+        for net, y, *span in tracks:
+            left, right = span or (-TRACK_END, TRACK_END)
+            draw.box("metal2", left, y - TRACK / 2, right, y + TRACK / 2)
+            if net in ("VDD", "VSS"):
+                ring_x = NTAP_RING_X if net == "VDD" else PTAP_RING_X
+                for x in (-ring_x, ring_x):
+                    draw.square("via1", x, y, VIA)
+            crossing = [x for name, x, top, bottom in buses if name == net]
+            for name, x, top, bottom in buses:
+                if name == net and not (bottom < y < top and left < x < right):
+                    raise LayoutError(f"bus {net} at x = {x} misses its track at y = {y}")
+            if not crossing and sum(net == other[0] for other in sum(CHANNELS.values(), [])) > 1:
+                raise LayoutError(f"{net} has more than one track and no bus")
+            for x in crossing:
+                draw.via_pair("via2", "metal3", x, y)
 
-    # Tracks, each from its farthest connection to its bus line
-    by_track = {}
-    for net, y_track, x in connections:
-        by_track.setdefault((net, y_track), []).append(x)
-    for (net, y_track), xs in sorted(by_track.items(), key=lambda entry: -entry[0][1]):
-        ends = list(xs)
-        if net in bus_x:
-            ends.append(bus_x[net] + (TRACK / 2 if bus_x[net] > 0 else -TRACK / 2))
-            draw.square("via2", bus_x[net], y_track, VIA)
-        if net in ("VDD", "VSS"):
-            side = ring_left if bus_x[net] < 0 else ring_right
-            draw.square("via1", side, y_track, VIA)
-        draw.box("metal2", min(ends) - PAD / 2, y_track - TRACK / 2, max(ends) + PAD / 2, y_track + TRACK / 2)
-    for net, x in bus_x.items():
-        ys = [y_track for (name, y_track) in by_track if name == net]
-        if not ys:
-            raise RuntimeError(f"bus line {net} has no track")
-        low, high = min(ys) - TRACK / 2, max(ys) + TRACK / 2
-        draw.box("metal3", x - TRACK / 2, low, x + TRACK / 2, high)
-        if net in PORTS:
-            pin = draw.box("metal3_pin", x - TRACK / 2, high - TRACK, x + TRACK / 2, high)
-            draw.top.shapes(draw.index["metal3_pin"]).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
-    missing = set(PORTS) - set(bus_x)
+    # Buses and pins
+    labelled = set()
+    for net, x, top, bottom in buses:
+        draw.box("metal3", x - TRACK / 2, bottom, x + TRACK / 2, top)
+        if net in PORTS and net not in labelled:
+            labelled.add(net)
+            pin = draw.box("metal3_pin", x - TRACK / 2, top - TRACK, x + TRACK / 2, top)
+            draw.top.shapes(draw.index["metal3_pin"]).insert(
+                db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
+    missing = set(PORTS) - labelled
     if missing:
-        raise RuntimeError(f"ports without a bus line: {sorted(missing)}")
+        raise LayoutError(f"ports without a bus: {sorted(missing)}")
 
     check_metal1(draw.metal1)
     draw.layout.write(str(out))
-    return draw
+
+
+def nearest(tracks, y):
+    chosen = {}
+    for net, track, *_ in sorted(tracks, key=lambda entry: -abs(entry[1] - y)):
+        chosen[net] = track
+    return chosen
 
 
 def check_metal1(shapes):
@@ -483,7 +548,7 @@ def check_metal1(shapes):
             if other.left > grown.right:
                 break
             if net and other_net and net != other_net and grown.overlaps(other):
-                raise RuntimeError(f"Metal1 of {net} at {box} is too close to {other_net} at {other}")
+                raise LayoutError(f"Metal1 of {net} at {box} is too close to {other_net} at {other}")
 
 
 def load_kit():
@@ -491,7 +556,7 @@ def load_kit():
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     library = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
     if not library.is_dir():
-        raise RuntimeError(f"no IHP SG13G2 KLayout library under {library}")
+        raise LayoutError(f"no IHP SG13G2 KLayout library under {library}")
     sys.modules.setdefault("pya", db)
     sys.path += [str(library), str(library / "pycell4klayout-api" / "source" / "python")]
     import sg13g2_pycell_lib  # noqa: F401
@@ -505,7 +570,7 @@ def main(argv):
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
         build(out)
-    except RuntimeError as error:
+    except LayoutError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {out}")
