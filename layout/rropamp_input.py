@@ -274,33 +274,33 @@ def placement(rows=ROWS):
     return placed
 
 
-def centroids(placed):
-    """Width-weighted centre of every device, from the placed units."""
-    sums = {}
+def unit_centres(placed):
+    """(device, weight, centre x, centre y) of each unit of a placement."""
+    centres = []
     for _, (device, _, width, length, fingers, *_), x, base, side in placed:
-        weight = width * fingers
-        centre_x = x + unit_width(length, fingers) / 2
         centre_y = base + width / 2 if side == "down" else base - width / 2
+        centres.append((device, width * fingers, x + unit_width(length, fingers) / 2, centre_y))
+    return centres
+
+
+def check_centroids(units, limit=CENTROID_LIMIT):
+    """Prints every matched device's offset from its pair's width-weighted
+    centre and stops when one lies beyond the limit in x or y."""
+    sums = {}
+    for device, weight, x, y in units:
         total = sums.setdefault(device, [0.0, 0.0, 0.0])
         total[0] += weight
-        total[1] += weight * centre_x
-        total[2] += weight * centre_y
-    return {device: (x / weight, y / weight) for device, (weight, x, y) in sums.items()}
-
-
-def check_centroids(placed, limit=CENTROID_LIMIT):
-    """Offsets of every matched group from its pair's centre; stops beyond the limit."""
-    centres = centroids(placed)
+        total[1] += weight * x
+        total[2] += weight * y
     lines, failures = [], []
     for pair, followers in CENTROIDS:
-        weights = {device: sum(unit[1][2] * unit[1][4] for unit in placed if unit[1][0] == device)
-                   for device in pair}
-        total = sum(weights.values())
-        centre_x = sum(weights[device] * centres[device][0] for device in pair) / total
-        centre_y = sum(weights[device] * centres[device][1] for device in pair) / total
+        weight = sum(sums[device][0] for device in pair)
+        centre_x = sum(sums[device][1] for device in pair) / weight
+        centre_y = sum(sums[device][2] for device in pair) / weight
         for device in pair + followers:
-            dx = round(centres[device][0] - centre_x, 3) + 0.0
-            dy = round(centres[device][1] - centre_y, 3) + 0.0
+            total, x, y = sums[device]
+            dx = round(x / total - centre_x, 3) + 0.0
+            dy = round(y / total - centre_y, 3) + 0.0
             lines.append(f"centroid {device:<5} from {pair[0]}/{pair[1]} centre"
                          f"  dx {dx:+.3f}  dy {dy:+.3f} um")
             if abs(dx) > limit or abs(dy) > limit:
@@ -324,6 +324,7 @@ class Drawing:
         self.devices = {}
         self.metal1 = []          # (box, net) for the spacing check
         self.gate_pads = {}       # track y -> [(x, net)]
+        self.centres = []         # (device, weight, x, y) of every placed unit
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -370,7 +371,9 @@ class Drawing:
         device = self.device(kind, width, length, fingers)
         flip = side == "up"
         mirror = db.DTrans.M0 if flip else db.DTrans.R0
-        self.top.insert(db.DCellInstArray(device["cell"].cell_index(), db.DTrans(mirror, x, base)))
+        instance = self.top.insert(db.DCellInstArray(device["cell"].cell_index(), db.DTrans(mirror, x, base)))
+        activ = device["cell"].dbbox_per_layer(self.layout.layer(1, 0)).transformed(instance.dcplx_trans)
+        self.centres.append((spec[0], width * fingers, activ.center().x, activ.center().y))
 
         def at(y):
             return base - y if flip else base + y
@@ -465,7 +468,6 @@ def ring(draw, kind, lines, ring_x):
 # ============================================================================
 
 def build(out):
-    check_centroids(placement())
     load_kit()
     draw = Drawing()
 
@@ -474,6 +476,8 @@ def build(out):
         _, _, _, gate_channel, strip_channel, _ = ROWS[name]
         draw.unit(spec, x, base, side, nearest(CHANNELS[gate_channel], base),
                   nearest(CHANNELS[strip_channel], base))
+
+    check_centroids(draw.centres)
 
     # pSD over each PMOS row
     for name, (units, base, side, _, _, text) in ROWS.items():
