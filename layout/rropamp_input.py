@@ -35,23 +35,23 @@ LAYERS = {
     "thickox":    (44, 0),
 }
 
-CONT        = 0.16    # contact side
-CONT_PITCH  = 0.36
-VIA         = 0.19    # Via1 and Via2 side
-VIA_OFFSET  = 0.205   # each via of a pair from the pair's centre, 0.22 apart
-STRAP       = 0.26    # Metal1 strips and gate stubs
-PAD         = 0.29    # Metal1 under a via pair, along the track
-PAD_LENGTH  = 0.70    # Metal1 and Metal3 under a via pair, across the track
-TRACK       = 0.38    # Metal2 tracks and Metal3 buses, under the 0.39 um wide-metal limit
-UNIT_GAP    = 0.60    # Activ to Activ between units
-BAR_NEAR    = 0.30    # gate bar to Activ
-BAR_HEIGHT  = 0.30
-TAP_WIDTH   = 1.00
-TAP_METAL   = 0.50
-NWELL_OVER  = 0.70    # NWell beyond the ntap ring, NW.e1 asks 0.62 under thick oxide
-THICKOX_OVER = 0.90
-SPACE_M1    = 0.18
-CENTROID_LIMIT = 0.05
+CONT           = 0.16    # contact side
+CONT_PITCH     = 0.36
+VIA            = 0.19    # Via1 and Via2 side
+VIA_OFFSET     = 0.205   # each via of a pair from the pair's centre, 0.22 apart
+STRAP          = 0.26    # Metal1 strips and gate stubs
+PAD            = 0.29    # Metal1 pad under a via pair, across the track
+PAD_LENGTH     = 0.70    # Metal1 and Metal3 pads under a via pair, along the track
+TRACK          = 0.38    # Metal2 tracks and Metal3 buses, under the 0.39 um wide-metal limit
+UNIT_GAP       = 0.60    # Activ to Activ between units
+BAR_NEAR       = 0.30    # gate bar to Activ
+BAR_HEIGHT     = 0.30
+TAP_WIDTH      = 1.00
+TAP_METAL      = 0.50
+NWELL_OVER     = 0.70    # NWell beyond the ntap ring, NW.e1 asks 0.62 under thick oxide
+THICKOX_OVER   = 0.90
+SPACE_M1       = 0.18
+CENTROID_LIMIT = 0.05    # um in x and in y
 
 PMOS, NMOS = "pmosHV", "nmosHV"
 
@@ -536,6 +536,7 @@ def build(out):
 
 
 def nearest(tracks, y):
+    """Each net's track nearest the row whose gate edge is at y."""
     chosen = {}
     for net, track, *_ in sorted(tracks, key=lambda entry: -abs(entry[1] - y)):
         chosen[net] = track
