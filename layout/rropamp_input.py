@@ -105,7 +105,10 @@ NMOS_UNITS = {
 # ============================================================================
 # Rows from the top of the cell. Each row is written left to right as its
 # units appear and is centred on x = 0. The gate edge is the Activ edge that
-# faces the gate bars; "down" rows have their gates below.
+# faces the gate bars; "down" rows have their gates below. XMT's three
+# fingers in each pair row sit two at one end and one at the other, swapped
+# between P1 and P2, and the end dummies take XMT's size so that both rows
+# are equally long.
 #
 # row: (units, gate edge y, gates, gate channel, strip channel, left to right)
 
@@ -254,12 +257,12 @@ class LayoutError(RuntimeError):
 # ============================================================================
 
 def unit_width(length, fingers):
-    """Activ width of a kit PCell of single-finger diffusions."""
+    """Activ width of the kit's PCell with this length and number of fingers."""
     return fingers * length + 0.68 + (fingers - 1) * 0.38
 
 
 def placement(rows=ROWS):
-    """Every unit of every row as (row, symbol, x of its left edge, gate edge y, gates)."""
+    """Every unit of every row as (row, unit, x of its left edge, gate edge y, gates)."""
     placed = []
     for name, (units, base, side, _, _, text) in rows.items():
         symbols = text.split()
