@@ -267,8 +267,8 @@ def placement(rows=ROWS):
     for name, (units, base, side, _, _, text) in rows.items():
         symbols = text.split()
         for end in (symbols[0], symbols[-1]):
-            if units[end][0] != "dummy":
-                raise LayoutError(f"row {name} does not end in a dummy")
+            if units[end][0] != "dummy" or len(set(units[end][5:])) != 1:
+                raise LayoutError(f"row {name} does not end in a dummy with every terminal on its rail")
         widths = [unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
         x = -(sum(widths) + UNIT_GAP * (len(widths) - 1)) / 2
         for symbol, width in zip(symbols, widths):
