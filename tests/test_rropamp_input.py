@@ -40,11 +40,11 @@ class CentroidTest(unittest.TestCase):
 
     def test_every_row_ends_in_dummies(self):
         for name, (units, _, _, _, _, text) in rropamp_input.ROWS.items():
-            symbols = text.split()
-            with self.subTest(row=name):
-                self.assertEqual(units[symbols[0]][0], "dummy")
-                self.assertEqual(units[symbols[-1]][0], "dummy")
-                self.assertEqual(units[symbols[0]][5:], ("VDD",) * 3 if name.startswith("P") else ("VSS",) * 3)
+            rail = "VDD" if name.startswith("P") else "VSS"
+            for end in (text.split()[0], text.split()[-1]):
+                with self.subTest(row=name, unit=end):
+                    self.assertEqual(units[end][0], "dummy")
+                    self.assertEqual(units[end][5:], (rail,) * 3)
 
     def test_swapped_units_stop_the_build(self):
         cases = [
