@@ -29,7 +29,9 @@ The figure below shows the five blocks and the nets between them. Each block is 
                                 +-----------------------------+
 ```
 
-The input stage is drawn by `layout/rropamp_input.py` from the kit's sg13_hv PCells; the other four blocks are schematic. In the NWell (top) the PMOS pair sits common-centroid in two rows, with the steering switch split evenly about the centre and the tail device's own fingers at the row ends, above the PMOS row of the two correction windows, interleaved about one centre. Inside the substrate ring (bottom) the NMOS pair sits common-centroid in two rows, above the interdigitated tail mirror with its odd finger at the centre and the NMOS row of the correction windows. Every row ends in dummies with gate, source and drain on their rail. The picture is made by `make plot` from the built GDS.
+The input stage is drawn by `layout/rropamp_input.py` from the kit's sg13_hv PCells; the other four blocks are schematic. The script lists each row left to right as its units appear, and every row ends in a dummy with gate, source and drain on its rail. In the NWell (top) the PMOS pair sits common-centroid in two rows of 16 two-finger units (ABBA above BAAB). Each row holds four units of the steering switch, two on each side of the pair, and three fingers of the tail device at its ends, two at one end and one at the other, swapped between the rows. The PMOS row of the two correction windows, interleaved about one centre, lies below them. Inside the substrate ring (bottom) the NMOS pair sits common-centroid in two rows, above the tail mirror folded into two rows and the NMOS row of the correction windows. The odd finger of the mirror's output device is drawn as two halves of 2 um, one in each mirror row, placed mirror-wise about the centre. The build computes the width-weighted centroid of every matched device from the placed instances, prints its offset from its pair's centre, and stops when one lies more than 0.05 um away or a row does not end in a dummy.
+
+In each channel the tail and switch tracks run nearest the row, then a rail track, then the two drain tracks. INP and INN have rail tracks and rail buses on both sides, and the tail nets have a bus on each side of the cell. Every connection from a device to its track and from a track to its bus has two vias. `make caps` prints the wiring capacitance of each matched pair of nets from the extracted netlist. The picture is made by `make plot` from the built GDS.
 
 ![Layout of the input stage](doc/rropamp_input_layout.png)
 
@@ -103,12 +105,13 @@ Other targets are listed below.
 | `make layout` | draws the input stage into `build/gds/rropamp_input.gds` |
 | `make rules` | the project's own check of two kit rules (LU.b and wide-metal space) on the built GDS |
 | `make plot` | redraws `doc/rropamp_input_layout.png` from the built GDS |
+| `make caps` | extracts the drawn input stage and prints the wiring capacitance of INP/INN, PFOLD1/PFOLD2 and NFOLD1/NFOLD2 and the ratio of each pair |
 | `make model` | compiles the Verilog-A model `model/rropamp.va` with OpenVAF |
 | `make thd` | follower THD of the transistors and the model at tt, and the model against frequency (`doc/thd.rst`) |
 | `make characterise` | the datasheet's step, input range, rejection and swing benches at the four corners |
 | `make overlap` | the lowest supply at which the input gm stays within its flatness limit, at tt |
 | `make curves` | the datasheet's curves, from the gm curve, open-loop and step benches |
-| `make datasheet` | the datasheet's generated tables, from the last sign-off run in `build/` |
+| `make datasheet` | the datasheet's generated tables, from the last sign-off, characterise and overlap runs in `build/` |
 | `make crossings` | each block's shortest bench at the supply, temperature and process crossings, outside CI (`doc/crossings.rst`) |
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
