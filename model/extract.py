@@ -1,28 +1,33 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# extract.py  Fit the Verilog-A model to the transistors
+# extract.py  Fit the Verilog-A model and judge it on the transistors
 # ---------------------------------------------------------------------------
 import argparse
 import cmath
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model"
 OSDI  = ROOT / "build" / "model" / "rropamp.osdi"
 TOP   = ROOT / "cells" / "rropamp.spice"
-SERVO = ROOT / "benches" / "servo.spice"
 
-GRID          = 21                              # gm points, 0 to VDD
-GM_FREQUENCY  = 1e6                             # gm read as |A| f here
-RAIL_GAPS     = [0.05, 0.1, 0.2, 0.35, 0.6, 0.9]  # output levels from each rail, V
-FP2_MAX       = 10e9                            # pole pair when none fits
+GRID          = 21          # gm points, 0 to VDD
+GM_FREQUENCY  = 1e6         # gm read as |A| f here
+LOAD_R        = 10e3        # load of every model deck, to VDD/2
+LOAD_C        = 10e-12
+FIT_TOP       = 0.5         # highest fitted frequency, share of the transistors' UGF
+FIT_SPAN      = 8           # fitted band, FIT_TOP over FIT_SPAN to FIT_TOP
+VDD_OVERLAP   = 1.725       # lowest supply with the pairs overlapping, make overlap at tt
+LEVELS        = 12          # output levels of the gain against level sweep
 THD_FREQUENCY = 10e3
-THD_AMPLITUDE = 1.3
-THD_PERIODS   = 2                               # analysed, after three settling periods
+THD_PERIODS   = 10          # analysed, after one settling period
+SWING_LIMIT   = 20          # model gap against the transistors', %
 TIMEOUT       = 1800
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -36,40 +41,245 @@ class ExtractError(Exception):
 
 
 # ============================================================================
+# Reading printouts and data files
+# ============================================================================
+
+def read_printed(text):
+    """Every 'name = value' line of a printout, the values of each name in order."""
+    printed = {}
+    for name, value in VALUE.findall(text):
+        printed.setdefault(name, []).append(float(value))
+    return printed
+
+
+def need(printed, name, count=1):
+    values = printed.get(name, [])
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise ExtractError(f"the simulation printed {len(values)} values of {name}, not {count} numbers")
+    return values if count > 1 else values[0]
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file with exactly this many numeric columns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ExtractError(f"no data file: {error}")
+    rows = []
+    for line in lines:
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ExtractError(f"{path}: unreadable line '{line[:60]}'") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise ExtractError(f"{path}: line '{line[:60]}' does not hold {columns} numbers")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ExtractError(f"{path} holds fewer than two rows")
+    return rows
+
+
+def read_response(path):
+    """Frequencies and complex values of a wrdata file of real and imaginary parts."""
+    rows = read_columns(path, 3)
+    frequencies = [row[0] for row in rows]
+    if any(later <= earlier or earlier <= 0 for earlier, later in zip(frequencies, frequencies[1:])):
+        raise ExtractError(f"{path}: frequencies do not rise")
+    return frequencies, [complex(row[1], row[2]) for row in rows]
+
+
+def read_waveform(path):
+    rows = read_columns(path, 2)
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+def value_at(frequencies, values, frequency):
+    """Response at a frequency of the sweep, interpolated in log frequency."""
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ExtractError(f"{frequency:g} Hz lies outside the sweep")
+    for index in range(1, len(frequencies)):
+        if frequencies[index] >= frequency:
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            share = (math.log(frequency) - low)/(high - low)
+            return values[index - 1] + share*(values[index] - values[index - 1])
+
+
+# ============================================================================
+# Judging
+# ============================================================================
+
+def unity_crossings(frequencies, values):
+    """Every frequency at which |A| passes 0 dB, either way, interpolated in log-log."""
+    crossings = []
+    for index in range(1, len(frequencies)):
+        before, after = abs(values[index - 1]), abs(values[index])
+        if (before >= 1) != (after >= 1) and before > 0 and after > 0:
+            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            share = -math.log(before)/(math.log(after) - math.log(before))
+            crossings.append(math.exp(low + share*(high - low)))
+    return crossings
+
+
+def ugf(frequencies, values):
+    """Unity-gain frequency, the first 0 dB crossing, and the number of crossings."""
+    if abs(values[0]) < 1:
+        raise ExtractError("the response starts below 0 dB")
+    crossings = unity_crossings(frequencies, values)
+    if not crossings:
+        raise ExtractError("the response never falls to 0 dB")
+    return crossings[0], len(crossings)
+
+
+def ugf_error_pct(transistor_hz, model_hz):
+    """Unsigned UGF difference of the model, in % of the transistors'."""
+    if not (transistor_hz > 0 and model_hz > 0):
+        raise ExtractError(f"no UGF to compare ({transistor_hz}, {model_hz})")
+    return 100*abs(model_hz - transistor_hz)/transistor_hz
+
+
+def compare_responses(transistor, model, limit_pct):
+    """UGF error of the model on the first crossing of each response, and whether it is met."""
+    transistor_hz, _ = ugf(*transistor)
+    model_hz, _ = ugf(*model)
+    error = ugf_error_pct(transistor_hz, model_hz)
+    return error, error <= limit_pct
+
+
+def worst(values):
+    if not values:
+        raise ExtractError("no values to take the worst of")
+    return max(values)
+
+
+def gap_error_pct(transistor_v, model_v):
+    if transistor_v <= 0:
+        raise ExtractError(f"a transistor swing gap of {transistor_v} V cannot be compared")
+    return 100*abs(model_v - transistor_v)/transistor_v
+
+
+def thd_plus_noise_dbc(times, values, frequency, periods=THD_PERIODS):
+    """Energy of all but the fundamental and DC over the last whole periods, against the fundamental."""
+    if len(times) != len(values) or len(times) < 3:
+        raise ExtractError("the waveform is too short")
+    step = (times[-1] - times[0])/(len(times) - 1)
+    if step <= 0 or any(abs((later - earlier) - step) > 1e-3*step
+                        for earlier, later in zip(times, times[1:])):
+        raise ExtractError("the waveform is not uniformly sampled")
+    exact = periods/frequency/step
+    count = round(exact)
+    if abs(exact - count) > 1e-3:
+        raise ExtractError(f"the sample step {step:.4g} s does not divide the period of {frequency} Hz")
+    if count < 40*periods or count > len(values):
+        raise ExtractError(f"the waveform holds fewer than {periods} periods of {frequency} Hz")
+
+    window = values[-count:]
+    turn = 2*math.pi*periods/count
+    mean = sum(window)/count
+    cosine = 2/count*sum(value*math.cos(turn*index) for index, value in enumerate(window))
+    sine = 2/count*sum(value*math.sin(turn*index) for index, value in enumerate(window))
+    fundamental = math.hypot(cosine, sine)
+    if fundamental == 0:
+        raise ExtractError("the waveform has no fundamental")
+    residue = sum((value - mean - cosine*math.cos(turn*index) - sine*math.sin(turn*index))**2
+                  for index, value in enumerate(window))/count
+    return 10*math.log10(max(residue, 1e-24*fundamental**2)/(fundamental**2/2))
+
+
+# ============================================================================
 # Fits
 # ============================================================================
 
-def pair_response(frequency, fp2, qp2):
-    """Gain of the non-dominant pole pair 1/(1 + s/(q w2) + s^2/w2^2)."""
+def load_impedance(frequency):
+    return 1/(1/LOAD_R + 2j*math.pi*frequency*LOAD_C)
+
+
+def pair_response(frequency, fp2, qp2, fz):
+    """Non-dominant poles and zero (1 + s/wz)/(1 + s/(q w2) + s^2/w2^2)."""
     ratio = frequency/fp2
-    return 1/complex(1 - ratio**2, ratio/qp2)
+    return complex(1, frequency/fz)/complex(1 - ratio**2, ratio/qp2)
 
 
-def pair_from_response(ugf_hz, phase_deg, reading_hz):
-    """Pole pair that gives the open-loop phase at the UGF and the rise of |A| f from GM_FREQUENCY to it.
+def solve(matrix, vector):
+    """Linear equations by Gauss elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if rows[pivot][column] == 0:
+            raise ExtractError("the fit equations are singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column]/rows[column][column]
+            rows[row] = [value - factor*lead for value, lead in zip(rows[row], rows[column])]
+    solution = [0.0]*size
+    for row in reversed(range(size)):
+        solution[row] = (rows[row][size] - sum(rows[row][column]*solution[column]
+                                               for column in range(row + 1, size)))/rows[row][row]
+    return solution
 
-    The dominant pole lies far below GM_FREQUENCY, so |A| f is the gain-bandwidth times the pair's
-    gain. Returns None where no pair fits: phase lead, or |A| f falling faster than any pair allows.
+
+def least_squares(rows, targets):
+    size = len(rows[0])
+    normal = [[sum(row[i]*row[j] for row in rows) for j in range(size)] for i in range(size)]
+    right = [sum(row[i]*target for row, target in zip(rows, targets)) for i in range(size)]
+    return solve(normal, right)
+
+
+def fit_pair(frequencies, response, gain, reading_hz, top_hz):
+    """Pole pair and zero from the open-loop response between top_hz/FIT_SPAN and top_hz.
+
+    The model's response into the fitted load is gain/(1 + s/wd) times (1 + s tz)/(1 + s b + s^2 c),
+    so with the dominant pole taken out its inverse is linear in tz, b and c. Returns fp2, qp2, fz
+    and the gain-bandwidth at mid-supply.
     """
-    if not (ugf_hz > GM_FREQUENCY and reading_hz > 0 and math.isfinite(phase_deg)):
-        raise ExtractError(f"no pole pair from UGF {ugf_hz} Hz, phase {phase_deg} deg, |A| f {reading_hz} Hz")
-    excess = math.radians(-phase_deg - 90.0)
-    if not 0 < excess < math.pi:
-        return None
-    fp2, qp2 = FP2_MAX, 0.5
-    for _ in range(20):
-        rise = ugf_hz/reading_hz*abs(pair_response(GM_FREQUENCY, fp2, qp2))
-        real, imaginary = math.cos(excess)/rise, math.sin(excess)/rise
-        if real >= 1:
-            return None
-        ratio = math.sqrt(1 - real)
-        fp2, qp2 = ugf_hz/ratio, ratio/imaginary
-    return fp2, qp2
+    points = [(frequency, value) for frequency, value in zip(frequencies, response)
+              if top_hz/FIT_SPAN <= frequency <= top_hz]
+    if len(points) < 6:
+        raise ExtractError(f"fewer than six points of the response lie below {top_hz/1e6:.4g} MHz")
+    if not (gain > 1 and reading_hz > 0):
+        raise ExtractError(f"no pair from a gain of {gain} and |A| f of {reading_hz} Hz")
+
+    gbw = reading_hz
+    for _ in range(4):
+        corner = gbw/gain
+        rows, targets = [], []
+        for frequency, value in points:
+            s = 2j*math.pi*frequency
+            inverse = gain/(value*complex(1, frequency/corner))
+            weight = 1/abs(s)
+            columns = [s*weight, s*s*weight, -s*inverse*weight]
+            target = (inverse - 1)*weight
+            rows += [[column.real for column in columns], [column.imag for column in columns]]
+            targets += [target.real, target.imag]
+        b, c, tz = least_squares(rows, targets)
+        if not (b > 0 and c > 0 and math.isfinite(tz)):
+            raise ExtractError(f"no stable pole pair fits the response below {top_hz/1e6:.4g} MHz "
+                               f"(s term {b:.4g} s, s^2 term {c:.4g} s^2)")
+        fp2 = 1/(2*math.pi*math.sqrt(c))
+        qp2 = math.sqrt(c)/b
+        fz = 1/(2*math.pi*tz) if tz != 0 else math.inf
+        gbw = gbw_parameter(reading_hz, fp2, qp2, fz)
+    return fp2, qp2, fz, gbw
 
 
-def gbw_parameter(reading_hz, fp2, qp2):
+def gbw_parameter(reading_hz, fp2, qp2, fz):
     """Gain-bandwidth whose model reads reading_hz as |A| f at GM_FREQUENCY."""
-    return reading_hz/abs(pair_response(GM_FREQUENCY, fp2, qp2))
+    return reading_hz/abs(pair_response(GM_FREQUENCY, fp2, qp2, fz))
+
+
+def output_resistance(frequencies, impedance, top_hz):
+    """Median open-loop output resistance of the amplifier alone, load taken out, below top_hz."""
+    band = [1/(1/value - 1/load_impedance(frequency)) for frequency, value in zip(frequencies, impedance)
+            if top_hz/FIT_SPAN <= frequency <= top_hz and value != 0]
+    if len(band) < 3:
+        raise ExtractError(f"fewer than three output impedance points lie below {top_hz/1e6:.4g} MHz")
+    resistance = statistics.median(abs(value) for value in band)
+    if not resistance > 0:
+        raise ExtractError("the output impedance is not positive")
+    return resistance
 
 
 def relative_gain_db(distance, gap, knee, middle):
@@ -81,52 +291,40 @@ def relative_gain_db(distance, gap, knee, middle):
     return 20*(knee + 1)/knee*math.log10(1 - share**knee)
 
 
-def fit_limit(distances, gains_db, middle):
-    """Gap to the rail and knee sharpness that best give the gain drop on one side."""
+def gap_parameter(target, knee, middle, gain, gbw_ratio, slew_volts):
+    """Gap parameter at which the model follower stops target volts from its rail.
+
+    At the rail the follower's input error equals the gap, so the first stage carries
+    gm tanh(ratio target/slew_volts) and the share of its load is set by the DC gain. gbw_ratio is
+    the gain-bandwidth at the rail's common mode against mid-supply, slew_volts the slew current
+    over the mid-supply gm.
+    """
+    if not (0 < target < middle and knee >= 1 and gain > 1 and gbw_ratio > 0 and slew_volts > 0):
+        raise ExtractError(f"no gap parameter for a follower gap of {target} V")
+    level = middle - target
+    share = level/(gain*slew_volts*math.tanh(gbw_ratio*target/slew_volts))
+    if not 0 < share < 1:
+        raise ExtractError(f"a follower gap of {target} V needs a gain share of {share:.4g}")
+    room = share**(knee/(knee + 1))
+    return middle - level/(1 - room)**(1/knee)
+
+
+def fit_knee(distances, gains_db, gap, middle):
+    """Knee sharpness that best gives the gain drop on one side, the gap held."""
     if len(distances) != len(gains_db) or len(distances) < 2:
         raise ExtractError("an output limit needs two or more levels")
-    if not all(math.isfinite(value) for value in list(distances) + list(gains_db)):
-        raise ExtractError("an output level or gain is not a number")
-    room = middle - max(abs(distance) for distance in distances)
-    if room <= 0:
-        raise ExtractError("an output level lies beyond the rail")
+    if not all(math.isfinite(value) for value in list(distances) + list(gains_db) + [gap]):
+        raise ExtractError("an output level, gain or gap is not a number")
+    if not 0 < gap < middle - max(abs(distance) for distance in distances):
+        raise ExtractError(f"a gap of {gap} V leaves an output level beyond the rail")
     best = None
-    for gap_step in range(200):
-        gap = room*(1e-4)**(1 - gap_step/199)*0.999
-        for knee_step in range(120):
-            knee = 100**(knee_step/119)
-            cost = sum((relative_gain_db(distance, gap, knee, middle) - gain)**2
-                       for distance, gain in zip(distances, gains_db))
-            if best is None or cost < best[0]:
-                best = (cost, gap, knee)
-    return best[1], best[2]
-
-
-def thd_dbc(times, values, frequency, periods=THD_PERIODS, harmonics=9):
-    """THD over the last whole periods of a uniformly sampled waveform."""
-    if len(times) != len(values) or len(times) < 3:
-        raise ExtractError("the waveform is too short")
-    if not all(math.isfinite(value) for value in list(times) + list(values)):
-        raise ExtractError("the waveform holds a value that is not a number")
-    step = (times[-1] - times[0])/(len(times) - 1)
-    if step <= 0 or any(abs((later - earlier) - step) > 1e-3*step
-                        for earlier, later in zip(times, times[1:])):
-        raise ExtractError("the waveform is not uniformly sampled")
-    exact = periods/frequency/step
-    count = round(exact)
-    if abs(exact - count) > 1e-3:
-        raise ExtractError(f"the sample step {step:.4g} s does not divide the period of {frequency} Hz")
-    if count < 20*harmonics or count > len(values):
-        raise ExtractError(f"the waveform holds fewer than {periods} periods of {frequency} Hz")
-    window = values[-count:]
-    spectrum = []
-    for harmonic in range(1, harmonics + 1):
-        turn = -2j*math.pi*harmonic*periods/count
-        spectrum.append(abs(sum(value*cmath.exp(turn*index) for index, value in enumerate(window))))
-    if spectrum[0] == 0:
-        raise ExtractError("the waveform has no fundamental")
-    distortion = math.sqrt(sum(amplitude**2 for amplitude in spectrum[1:]))
-    return 20*math.log10(max(distortion, 1e-12*spectrum[0])/spectrum[0])
+    for step in range(1000):
+        knee = 100**(step/999)
+        cost = sum((relative_gain_db(distance, gap, knee, middle) - gain)**2
+                   for distance, gain in zip(distances, gains_db))
+        if best is None or cost < best[0]:
+            best = (cost, knee)
+    return best[1]
 
 
 # ============================================================================
@@ -145,212 +343,190 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(folder, name, text):
-    """Run one deck in folder; its printed 'name = value' lines by name."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
+def simulate(folder, deck):
+    """Run a deck of model/ in folder, where dut.spice defines the amplifier; its printout."""
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", str(DECKS / deck)], cwd=folder, capture_output=True,
                               text=True, timeout=TIMEOUT)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise ExtractError(f"ngspice did not finish {name}: {error}")
+        raise ExtractError(f"ngspice did not finish {deck}: {error}")
     log = done.stdout + done.stderr
+    name = Path(deck).stem
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or FAILED.search(log):
-        raise ExtractError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return {key: float(value) for key, value in VALUE.findall(done.stdout)}
+        raise ExtractError(f"ngspice failed on {deck}, see {folder / (name + '.log')}")
+    return read_printed(done.stdout)
 
 
-def need(values, *names):
-    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
-    if missing:
-        raise ExtractError(f"the simulation printed no {', '.join(missing)}")
-    return [values[name] for name in names]
-
-
-def transistors():
-    """Header, netlist of the leaf blocks as signoff gives them, and the top level."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+def transistor_netlist(header, netlist):
     top = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
-    return f".include {header}\n.include {netlist}\n" + "\n".join(top) + f"\n.include {SERVO}\n"
-
-
-def open_loop(dut, vdd, common, output):
-    return f"""VSUP    VDD  0    {vdd}
-VMID    MID  0    {vdd/2}
-VSRC    SRC  0    DC {common} AC 1
-RSRC    SRC  INP  1k
-{dut}
-XSERVO  OUT  INN  servo offset={output - common}
-RLOAD   OUT  MID  10k
-CLOAD   OUT  0    10p
-"""
-
-
-def bode_control():
-    return """op
-let idd_ua = -1e6*i(vsup)
-let out_v  = v(out)
-print idd_ua out_v
-ac dec 40 0.1 1G
-meas ac gain_db find vdb(out) at=1
-meas ac gain_gm_db find vdb(out) at=1e6
-meas ac ugf_hz when vdb(out)=0
-let phase_deg = 180/pi*cph(v(out))
-meas ac phase_ugf_deg find phase_deg when vdb(out)=0
-"""
-
-
-def gm_deck(vdd):
-    lines = [f"* gm grid at {GRID} common modes", transistors(),
-             open_loop("XDUT    VDD  0    INP  INN  OUT  rropamp", vdd, vdd/2, vdd/2), ".control"]
-    for index in range(GRID):
-        common = vdd*index/(GRID - 1)
-        lines += [f"alter vsrc dc = {common}",
-                  f"alter v.xservo.vservo dc = {vdd/2 - common}",
-                  f"ac lin 1 {GM_FREQUENCY} {GM_FREQUENCY}",
-                  f"let gbw{index:02d} = abs(v(out))*{GM_FREQUENCY}",
-                  f"print gbw{index:02d}",
-                  "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def levels_deck(vdd, outputs):
-    lines = ["* open-loop gain at several output levels", transistors(),
-             open_loop("XDUT    VDD  0    INP  INN  OUT  rropamp", vdd, vdd/2, vdd/2), ".control"]
-    for index, output in enumerate(outputs):
-        lines += [f"alter v.xservo.vservo dc = {output - vdd/2}",
-                  "op",
-                  f"let level{index:02d} = v(out)",
-                  f"print level{index:02d}",
-                  "ac lin 1 1 1",
-                  f"let gain{index:02d} = vdb(out)",
-                  f"print gain{index:02d}",
-                  "destroy all"]
-    return "\n".join(lines + [".endc", ".end", ""])
+    return f".include {header}\n.include {netlist}\n" + "\n".join(top) + "\n"
 
 
 def model_card(parameters):
-    pairs = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    pairs = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
     return f".model rropamp_fit rropamp {pairs}\n"
 
 
-def model_bode_deck(vdd, parameters):
-    return ("* model open loop\n" + model_card(parameters) + f".include {SERVO}\n"
-            + open_loop("NDUT    VDD  0    INP  INN  OUT  rropamp_fit", vdd, vdd/2, vdd/2)
-            + ".control\n" + bode_control() + ".endc\n.end\n")
+def model_netlist(header, parameters):
+    return (f".include {header}\n" + model_card(parameters)
+            + ".subckt rropamp VDD VSS INP INN OUT\n"
+            + "NDUT    VDD  VSS  INP  INN  OUT  rropamp_fit\n"
+            + ".ends rropamp\n")
 
 
-def follower_deck(vdd, dut, cards, waveform, frequency=THD_FREQUENCY):
-    period = 1/frequency
-    stop = (3 + THD_PERIODS)*period
-    step = period/2000
-    return f"""* follower, {2*THD_AMPLITUDE} Vpp at {frequency:g} Hz
-{cards}
-VSUP    VDD  0    {vdd}
-VMID    MID  0    {vdd/2}
-VSRC    SRC  0    SIN({vdd/2} {THD_AMPLITUDE} {frequency})
-RSRC    SRC  INP  1k
-{dut}
-RLOAD   OUT  MID  10k
-CLOAD   OUT  0    10p
-.control
-tran {step} {stop} 0 {step}
-linearize v(out)
-wrdata {waveform} v(out)
-.endc
-.end
-"""
-
-
-def read_waveform(path):
-    times, values = [], []
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise ExtractError(f"no waveform: {error}")
-    for line in lines:
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            time, value = float(fields[0]), float(fields[1])
-        except (IndexError, ValueError):
-            raise ExtractError(f"{path}: unreadable line '{line[:60]}'")
-        times.append(time)
-        values.append(value)
-    return times, values
+def workspace(folder, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "dut.spice").write_text(netlist)
+    return folder
 
 
 # ============================================================================
 # Model bench
 # ============================================================================
 
-def fit(folder, vdd):
-    """The model's parameters from the transistors at this corner."""
+def fit(folder, vdd, thd=False):
+    """Transistor figures at this corner and the model parameters fitted from them."""
     middle = vdd/2
-    bode = simulate(folder, "transistor_bode", "* transistors open loop\n" + transistors()
-                    + open_loop("XDUT    VDD  0    INP  INN  OUT  rropamp", vdd, middle, middle)
-                    + ".control\n" + bode_control() + ".endc\n.end\n")
-    gain, ugf, phase, idd, gain_reading = need(bode, "gain_db", "ugf_hz", "phase_ugf_deg", "idd_ua", "gain_gm_db")
-    pair = pair_from_response(ugf, phase, 10**(gain_reading/20)*GM_FREQUENCY)
-    fitted = pair is not None
-    fp2, qp2 = pair if fitted else (FP2_MAX, 0.5)
+    loop = simulate(folder, "openloop.sp")
+    step = simulate(folder, "step.sp")
+    swing = simulate(folder, "swing.sp")
+    figures = {
+        "grid": need(loop, "grid_hz", GRID),
+        "levels": need(loop, "level_v", LEVELS),
+        "level_gains": need(loop, "level_gain_db", LEVELS),
+        "idd_ua": need(loop, "idd_ua"),
+        "slew_rise": need(step, "slew_rise_v_per_us"),
+        "slew_fall": need(step, "slew_fall_v_per_us"),
+        "gap_low": need(swing, "low_v"),
+        "gap_high": need(swing, "high_gap_v"),
+    }
+    for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
+        figures[name] = need(swing, name)
+    for side in ("low", "mid", "high"):
+        figures[side] = read_response(folder / f"response_{side}.txt")
+    figures["impedance"] = read_response(folder / "impedance.txt")
 
-    grid = need(simulate(folder, "transistor_gm", gm_deck(vdd)), *[f"gbw{index:02d}" for index in range(GRID)])
+    frequencies, response = figures["mid"]
+    gain = abs(value_at(frequencies, response, 1.0))
+    figures["ugf"], figures["crossings"] = ugf(frequencies, response)
+    top = FIT_TOP*figures["ugf"]
+    rout = output_resistance(*figures["impedance"], top)
+    fp2, qp2, fz, gbw = fit_pair(frequencies, response, gain, figures["grid"][GRID//2], top)
+    grid = [gbw_parameter(reading, fp2, qp2, fz) for reading in figures["grid"]]
 
-    outputs = [gap for gap in RAIL_GAPS] + [vdd - gap for gap in RAIL_GAPS]
-    levels = simulate(folder, "transistor_levels", levels_deck(vdd, outputs + [middle]))
-    held = need(levels, *[f"level{index:02d}" for index in range(len(outputs) + 1)])
-    gains = need(levels, *[f"gain{index:02d}" for index in range(len(outputs) + 1)])
-    for wanted, got in zip(outputs + [middle], held):
-        if abs(wanted - got) > 0.01:
-            raise ExtractError(f"the servo held the output at {got:.4f} V, not {wanted:.4f} V")
-    low = [(level - middle, level_gain - gains[-1]) for level, level_gain in zip(held, gains) if level < middle]
-    high = [(level - middle, level_gain - gains[-1]) for level, level_gain in zip(held, gains) if level > middle]
-    gap_low, knee_low = fit_limit(*zip(*low), middle)
-    gap_high, knee_high = fit_limit(*zip(*high), middle)
+    # Knee from the gain against output level, gap from the follower at the rail
+    gain_db = 20*math.log10(gain)
+    sides = {"low": (grid[0], figures["slew_fall"]), "high": (grid[-1], figures["slew_rise"])}
+    limits = {}
+    for side, (rail_gbw, slew) in sides.items():
+        target = figures[f"gap_{side}"]
+        levels = [(level - middle, level_gain - gain_db) for level, level_gain
+                  in zip(figures["levels"], figures["level_gains"]) if (level < middle) == (side == "low")]
+        gap = target
+        for _ in range(4):
+            knee = fit_knee(*zip(*levels), gap, middle)
+            gap = gap_parameter(target, knee, middle, gain, rail_gbw/grid[GRID//2], slew*1e6/(2*math.pi*gbw))
+        limits[side] = (gap, fit_knee(*zip(*levels), gap, middle))
 
-    parameters = {f"gbw{index:02d}": gbw_parameter(reading, fp2, qp2) for index, reading in enumerate(grid)}
-    parameters.update(gain_db=gain, fp2=fp2, qp2=qp2, gap_low=gap_low, gap_high=gap_high,
-                      knee_low=knee_low, knee_high=knee_high, idd=idd*1e-6)
-    return parameters, ugf, fitted
+    parameters = {f"gbw{index:02d}": value for index, value in enumerate(grid)}
+    parameters.update(gain_db=gain_db, fp2=fp2, qp2=qp2, fz=fz,
+                      slew_rise=figures["slew_rise"]*1e6, slew_fall=figures["slew_fall"]*1e6,
+                      gap_low=limits["low"][0], gap_high=limits["high"][0],
+                      knee_low=limits["low"][1], knee_high=limits["high"][1],
+                      rout=rout, load_r=LOAD_R, load_c=LOAD_C,
+                      idd=figures["idd_ua"]*1e-6, vdd_overlap=VDD_OVERLAP)
+    figures["top"] = top
+    if thd:
+        simulate(folder, "follower.sp")
+        figures["thd"] = thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY)
+    return parameters, figures
+
+
+def judge(folder):
+    """Model figures from the same decks."""
+    loop = simulate(folder, "openloop.sp")
+    step = simulate(folder, "step.sp")
+    swing = simulate(folder, "swing.sp")
+    simulate(folder, "follower.sp")
+    figures = {side: read_response(folder / f"response_{side}.txt") for side in ("low", "mid", "high")}
+    figures.update(
+        slew_rise=need(step, "slew_rise_v_per_us"), slew_fall=need(step, "slew_fall_v_per_us"),
+        gap_low=need(swing, "low_v"), gap_high=need(swing, "high_gap_v"),
+        idd_ua=need(loop, "idd_ua"),
+        thd=thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY))
+    for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
+        figures[name] = need(swing, name)
+    return figures
+
+
+def report(parameters, transistors, model, corner):
+    lines = [f"{name} = {value:.6g}" for name, value in parameters.items()]
+    lines.append(f"fit_top_mhz = {transistors['top']/1e6:.6g}")
+
+    errors = {}
+    for side in ("low", "mid", "high"):
+        transistor_hz, transistor_count = ugf(*transistors[side])
+        model_hz, model_count = ugf(*model[side])
+        errors[side] = ugf_error_pct(transistor_hz, model_hz)
+        lines += [f"ugf_{side}_transistor_mhz = {transistor_hz/1e6:.6g}",
+                  f"ugf_{side}_model_mhz = {model_hz/1e6:.6g}",
+                  f"ugf_{side}_error_pct = {errors[side]:.6g}",
+                  f"crossings_{side}_transistor = {transistor_count}",
+                  f"crossings_{side}_model = {model_count}"]
+    frequencies, response = model["mid"]
+    phase = math.degrees(cmath.phase(value_at(frequencies, response, transistors["ugf"])))
+    lines += [f"phase_model_at_transistor_ugf_deg = {phase:.6g}",
+              f"gbw_transistor_mhz = {transistors['grid'][GRID//2]/1e6:.6g}",
+              f"ugf_transistor_mhz = {transistors['ugf']/1e6:.6g}",
+              f"ugf_model_mhz = {ugf(*model['mid'])[0]/1e6:.6g}",
+              f"ugf_error_pct = {errors['mid']:.6g}",
+              f"ugf_sides_error_pct = {worst([errors['low'], errors['high']]):.6g}"]
+
+    for name in ("gap_low", "gap_high"):
+        lines += [f"{name}_transistor_mv = {1e3*transistors[name]:.6g}",
+                  f"{name}_model_mv = {1e3*model[name]:.6g}"]
+    lines.append(f"gap_error_pct = {worst([gap_error_pct(transistors[name], model[name]) for name in ('gap_low', 'gap_high')]):.6g}")
+    for name in ("slew_rise", "slew_fall"):
+        lines += [f"{name}_transistor_v_per_us = {transistors[name]:.6g}",
+                  f"{name}_model_v_per_us = {model[name]:.6g}"]
+    for name in ("idd_ua", "idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
+        stem = name.removesuffix("_ua")
+        lines += [f"{stem}_transistor_ua = {transistors[name]:.6g}", f"{stem}_model_ua = {model[name]:.6g}"]
+    lines.append(f"thd_dbc = {model['thd']:.6g}")
+    if "thd" in transistors:
+        lines += [f"thd_transistor_dbc = {transistors['thd']:.6g}",
+                  f"thd_difference_db = {model['thd'] - transistors['thd']:.6g}"]
+    return lines
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description="fit the Verilog-A model to the transistors at one corner")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
     options = parser.parse_args(argv)
     if not options.folder or options.vdd is None:
         print("extract: no run folder or supply (SIGNOFF_DIR, SIGNOFF_VDD)", file=sys.stderr)
         return 2
     folder = Path(options.folder)
-    folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        spiceinit(folder)
-        parameters, ugf, fitted = fit(folder, options.vdd)
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+        circuit = workspace(folder / "transistors", transistor_netlist(header, netlist))
+        parameters, transistors = fit(circuit, options.vdd, thd=options.corner == "tt")
         (folder / "rropamp_fit.spice").write_text(model_card(parameters))
-
-        model = simulate(folder, "model_bode", model_bode_deck(options.vdd, parameters))
-        model_ugf, = need(model, "ugf_hz")
-        simulate(folder, "model_follower", follower_deck(
-            options.vdd, "NDUT    VDD  0    INP  OUT  OUT  rropamp_fit", model_card(parameters), "follower.txt"))
-        distortion = thd_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY)
+        behaviour = workspace(folder / "model", model_netlist(header, parameters))
+        model = judge(behaviour)
+        lines = report(parameters, transistors, model, options.corner)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
 
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
-    print(f"pair_fitted = {int(fitted)}")
-    print(f"ugf_transistor_mhz = {ugf/1e6:.6g}")
-    print(f"ugf_model_mhz = {model_ugf/1e6:.6g}")
-    print(f"ugf_error_pct = {100*abs(model_ugf - ugf)/ugf:.6g}")
-    print(f"thd_dbc = {distortion:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -1,6 +1,10 @@
 // ---------------------------------------------------------------------------
 // rropamp.va  Behavioural model of the rail-to-rail op-amp
 // ---------------------------------------------------------------------------
+// The card is fitted and judged with the load of the datasheet, 10 kOhm to
+// VDD/2 and 10 pF (load_r, load_c), and holds for that load only; no other
+// load was run. Another load moves the response as a source of rout would,
+// against the fitted load.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -15,44 +19,50 @@ module rropamp(VDD, VSS, INP, INN, OUT);
     // ========================================================================
     // Parameters
     // ========================================================================
-    // Gain-bandwidth gm/(2 pi Cc) at common mode x = k/20 of the supply
-    parameter real gbw00 = 15e6 from (0:inf);
-    parameter real gbw01 = 15e6 from (0:inf);
-    parameter real gbw02 = 15e6 from (0:inf);
-    parameter real gbw03 = 15e6 from (0:inf);
-    parameter real gbw04 = 15e6 from (0:inf);
-    parameter real gbw05 = 15e6 from (0:inf);
-    parameter real gbw06 = 15e6 from (0:inf);
-    parameter real gbw07 = 15e6 from (0:inf);
-    parameter real gbw08 = 15e6 from (0:inf);
-    parameter real gbw09 = 15e6 from (0:inf);
-    parameter real gbw10 = 15e6 from (0:inf);
-    parameter real gbw11 = 15e6 from (0:inf);
-    parameter real gbw12 = 15e6 from (0:inf);
-    parameter real gbw13 = 15e6 from (0:inf);
-    parameter real gbw14 = 15e6 from (0:inf);
-    parameter real gbw15 = 15e6 from (0:inf);
-    parameter real gbw16 = 15e6 from (0:inf);
-    parameter real gbw17 = 15e6 from (0:inf);
-    parameter real gbw18 = 15e6 from (0:inf);
-    parameter real gbw19 = 15e6 from (0:inf);
-    parameter real gbw20 = 15e6 from (0:inf);
+    // Gain-bandwidth gm/(2 pi Cc) at common mode x = k/20 of the supply, Hz
+    parameter real gbw00       = 15e6   from (0:inf);
+    parameter real gbw01       = 15e6   from (0:inf);
+    parameter real gbw02       = 15e6   from (0:inf);
+    parameter real gbw03       = 15e6   from (0:inf);
+    parameter real gbw04       = 15e6   from (0:inf);
+    parameter real gbw05       = 15e6   from (0:inf);
+    parameter real gbw06       = 15e6   from (0:inf);
+    parameter real gbw07       = 15e6   from (0:inf);
+    parameter real gbw08       = 15e6   from (0:inf);
+    parameter real gbw09       = 15e6   from (0:inf);
+    parameter real gbw10       = 15e6   from (0:inf);
+    parameter real gbw11       = 15e6   from (0:inf);
+    parameter real gbw12       = 15e6   from (0:inf);
+    parameter real gbw13       = 15e6   from (0:inf);
+    parameter real gbw14       = 15e6   from (0:inf);
+    parameter real gbw15       = 15e6   from (0:inf);
+    parameter real gbw16       = 15e6   from (0:inf);
+    parameter real gbw17       = 15e6   from (0:inf);
+    parameter real gbw18       = 15e6   from (0:inf);
+    parameter real gbw19       = 15e6   from (0:inf);
+    parameter real gbw20       = 15e6   from (0:inf);
 
-    parameter real gain_db   = 100    from (0:200);    // DC gain, common mode and output at mid-supply
-    parameter real fp2       = 50e6   from (0:inf);    // non-dominant pole pair, natural frequency, Hz
-    parameter real qp2       = 0.5    from (0:inf);    // non-dominant pole pair, quality factor
-    parameter real vlin      = 0.075  from (0:inf);    // input range before slewing, V; 6.8 V/us at tt
-    parameter real gap_low   = 0.01   from (0:inf);    // closest approach of OUT to VSS, V
-    parameter real gap_high  = 0.01   from (0:inf);    // closest approach of OUT to VDD, V
-    parameter real knee_low  = 8      from [1:100];    // sharpness of the lower output limit
-    parameter real knee_high = 8      from [1:100];    // sharpness of the upper output limit
-    parameter real rout      = 10     from (0:inf);    // output resistance inside the loop, Ohm
-    parameter real idd       = 430e-6 from [0:inf);    // quiescent supply current, A
+    parameter real gain_db     = 100    from (0:200);   // DC gain, common mode and output at mid-supply
+    parameter real fp2         = 50e6   from (0:inf);   // non-dominant pole pair, natural frequency, Hz
+    parameter real qp2         = 0.5    from (0:inf);   // non-dominant pole pair, quality factor
+    parameter real fz          = 1e15;                  // zero with the pair, Hz, negative in the right half-plane
+    parameter real slew_rise   = 6e6    from (0:inf);   // rising output slew, V/s
+    parameter real slew_fall   = 6e6    from (0:inf);   // falling output slew, V/s
+    parameter real gap_low     = 0.01   from (0:inf);   // closest approach of OUT to VSS, V
+    parameter real gap_high    = 0.01   from (0:inf);   // closest approach of OUT to VDD, V
+    parameter real knee_low    = 8      from [1:100];   // sharpness of the lower output limit
+    parameter real knee_high   = 8      from [1:100];   // sharpness of the upper output limit
+    parameter real rout        = 100    from (0:inf);   // open-loop output resistance, Ohm
+    parameter real load_r      = 10e3   from (0:inf);   // load fitted with, to mid-supply, Ohm
+    parameter real load_c      = 10e-12 from [0:inf);   // load fitted with, to VSS, F
+    parameter real idd         = 430e-6 from [0:inf);   // quiescent supply current, A
+    parameter real vdd_overlap = 1.725  from (0:inf);   // lowest supply at which the pairs overlap, V
 
     // Miller capacitance of the first stage, normalised
     localparam real cc = 1e-12;
 
-    real supply, middle, x, gbw, gm, r1, half, knee, room, share;
+    real supply, middle, x, gbw, gm, r1, alive, drive_current, limit, half, knee, room, share;
+    real drive, current, sourced;
 
     analog begin
 
@@ -68,7 +78,17 @@ module rropamp(VDD, VSS, INP, INN, OUT);
             + gbw12*`HAT(12) + gbw13*`HAT(13) + gbw14*`HAT(14) + gbw15*`HAT(15)
             + gbw16*`HAT(16) + gbw17*`HAT(17) + gbw18*`HAT(18) + gbw19*`HAT(19)
             + gbw20*`HAT(20);
-        gm = `M_TWO_PI*gbw*cc;
+
+        // No gain below the supply at which both pairs still conduct, so a
+        // card fitted at any corner serves the whole supply range above it
+        alive = 0.5*(1 + tanh((supply - vdd_overlap)/0.01));
+        gm = `M_TWO_PI*gbw*cc*alive;
+
+        // Input current into the Miller capacitance, saturating at the slew
+        // current of each direction
+        drive_current = gm*V(INP, INN);
+        limit = drive_current >= 0 ? slew_rise*cc : slew_fall*cc;
+        drive_current = limit*tanh(drive_current/limit);
 
         // DC gain against output level, (1 - |u|^n)^(1 + 1/n) with u the share
         // of the room to the rail, floored smoothly beyond the rail
@@ -81,17 +101,28 @@ module rropamp(VDD, VSS, INP, INN, OUT);
         room = (room + sqrt(room*room + 1e-8))/2;
         share = pow(room, (knee + 1)/knee) + 1e-7;
 
-        // First stage: gm into the Miller capacitance and a load r1/share, so the
-        // DC gain falls as the output nears a rail while the gain-bandwidth holds
+        // First stage: the load r1/share falls as the output nears a rail,
+        // so the DC gain falls there while the gain-bandwidth holds
         r1 = pow(10, gain_db/20)/(`M_TWO_PI*gbw10*cc);
-        I(first) <+ -gm*vlin*tanh(V(INP, INN)/vlin) + V(first)/(r1*share) + cc*ddt(V(first));
+        I(first) <+ -drive_current + V(first)/(r1*share) + cc*ddt(V(first));
 
-        // Non-dominant pole pair: V(second)(1 + s/(q w2) + s^2/w2^2) = V(first),
+        // Non-dominant pole pair and zero:
+        // V(second)(1 + s/(q w2) + s^2/w2^2) = V(first)(1 + s/wz),
         // with V(slope) = dV(second)/dt / w2
         I(slope)  <+ V(slope) - ddt(V(second))/(`M_TWO_PI*fp2);
-        I(second) <+ V(second) + V(slope)/qp2 + ddt(V(slope))/(`M_TWO_PI*fp2) - V(first);
+        I(second) <+ V(second) + V(slope)/qp2 + ddt(V(slope))/(`M_TWO_PI*fp2)
+                   - V(first) - ddt(V(first))/(`M_TWO_PI*fz);
 
-        I(OUT, VSS) <+ (V(OUT, VSS) - middle - V(second))/rout;
+        // Output through rout, driven so that the fitted load sees V(second)
+        // exactly. The pair then holds the whole fitted response, and another
+        // load shifts it by the divider of rout and that load.
+        drive = middle + V(second)*(1 + rout/load_r) + rout*load_c*ddt(V(second));
+        current = (drive - V(OUT, VSS))/rout;
+
+        // Sourced current comes from VDD and sunk current goes to VSS
+        sourced = (current + sqrt(current*current + 1e-18))/2;
+        I(VDD, OUT) <+ sourced;
+        I(OUT, VSS) <+ sourced - current;
 
         // Quiescent current
         I(VDD, VSS) <+ idd;
