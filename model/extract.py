@@ -346,8 +346,10 @@ def spiceinit(folder):
 def simulate(folder, deck):
     """Run a deck of model/ in folder, where dut.spice defines the amplifier; its printout."""
     try:
+        # signoff points ngspice at its own .spiceinit, which lacks the model's OSDI
         done = subprocess.run(["ngspice", "-b", str(DECKS / deck)], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT)
+                              text=True, timeout=TIMEOUT,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(Path(folder).resolve())))
     except (OSError, subprocess.TimeoutExpired) as error:
         raise ExtractError(f"ngspice did not finish {deck}: {error}")
     log = done.stdout + done.stderr
@@ -358,9 +360,10 @@ def simulate(folder, deck):
     return read_printed(done.stdout)
 
 
-def transistor_netlist(header, netlist):
+def transistor_netlist(header, netlist, frequency=THD_FREQUENCY):
     top = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
-    return f".include {header}\n.include {netlist}\n" + "\n".join(top) + "\n"
+    return (f".include {header}\n.include {netlist}\n.param thd_frequency={frequency:g}\n"
+            + "\n".join(top) + "\n")
 
 
 def model_card(parameters):
@@ -368,8 +371,8 @@ def model_card(parameters):
     return f".model rropamp_fit rropamp {pairs}\n"
 
 
-def model_netlist(header, parameters):
-    return (f".include {header}\n" + model_card(parameters)
+def model_netlist(header, card, frequency=THD_FREQUENCY):
+    return (f".include {header}\n.param thd_frequency={frequency:g}\n" + card
             + ".subckt rropamp VDD VSS INP INN OUT\n"
             + "NDUT    VDD  VSS  INP  INN  OUT  rropamp_fit\n"
             + ".ends rropamp\n")
@@ -519,7 +522,7 @@ def main(argv):
         circuit = workspace(folder / "transistors", transistor_netlist(header, netlist))
         parameters, transistors = fit(circuit, options.vdd, thd=options.corner == "tt")
         (folder / "rropamp_fit.spice").write_text(model_card(parameters))
-        behaviour = workspace(folder / "model", model_netlist(header, parameters))
+        behaviour = workspace(folder / "model", model_netlist(header, model_card(parameters)))
         model = judge(behaviour)
         lines = report(parameters, transistors, model, options.corner)
     except ExtractError as error:
