@@ -15,11 +15,11 @@ CLOAD   OUT  0    10p
 
 .control
 save v(out) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
-tran 50n 500u 0 50n
+tran 8n 1.1m 0 8n
 
-* Three periods to settle, two analysed by the post script on a 50 ns grid
+* One period to settle, ten analysed by the post script for THD+N on an 8 ns grid
 let loop_now = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-meas tran loop_ua avg loop_now from=300u to=500u
+meas tran loop_ua avg loop_now from=100u to=1.1m
 linearize v(out)
 wrdata follower.txt v(out)
 .endc

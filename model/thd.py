@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# thd.py  Follower distortion of the transistors and the model
+# thd.py  Follower THD+N of the transistors and the model
 # ---------------------------------------------------------------------------
 import argparse
 import datetime
@@ -18,7 +18,6 @@ CIRCUIT_RUN = ROOT / "build" / "signoff" / "rropamp.sim.thd" / "spec" / "thd" / 
 SWEEP       = ROOT / "build" / "thd"
 DOCUMENT    = ROOT / "doc" / "thd.rst"
 FREQUENCIES = [1e3, 3e3, 10e3, 30e3, 100e3, 300e3]
-VDD         = 3.3
 
 
 def post():
@@ -28,7 +27,8 @@ def post():
         print("thd: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        distortion = extract.thd_dbc(*extract.read_waveform(Path(folder) / "follower.txt"), extract.THD_FREQUENCY)
+        distortion = extract.thd_plus_noise_dbc(*extract.read_waveform(Path(folder) / "follower.txt"),
+                                                 extract.THD_FREQUENCY)
     except extract.ExtractError as error:
         print(f"thd: {error}", file=sys.stderr)
         return 1
@@ -48,33 +48,32 @@ def stamp(folder):
 
 def report():
     """Both figures at 10 kHz, the model against frequency, and the document."""
-    circuit = extract.thd_dbc(*extract.read_waveform(CIRCUIT_RUN / "follower.txt"), extract.THD_FREQUENCY)
-    model = extract.thd_dbc(*extract.read_waveform(MODEL_RUN / "follower.txt"), extract.THD_FREQUENCY)
+    circuit = extract.thd_plus_noise_dbc(*extract.read_waveform(CIRCUIT_RUN / "follower.txt"), extract.THD_FREQUENCY)
+    model = extract.thd_plus_noise_dbc(*extract.read_waveform(MODEL_RUN / "model" / "follower.txt"),
+                                       extract.THD_FREQUENCY)
     card = (MODEL_RUN / "rropamp_fit.spice").read_text()
+    header = MODEL_RUN / "header.spice"
 
     swept = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    SWEEP.mkdir(parents=True, exist_ok=True)
-    extract.spiceinit(SWEEP)
     sweep = []
     for frequency in FREQUENCIES:
-        name = f"follower_{frequency:.0f}"
-        extract.simulate(SWEEP, name, extract.follower_deck(
-            VDD, "NDUT    VDD  0    INP  OUT  OUT  rropamp_fit", card, f"{name}.txt", frequency))
-        sweep.append((frequency, extract.thd_dbc(*extract.read_waveform(SWEEP / f"{name}.txt"), frequency)))
+        folder = extract.workspace(SWEEP / f"follower_{frequency:.0f}", extract.model_netlist(header, card, frequency))
+        extract.simulate(folder, "follower.sp")
+        sweep.append((frequency, extract.thd_plus_noise_dbc(*extract.read_waveform(folder / "follower.txt"), frequency)))
 
     changed = git("status", "--porcelain", "--", "cells", "benches", "model", "signoff")
     tree = f"commit {git('rev-parse', '--short', 'HEAD')}" + (", with uncommitted changes" if changed else "")
     lines = [
         f".. Written by model/thd.py (make thd) from the runs named below, on {tree}",
         "",
-        "=====================",
-        "rropamp follower THD",
-        "=====================",
+        "=======================",
+        "rropamp follower THD+N",
+        "=======================",
         "",
         "The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/2 and 10 pF) is "
         "simulated at tt, 3.3 V, 27 C, once on the transistors with the input stage extracted and once on "
-        "the Verilog-A model fitted at the same corner. THD is taken over two periods after three periods "
-        "of settling, from the second to the ninth harmonic.",
+        "the Verilog-A model fitted at the same corner. THD+N is the energy of all but the fundamental and "
+        "DC over ten periods, after one period of settling, against the fundamental.",
         "",
         "1. At 10 kHz",
         "============",
@@ -82,27 +81,27 @@ def report():
         f"The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of {stamp(CIRCUIT_RUN)}, "
         f"and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of {stamp(MODEL_RUN)}.",
         "",
-        "===========  =========",
-        "Netlist      THD (dBc)",
-        "===========  =========",
-        f"Transistors  {circuit:9.1f}",
-        f"Model        {model:9.1f}",
-        f"Difference   {model - circuit:+9.1f}",
-        "===========  =========",
+        "===========  ===========",
+        "Netlist      THD+N (dBc)",
+        "===========  ===========",
+        f"Transistors  {circuit:11.1f}",
+        f"Model        {model:11.1f}",
+        f"Difference   {model - circuit:+11.1f}",
+        "===========  ===========",
         "",
         "2. Model against frequency",
         "==========================",
         "",
         f"The model fitted in that run was simulated at each frequency below by this script on {swept}.",
         "",
-        "================  =========",
-        "Frequency (kHz)   THD (dBc)",
-        "================  =========",
+        "================  ===========",
+        "Frequency (kHz)   THD+N (dBc)",
+        "================  ===========",
     ]
-    lines += [f"{frequency/1e3:16g}  {distortion:9.1f}" for frequency, distortion in sweep]
-    lines += ["================  =========", ""]
+    lines += [f"{frequency/1e3:16g}  {distortion:11.1f}" for frequency, distortion in sweep]
+    lines += ["================  ===========", ""]
     DOCUMENT.write_text("\n".join(lines))
-    print(f"thd: transistors {circuit:.1f} dBc, model {model:.1f} dBc at 10 kHz; wrote {DOCUMENT}")
+    print(f"thd: THD+N of the transistors {circuit:.1f} dBc, model {model:.1f} dBc at 10 kHz; wrote {DOCUMENT}")
     return 0
 
 
