@@ -1,129 +1,162 @@
 # ---------------------------------------------------------------------------
-# test_extract.py  Fits of the model extraction on known answers
+# test_extract.py  Fits and judging of the model bench on known answers
 # ---------------------------------------------------------------------------
-import cmath
 import math
 import os
+import shutil
+import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 from unittest import mock
 
-MODEL = Path(__file__).resolve().parent.parent / "model"
+ROOT  = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
 sys.path.insert(0, str(MODEL))
 import extract  # noqa: E402
 
 
-def open_loop(frequency, gbw, fp2, qp2):
-    """Gain of a dominant pole far below frequency, with a pole pair."""
-    return gbw/(1j*frequency)*extract.pair_response(frequency, fp2, qp2)
+def locked_limit(name):
+    rows = tomllib.loads((ROOT / "signoff" / "rropamp.limits.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
 
 
-def ugf_of(gbw, fp2, qp2):
-    low, high = 1e6, 1e9
-    for _ in range(200):
-        middle = math.sqrt(low*high)
-        low, high = (middle, high) if abs(open_loop(middle, gbw, fp2, qp2)) > 1 else (low, middle)
-    return math.sqrt(low*high)
+UGF_LIMIT = locked_limit("model_ugf_agreement")
+THD_LIMIT = locked_limit("thd_model")
 
 
-class PairTest(unittest.TestCase):
+def sweep(start=0.1, stop=1e9, per_decade=50):
+    count = round(per_decade*math.log10(stop/start))
+    return [start*10**(index/per_decade) for index in range(count + 1)]
 
-    def recover(self, gbw, fp2, qp2):
-        ugf = ugf_of(gbw, fp2, qp2)
-        phase = math.degrees(cmath.phase(open_loop(ugf, gbw, fp2, qp2)))
-        reading = abs(open_loop(extract.GM_FREQUENCY, gbw, fp2, qp2))*extract.GM_FREQUENCY
-        return extract.pair_from_response(ugf, phase, reading), reading
 
-    def test_peaking_pair(self):
-        (fp2, qp2), reading = self.recover(15e6, 40e6, 1.6)
-        self.assertAlmostEqual(fp2/40e6, 1, delta=0.005)
-        self.assertAlmostEqual(qp2/1.6, 1, delta=0.005)
-        self.assertAlmostEqual(extract.gbw_parameter(reading, fp2, qp2)/15e6, 1, delta=0.005)
+def open_loop(frequency, gain=1e5, gbw=15e6, fp2=40e6, qp2=1.2, fz=30e6):
+    """Dominant pole, pole pair and zero, as the model's open loop into its fitted load."""
+    return gain/complex(1, frequency*gain/gbw)*extract.pair_response(frequency, fp2, qp2, fz)
 
-    def test_damped_pair(self):
-        (fp2, qp2), _ = self.recover(10e6, 80e6, 0.4)
-        self.assertAlmostEqual(fp2/80e6, 1, delta=0.005)
-        self.assertAlmostEqual(qp2/0.4, 1, delta=0.005)
 
-    def test_phase_lead_has_no_pair(self):
-        self.assertIsNone(extract.pair_from_response(50e6, -80.0, 15e6))
+def response(**shape):
+    frequencies = sweep()
+    return frequencies, [open_loop(frequency, **shape) for frequency in frequencies]
 
-    def test_falling_gain_beyond_any_pair(self):
-        # |A| f falls to half at 10 degrees of excess phase
-        self.assertIsNone(extract.pair_from_response(10e6, -100.0, 20e6))
 
-    def test_garbled_input_fails(self):
+def integrator(gbw, frequencies):
+    return [complex(0, -gbw/frequency) for frequency in frequencies]
+
+
+# ============================================================================
+# Judging
+# ============================================================================
+
+class UgfTest(unittest.TestCase):
+
+    def test_known_crossing(self):
+        frequencies = sweep(1e3, 1e9)
+        crossing, count = extract.ugf(frequencies, integrator(12e6, frequencies))
+        self.assertAlmostEqual(crossing/12e6, 1, delta=1e-3)
+        self.assertEqual(count, 1)
+
+    def test_error_is_unsigned(self):
+        self.assertAlmostEqual(extract.ugf_error_pct(20e6, 18e6), 10.0)
+        self.assertAlmostEqual(extract.ugf_error_pct(20e6, 22e6), 10.0)
         with self.assertRaises(extract.ExtractError):
-            extract.pair_from_response(15e6, float("nan"), 14e6)
+            extract.ugf_error_pct(0.0, 18e6)
+
+    def test_model_off_by_more_than_the_limit_fails(self):
+        frequencies = sweep(1e3, 1e9)
+        transistors = (frequencies, integrator(16e6, frequencies))
+        for factor in (1 - 1.5*UGF_LIMIT/100, 1 + 1.5*UGF_LIMIT/100):
+            error, met = extract.compare_responses(transistors, (frequencies, integrator(16e6*factor, frequencies)),
+                                                   UGF_LIMIT)
+            self.assertAlmostEqual(error, 1.5*UGF_LIMIT, delta=0.01)
+            self.assertFalse(met)
+        error, met = extract.compare_responses(transistors, (frequencies, integrator(16.8e6, frequencies)),
+                                               UGF_LIMIT)
+        self.assertAlmostEqual(error, 5.0, delta=0.01)
+        self.assertTrue(met)
+
+    def test_several_crossings_are_judged_at_the_first(self):
+        # A resonant model crosses 0 dB three times, the last at the transistors' UGF
+        frequencies = sweep(1e3, 1e9)
+        transistors = (frequencies, integrator(57e6, frequencies))
+        resonant = [value*(1 + 3.5*math.exp(-math.log(frequency/52e6)**2/0.02))
+                    for frequency, value in zip(frequencies, integrator(18e6, frequencies))]
+        crossings = extract.unity_crossings(frequencies, resonant)
+        self.assertEqual(len(crossings), 3)
+        self.assertAlmostEqual(crossings[0]/18e6, 1, delta=0.01)
+        error, met = extract.compare_responses(transistors, (frequencies, resonant), UGF_LIMIT)
+        self.assertFalse(met)
+        self.assertGreater(error, 60)
+
+        # The same peak after a first crossing that agrees does not hide it
+        peaked = [value*(1 + 3.5*math.exp(-math.log(frequency/120e6)**2/0.02))
+                  for frequency, value in zip(frequencies, integrator(57e6, frequencies))]
+        self.assertEqual(len(extract.unity_crossings(frequencies, peaked)), 3)
+        error, met = extract.compare_responses(transistors, (frequencies, peaked), UGF_LIMIT)
+        self.assertLess(error, 0.5)
+        self.assertTrue(met)
+
+    def test_response_without_crossing_fails(self):
+        frequencies = sweep(1e3, 1e6)
         with self.assertRaises(extract.ExtractError):
-            extract.pair_from_response(0.5e6, -100.0, 14e6)
-
-
-class LimitTest(unittest.TestCase):
-
-    MIDDLE = 1.65
-
-    def side(self, sign, gap, knee):
-        distances = [sign*(self.MIDDLE - rail_gap) for rail_gap in extract.RAIL_GAPS]
-        gains = [extract.relative_gain_db(distance, gap, knee, self.MIDDLE) for distance in distances]
-        return distances, gains
-
-    def test_known_sides(self):
-        for sign, gap, knee in ((-1, 0.03, 4.0), (1, 0.012, 9.0)):
-            fitted_gap, fitted_knee = extract.fit_limit(*self.side(sign, gap, knee), self.MIDDLE)
-            self.assertAlmostEqual(fitted_gap/gap, 1, delta=0.05)
-            self.assertAlmostEqual(fitted_knee/knee, 1, delta=0.05)
-
-    def test_gain_falls_toward_the_rail(self):
-        near = extract.relative_gain_db(1.6, 0.03, 4.0, self.MIDDLE)
-        far = extract.relative_gain_db(1.0, 0.03, 4.0, self.MIDDLE)
-        self.assertLess(near, far)
-        self.assertLess(far, 0)
-
-    def test_garbled_levels_fail(self):
+            extract.ugf(frequencies, integrator(12e6, frequencies))
         with self.assertRaises(extract.ExtractError):
-            extract.fit_limit([1.0], [-1.0], self.MIDDLE)
+            extract.ugf(frequencies, integrator(1e2, frequencies))
+
+    def test_worst_in_either_order(self):
+        self.assertEqual(extract.worst([3.1, 4.8]), 4.8)
+        self.assertEqual(extract.worst([4.8, 3.1]), 4.8)
         with self.assertRaises(extract.ExtractError):
-            extract.fit_limit([1.0, float("nan")], [-1.0, -2.0], self.MIDDLE)
+            extract.worst([])
+
+    def test_gap_error(self):
+        self.assertAlmostEqual(extract.gap_error_pct(0.009, 0.0108), 20.0)
+        self.assertAlmostEqual(extract.gap_error_pct(0.009, 0.0072), 20.0)
         with self.assertRaises(extract.ExtractError):
-            extract.fit_limit([1.0, 1.7], [-1.0, -2.0], self.MIDDLE)
+            extract.gap_error_pct(0.0, 0.01)
 
 
 class DistortionTest(unittest.TestCase):
 
-    def wave(self, second, third, per_period=1000, periods=4):
+    STEP = 8e-9
+
+    def wave(self, *extras, periods=11):
         frequency = extract.THD_FREQUENCY
-        times = [index/per_period/frequency for index in range(per_period*periods + 1)]
-        values = [1.65 + 1.3*math.sin(2*math.pi*frequency*time)
-                  + 1.3*second*math.sin(4*math.pi*frequency*time)
-                  + 1.3*third*math.sin(6*math.pi*frequency*time + 0.3) for time in times]
+        count = round(periods/frequency/self.STEP)
+        times = [index*self.STEP for index in range(count + 1)]
+        values = []
+        for time in times:
+            value = 1.65 + 1.3*math.sin(2*math.pi*frequency*time)
+            for amplitude, tone in extras:
+                value += amplitude*math.sin(2*math.pi*tone*time + 0.3)
+            values.append(value)
         return times, values
 
     def test_known_harmonics(self):
-        expected = 20*math.log10(math.hypot(0.005, 0.01))
-        self.assertAlmostEqual(extract.thd_dbc(*self.wave(0.005, 0.01), extract.THD_FREQUENCY), expected, delta=0.1)
+        expected = 20*math.log10(math.hypot(0.0065, 0.013)/1.3)
+        distortion = extract.thd_plus_noise_dbc(*self.wave((0.0065, 20e3), (0.013, 30e3)), extract.THD_FREQUENCY)
+        self.assertAlmostEqual(distortion, expected, delta=0.05)
 
     def test_pure_sine(self):
-        self.assertLess(extract.thd_dbc(*self.wave(0, 0), extract.THD_FREQUENCY), -100)
+        self.assertLess(extract.thd_plus_noise_dbc(*self.wave(), extract.THD_FREQUENCY), -150)
 
-    def test_short_or_uneven_waveform_fails(self):
-        times, values = self.wave(0, 0.01, periods=1)
+    def test_ringing_follower_fails_the_row(self):
+        distortion = extract.thd_plus_noise_dbc(*self.wave((0.15, 50e6)), extract.THD_FREQUENCY)
+        self.assertAlmostEqual(distortion, 20*math.log10(0.15/1.3), delta=0.1)
+        self.assertGreater(distortion, THD_LIMIT)
+
+    def test_short_uneven_or_garbled_waveform_fails(self):
+        times, values = self.wave(periods=5)
         with self.assertRaises(extract.ExtractError):
-            extract.thd_dbc(times, values, extract.THD_FREQUENCY)
-        times, values = self.wave(0, 0.01)
-        times = [time*1.0004 for time in times]
+            extract.thd_plus_noise_dbc(times, values, extract.THD_FREQUENCY)
+        times, values = self.wave()
         with self.assertRaises(extract.ExtractError):
-            extract.thd_dbc(times, values, extract.THD_FREQUENCY)
-        times, values = self.wave(0, 0.01)
-        times[100] += 0.3*(times[1] - times[0])
+            extract.thd_plus_noise_dbc([time*1.0004 for time in times], values, extract.THD_FREQUENCY)
+        times[100] += 0.3*self.STEP
         with self.assertRaises(extract.ExtractError):
-            extract.thd_dbc(times, values, extract.THD_FREQUENCY)
-        times, values = self.wave(0, 0.01)
-        values[7] = float("nan")
-        with self.assertRaises(extract.ExtractError):
-            extract.thd_dbc(times, values, extract.THD_FREQUENCY)
+            extract.thd_plus_noise_dbc(times, values, extract.THD_FREQUENCY)
 
     def test_garbled_waveform_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -133,26 +166,171 @@ class DistortionTest(unittest.TestCase):
             path.write_text(" 0.0  1.65\n 1e-7  x\n")
             with self.assertRaises(extract.ExtractError):
                 extract.read_waveform(path)
+            path.write_text(" 0.0  1.65\n 1e-7  nan\n")
+            with self.assertRaises(extract.ExtractError):
+                extract.read_waveform(path)
+
+
+# ============================================================================
+# Fits
+# ============================================================================
+
+class PairTest(unittest.TestCase):
+
+    READING = 15e6*abs(extract.pair_response(extract.GM_FREQUENCY, 40e6, 1.2, 30e6))
+
+    def test_known_pair_and_zero(self):
+        frequencies, values = response()
+        fp2, qp2, fz, gbw = extract.fit_pair(frequencies, values, 1e5, self.READING, 8e6)
+        self.assertAlmostEqual(fp2/40e6, 1, delta=0.01)
+        self.assertAlmostEqual(qp2/1.2, 1, delta=0.01)
+        self.assertAlmostEqual(fz/30e6, 1, delta=0.01)
+        self.assertAlmostEqual(gbw/15e6, 1, delta=0.001)
+
+    def test_fit_uses_no_point_at_or_above_the_top(self):
+        frequencies, values = response()
+        spoiled = [value if frequency <= 8e6 else value*3 for frequency, value in zip(frequencies, values)]
+        fp2, qp2, fz, _ = extract.fit_pair(frequencies, spoiled, 1e5, self.READING, 8e6)
+        self.assertAlmostEqual(fp2/40e6, 1, delta=0.01)
+
+    def test_unstable_pair_fails(self):
+        frequencies = sweep()
+        values = [1e5/complex(1, frequency*1e5/15e6)/complex(1 - (frequency/40e6)**2, -frequency/40e6)
+                  for frequency in frequencies]
+        with self.assertRaises(extract.ExtractError):
+            extract.fit_pair(frequencies, values, 1e5, 15e6, 8e6)
+
+    def test_too_few_points_fail(self):
+        frequencies, values = response()
+        with self.assertRaises(extract.ExtractError):
+            extract.fit_pair(frequencies[:300], values[:300], 1e5, 15e6, 8e6)
+
+    def test_gbw_parameter_reads_back(self):
+        reading = 15e6*abs(extract.pair_response(extract.GM_FREQUENCY, 40e6, 1.2, 30e6))
+        self.assertAlmostEqual(extract.gbw_parameter(reading, 40e6, 1.2, 30e6)/15e6, 1, delta=1e-9)
+
+
+class OutputTest(unittest.TestCase):
+
+    def test_known_output_resistance(self):
+        frequencies = sweep(1e3, 1e8, 20)
+        impedance = [1/(1/360 + 1/extract.load_impedance(frequency)) for frequency in frequencies]
+        self.assertAlmostEqual(extract.output_resistance(frequencies, impedance, 8e6)/360, 1, delta=1e-6)
+        with self.assertRaises(extract.ExtractError):
+            extract.output_resistance(frequencies[:10], impedance[:10], 8e6)
+
+    def follower_gap(self, gap, knee, middle, gain, ratio, slew_volts):
+        """Model follower gap for a gap parameter, solved by bisection."""
+        low, high = 0.0, middle/2
+        for _ in range(200):
+            target = (low + high)/2
+            level = middle - target
+            room = 1 - (level/(middle - gap))**knee
+            share = max(room, 0)**((knee + 1)/knee)
+            current_share = level/(gain*slew_volts*math.tanh(ratio*target/slew_volts))
+            low, high = (target, high) if share < current_share else (low, target)
+        return (low + high)/2
+
+    def test_gap_parameter_gives_the_follower_gap(self):
+        for gap, knee in ((0.0025, 2.5), (0.004, 6.0)):
+            target = self.follower_gap(gap, knee, 1.65, 1.15e5, 0.97, 0.07)
+            self.assertGreater(target, gap)
+            fitted = extract.gap_parameter(target, knee, 1.65, 1.15e5, 0.97, 0.07)
+            self.assertAlmostEqual(fitted/gap, 1, delta=1e-3)
+        with self.assertRaises(extract.ExtractError):
+            extract.gap_parameter(-0.01, 2.5, 1.65, 1.15e5, 0.97, 0.07)
+
+    def test_known_knee(self):
+        distances = [-(1.65 - rail_gap) for rail_gap in (0.05, 0.1, 0.2, 0.35, 0.6, 0.9)]
+        gains = [extract.relative_gain_db(distance, 0.003, 4.0, 1.65) for distance in distances]
+        self.assertAlmostEqual(extract.fit_knee(distances, gains, 0.003, 1.65)/4.0, 1, delta=0.01)
+        with self.assertRaises(extract.ExtractError):
+            extract.fit_knee(distances, gains, 0.06, 1.65)
+        with self.assertRaises(extract.ExtractError):
+            extract.fit_knee(distances[:1], gains[:1], 0.003, 1.65)
+
+
+# ============================================================================
+# Printouts, data files and simulation
+# ============================================================================
+
+class ReadingTest(unittest.TestCase):
+
+    def test_printout_in_order(self):
+        printed = extract.read_printed("grid_hz = 1.5e7\nnoise\ngrid_hz = 1.4e7\nout_v = 1.65 from= 5e-06\n")
+        self.assertEqual(extract.need(printed, "grid_hz", 2), [1.5e7, 1.4e7])
+        with self.assertRaises(extract.ExtractError):
+            extract.need(printed, "grid_hz", 21)
+        with self.assertRaises(extract.ExtractError):
+            extract.need(printed, "out_v")
+
+    def test_garbled_response_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "response.txt"
+            path.write_text(" 1.0 1e5 -1.0\n 2.0 5e4 -2.0\n")
+            frequencies, values = extract.read_response(path)
+            self.assertEqual(values[1], complex(5e4, -2.0))
+            self.assertEqual(extract.value_at(frequencies, values, 1.0), complex(1e5, -1.0))
+            with self.assertRaises(extract.ExtractError):
+                extract.value_at(frequencies, values, 3.0)
+            for text in (" 1.0 1e5\n 2.0 5e4\n", " 1.0 1e5 -1\n 1.0 5e4 -2\n", " 1.0 1e5 -1\n 2.0 x -2\n"):
+                path.write_text(text)
+                with self.assertRaises(extract.ExtractError):
+                    extract.read_response(path)
 
 
 class SimulationTest(unittest.TestCase):
 
-    def test_missing_figure_fails(self):
-        with self.assertRaises(extract.ExtractError):
-            extract.need({"gain_db": 100.0}, "gain_db", "ugf_hz")
-        with self.assertRaises(extract.ExtractError):
-            extract.need({"gain_db": float("nan")}, "gain_db")
-
     def test_failed_simulation_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(extract.ExtractError):
-                extract.simulate(Path(folder), "broken", "* broken\nR1 a 0 1k\nXU a b nosuchcell\n.op\n.end\n")
+            folder = Path(folder)
+            (folder / "broken.sp").write_text("* broken\nR1 a 0 1k\nXU a b nosuchcell\n.op\n.end\n")
+            with mock.patch.object(extract, "DECKS", folder), self.assertRaises(extract.ExtractError):
+                extract.simulate(folder, "broken.sp")
 
     def test_bench_without_netlist_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:
             environment = {"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}
             with mock.patch.dict(os.environ, environment), mock.patch.object(extract, "spiceinit"):
                 self.assertEqual(extract.main(["--folder", folder, "--vdd", "3.3"]), 1)
+
+
+@unittest.skipUnless(shutil.which("ngspice") and shutil.which("openvaf"), "needs ngspice and openvaf")
+class ModelCardTest(unittest.TestCase):
+    """The compiled model on the bench's own decks."""
+
+    CARD = {**{f"gbw{index:02d}": 15e6 for index in range(21)},
+            "gain_db": 100, "fp2": 40e6, "qp2": 1.2, "fz": 30e6, "slew_rise": 6e6, "slew_fall": 7e6,
+            "gap_low": 0.003, "gap_high": 0.003, "knee_low": 3, "knee_high": 3, "rout": 360,
+            "load_r": 10e3, "load_c": 10e-12, "idd": 400e-6, "vdd_overlap": 1.725}
+
+    def run_deck(self, deck, vdd):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            osdi = folder / "rropamp.osdi"
+            subprocess.run(["openvaf", str(MODEL / "rropamp.va"), "-o", str(osdi)], check=True,
+                           capture_output=True)
+            (folder / "header.spice").write_text(f".param vdd={vdd}\n")
+            (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+            (folder / "dut.spice").write_text(extract.model_netlist(folder / "header.spice",
+                                                                    extract.model_card(self.CARD)))
+            printed = extract.simulate(folder, deck)
+            return printed, folder
+
+    def test_supply_currents_follow_the_output(self):
+        printed, _ = self.run_deck("swing.sp", 3.3)
+        load_ua = 1e6*1.65/10e3
+        self.assertAlmostEqual(extract.need(printed, "idd_high_ua"), 400 + load_ua, delta=3)
+        self.assertAlmostEqual(extract.need(printed, "iss_high_ua"), 400, delta=3)
+        self.assertAlmostEqual(extract.need(printed, "idd_low_ua"), 400, delta=3)
+        self.assertAlmostEqual(extract.need(printed, "iss_low_ua"), 400 + load_ua, delta=3)
+
+    def test_no_gain_below_the_overlap_supply(self):
+        expected = 15e6*abs(extract.pair_response(extract.GM_FREQUENCY, 40e6, 1.2, 30e6))
+        printed, _ = self.run_deck("openloop.sp", 3.0)
+        self.assertAlmostEqual(extract.need(printed, "grid_hz", 21)[10]/expected, 1, delta=0.01)
+        printed, _ = self.run_deck("openloop.sp", 1.6)
+        self.assertLess(extract.need(printed, "grid_hz", 21)[10], 1e-3*expected)
 
 
 if __name__ == "__main__":
