@@ -18,7 +18,7 @@ RUN       = "build/signoff/rropamp"
 INPUT     = "signoff/rropamp_input.limits.toml"
 INPUT_RUN = "build/signoff/rropamp_input"
 DOCUMENT  = "doc/datasheet_tables.rst"
-PARAMETERS = "doc/model_parameters.rst"
+PARAMETERS = "doc/model_fit.rst"
 CORNERS   = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
@@ -178,14 +178,18 @@ def written(path):
 
 # Name, unit, scale from the card's SI value
 MODEL_PARAMETERS = [(f"gbw{index:02d}", "MHz", 1e-6) for index in range(21)] + [
-    ("gain_db",   "dB",  1),
-    ("fp2",       "MHz", 1e-6),
-    ("qp2",       "-",   1),
-    ("gap_low",   "mV",  1e3),
-    ("gap_high",  "mV",  1e3),
-    ("knee_low",  "-",   1),
-    ("knee_high", "-",   1),
-    ("idd",       "uA",  1e6),
+    ("gain_db",   "dB",   1),
+    ("fp2",       "MHz",  1e-6),
+    ("qp2",       "-",    1),
+    ("fz",        "MHz",  1e-6),
+    ("slew_rise", "V/us", 1e-6),
+    ("slew_fall", "V/us", 1e-6),
+    ("gap_low",   "mV",   1e3),
+    ("gap_high",  "mV",   1e3),
+    ("knee_low",  "-",    1),
+    ("knee_high", "-",    1),
+    ("rout",      "Ohm",  1),
+    ("idd",       "uA",   1e6),
 ]
 
 
@@ -212,10 +216,19 @@ def read_card(path):
 
 # Figures that the model bench printed, by name
 AGREEMENT = [
-    ("ugf_transistor_mhz", "UGF of the transistors", "MHz"),
-    ("ugf_model_mhz",      "UGF of the model",       "MHz"),
-    ("ugf_error_pct",      "UGF error",              "%"),
-    ("thd_dbc",            "model THD, 10 kHz",      "dBc"),
+    ("ugf_transistor_mhz",             "UGF of the transistors",       "MHz"),
+    ("ugf_model_mhz",                  "UGF of the model",             "MHz"),
+    ("ugf_error_pct",                  "UGF error",                    "%"),
+    ("ugf_sides_error_pct",            "UGF error 0.1 V from a rail",  "%"),
+    ("gap_low_transistor_mv",          "gap to VSS, transistors",      "mV"),
+    ("gap_low_model_mv",               "gap to VSS, model",            "mV"),
+    ("gap_high_transistor_mv",         "gap to VDD, transistors",      "mV"),
+    ("gap_high_model_mv",              "gap to VDD, model",            "mV"),
+    ("slew_rise_transistor_v_per_us",  "rising slew, transistors",     "V/us"),
+    ("slew_rise_model_v_per_us",       "rising slew, model",           "V/us"),
+    ("slew_fall_transistor_v_per_us",  "falling slew, transistors",    "V/us"),
+    ("slew_fall_model_v_per_us",       "falling slew, model",          "V/us"),
+    ("thd_dbc",                        "model THD+N, 10 kHz",          "dBc"),
 ]
 
 
@@ -255,8 +268,8 @@ def parameters_document(run, stamp):
         "",
         *table(("Parameter", "Unit", *CORNERS), lines),
         "",
-        "The model is compared with the transistors at each corner in the table below, with the "
-        "common mode and the output at mid-supply.",
+        "The model is compared with the transistors at each corner in the table below. The UGF "
+        "error is taken with the output at mid-supply, and the gaps and slew on the follower.",
         "",
         *table(("Figure", "Unit", *CORNERS), agreement),
     ]) + "\n"

@@ -97,8 +97,10 @@ class TablesTest(unittest.TestCase):
         values.update(word.split("=") for word in changed.split())
         pairs = " ".join(f"{name}={value}" for name, value in values.items())
         (folder / "rropamp_fit.spice").write_text(f".model rropamp_fit rropamp {pairs}\n")
-        (folder / "command.log").write_text("gbw00 = 1e7\nugf_transistor_mhz = 16.27\nugf_model_mhz = 16.26\n"
-                                            "ugf_error_pct = 0.07\nthd_dbc = -102.1\n")
+        printed = {name: "1" for name, _, _ in tables.AGREEMENT}
+        printed.update(gbw00="1e7", ugf_transistor_mhz="16.27", ugf_model_mhz="16.26", ugf_error_pct="0.07",
+                       thd_dbc="-102.1")
+        (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
 
     def tearDown(self):
         self.folder.cleanup()
@@ -194,7 +196,9 @@ class TablesTest(unittest.TestCase):
         self.assertEqual(lines["gbw10"], ["gbw10", "MHz", "14.4", "15.4", "16.4", "17.4"])
         self.assertEqual(lines["fp2"], ["fp2", "MHz", "42.8", "42.8", "42.8", "42.8"])
         self.assertEqual(lines["gap_low"][:3], ["gap_low", "mV", "34.5"])
-        self.assertEqual(lines["UGF"][-4:], ["0.07"] * 4)
+        text = (self.root / "parameters.rst").read_text().splitlines()
+        error = next(line for line in text if line.startswith("UGF error ") and "rail" not in line)
+        self.assertEqual(error.split()[-4:], ["0.07"] * 4)
 
     def test_missing_or_garbled_model_card_fails(self):
         self.write(GAIN_LINES)
