@@ -140,12 +140,13 @@ def ugf_error_pct(transistor_hz, model_hz):
     return 100*abs(model_hz - transistor_hz)/transistor_hz
 
 
-def compare_responses(transistor, model, limit_pct):
-    """UGF error of the model on the first crossing of each response, and whether it is met."""
-    transistor_hz, _ = ugf(*transistor)
-    model_hz, _ = ugf(*model)
-    error = ugf_error_pct(transistor_hz, model_hz)
-    return error, error <= limit_pct
+def compare_responses(transistor, model):
+    """UGF of each response, judged at its first crossing, the unsigned error and the crossing counts."""
+    transistor_hz, transistor_count = ugf(*transistor)
+    model_hz, model_count = ugf(*model)
+    return {"transistor_mhz": transistor_hz/1e6, "model_mhz": model_hz/1e6,
+            "error_pct": ugf_error_pct(transistor_hz, model_hz),
+            "crossings_transistor": transistor_count, "crossings_model": model_count}
 
 
 def worst(values):
@@ -372,10 +373,8 @@ def model_card(parameters):
 
 
 def model_netlist(header, card, frequency=THD_FREQUENCY):
-    return (f".include {header}\n.param thd_frequency={frequency:g}\n" + card
-            + ".subckt rropamp VDD VSS INP INN OUT\n"
-            + "NDUT    VDD  VSS  INP  INN  OUT  rropamp_fit\n"
-            + ".ends rropamp\n")
+    return (f".include {header}\n.include {card}\n.include {DECKS / 'rropamp_model.spice'}\n"
+            f".param thd_frequency={frequency:g}\n")
 
 
 def workspace(folder, netlist):
@@ -413,7 +412,7 @@ def fit(folder, vdd, thd=False):
 
     frequencies, response = figures["mid"]
     gain = abs(value_at(frequencies, response, 1.0))
-    figures["ugf"], figures["crossings"] = ugf(frequencies, response)
+    figures["ugf"], _ = ugf(frequencies, response)
     top = FIT_TOP*figures["ugf"]
     rout = output_resistance(*figures["impedance"], top)
     fp2, qp2, fz, gbw = fit_pair(frequencies, response, gain, figures["grid"][GRID//2], top)
@@ -464,33 +463,30 @@ def judge(folder):
     return figures
 
 
-def report(parameters, transistors, model, corner):
+def report(parameters, transistors, model):
     lines = [f"{name} = {value:.6g}" for name, value in parameters.items()]
     lines.append(f"fit_top_mhz = {transistors['top']/1e6:.6g}")
 
-    errors = {}
+    judged = {}
     for side in ("low", "mid", "high"):
-        transistor_hz, transistor_count = ugf(*transistors[side])
-        model_hz, model_count = ugf(*model[side])
-        errors[side] = ugf_error_pct(transistor_hz, model_hz)
-        lines += [f"ugf_{side}_transistor_mhz = {transistor_hz/1e6:.6g}",
-                  f"ugf_{side}_model_mhz = {model_hz/1e6:.6g}",
-                  f"ugf_{side}_error_pct = {errors[side]:.6g}",
-                  f"crossings_{side}_transistor = {transistor_count}",
-                  f"crossings_{side}_model = {model_count}"]
+        judged[side] = compare_responses(transistors[side], model[side])
+        lines += [f"ugf_{side}_{name} = {value:.6g}" for name, value in judged[side].items()]
     frequencies, response = model["mid"]
     phase = math.degrees(cmath.phase(value_at(frequencies, response, transistors["ugf"])))
+    sides = worst([judged["low"]["error_pct"], judged["high"]["error_pct"]])
     lines += [f"phase_model_at_transistor_ugf_deg = {phase:.6g}",
               f"gbw_transistor_mhz = {transistors['grid'][GRID//2]/1e6:.6g}",
-              f"ugf_transistor_mhz = {transistors['ugf']/1e6:.6g}",
-              f"ugf_model_mhz = {ugf(*model['mid'])[0]/1e6:.6g}",
-              f"ugf_error_pct = {errors['mid']:.6g}",
-              f"ugf_sides_error_pct = {worst([errors['low'], errors['high']]):.6g}"]
+              f"ugf_transistor_mhz = {judged['mid']['transistor_mhz']:.6g}",
+              f"ugf_model_mhz = {judged['mid']['model_mhz']:.6g}",
+              f"ugf_error_pct = {judged['mid']['error_pct']:.6g}",
+              f"ugf_sides_error_pct = {sides:.6g}"]
 
+    gaps = []
     for name in ("gap_low", "gap_high"):
         lines += [f"{name}_transistor_mv = {1e3*transistors[name]:.6g}",
                   f"{name}_model_mv = {1e3*model[name]:.6g}"]
-    lines.append(f"gap_error_pct = {worst([gap_error_pct(transistors[name], model[name]) for name in ('gap_low', 'gap_high')]):.6g}")
+        gaps.append(gap_error_pct(transistors[name], model[name]))
+    lines.append(f"gap_error_pct = {worst(gaps):.6g}")
     for name in ("slew_rise", "slew_fall"):
         lines += [f"{name}_transistor_v_per_us = {transistors[name]:.6g}",
                   f"{name}_model_v_per_us = {model[name]:.6g}"]
@@ -521,10 +517,11 @@ def main(argv):
             raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
         circuit = workspace(folder / "transistors", transistor_netlist(header, netlist))
         parameters, transistors = fit(circuit, options.vdd, thd=options.corner == "tt")
-        (folder / "rropamp_fit.spice").write_text(model_card(parameters))
-        behaviour = workspace(folder / "model", model_netlist(header, model_card(parameters)))
+        card = folder / "rropamp_fit.spice"
+        card.write_text(model_card(parameters))
+        behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
         model = judge(behaviour)
-        lines = report(parameters, transistors, model, options.corner)
+        lines = report(parameters, transistors, model)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

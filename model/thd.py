@@ -51,13 +51,14 @@ def report():
     circuit = extract.thd_plus_noise_dbc(*extract.read_waveform(CIRCUIT_RUN / "follower.txt"), extract.THD_FREQUENCY)
     model = extract.thd_plus_noise_dbc(*extract.read_waveform(MODEL_RUN / "model" / "follower.txt"),
                                        extract.THD_FREQUENCY)
-    card = (MODEL_RUN / "rropamp_fit.spice").read_text()
+    card = MODEL_RUN / "rropamp_fit.spice"
     header = MODEL_RUN / "header.spice"
 
     swept = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     sweep = []
     for frequency in FREQUENCIES:
-        folder = extract.workspace(SWEEP / f"follower_{frequency:.0f}", extract.model_netlist(header, card, frequency))
+        netlist = extract.model_netlist(header.resolve(), card.resolve(), frequency)
+        folder = extract.workspace(SWEEP / f"follower_{frequency:.0f}", netlist)
         extract.simulate(folder, "follower.sp")
         sweep.append((frequency, extract.thd_plus_noise_dbc(*extract.read_waveform(folder / "follower.txt"), frequency)))
 

@@ -68,14 +68,12 @@ class UgfTest(unittest.TestCase):
         frequencies = sweep(1e3, 1e9)
         transistors = (frequencies, integrator(16e6, frequencies))
         for factor in (1 - 1.5*UGF_LIMIT/100, 1 + 1.5*UGF_LIMIT/100):
-            error, met = extract.compare_responses(transistors, (frequencies, integrator(16e6*factor, frequencies)),
-                                                   UGF_LIMIT)
-            self.assertAlmostEqual(error, 1.5*UGF_LIMIT, delta=0.01)
-            self.assertFalse(met)
-        error, met = extract.compare_responses(transistors, (frequencies, integrator(16.8e6, frequencies)),
-                                               UGF_LIMIT)
-        self.assertAlmostEqual(error, 5.0, delta=0.01)
-        self.assertTrue(met)
+            judged = extract.compare_responses(transistors, (frequencies, integrator(16e6*factor, frequencies)))
+            self.assertAlmostEqual(judged["error_pct"], 1.5*UGF_LIMIT, delta=0.01)
+            self.assertGreater(judged["error_pct"], UGF_LIMIT)
+        judged = extract.compare_responses(transistors, (frequencies, integrator(16.8e6, frequencies)))
+        self.assertAlmostEqual(judged["error_pct"], 5.0, delta=0.01)
+        self.assertLessEqual(judged["error_pct"], UGF_LIMIT)
 
     def test_several_crossings_are_judged_at_the_first(self):
         # A resonant model crosses 0 dB three times, the last at the transistors' UGF
@@ -86,17 +84,17 @@ class UgfTest(unittest.TestCase):
         crossings = extract.unity_crossings(frequencies, resonant)
         self.assertEqual(len(crossings), 3)
         self.assertAlmostEqual(crossings[0]/18e6, 1, delta=0.01)
-        error, met = extract.compare_responses(transistors, (frequencies, resonant), UGF_LIMIT)
-        self.assertFalse(met)
-        self.assertGreater(error, 60)
+        judged = extract.compare_responses(transistors, (frequencies, resonant))
+        self.assertEqual(judged["crossings_model"], 3)
+        self.assertAlmostEqual(judged["model_mhz"], 18, delta=0.2)
+        self.assertGreater(judged["error_pct"], UGF_LIMIT)
 
         # The same peak after a first crossing that agrees does not hide it
         peaked = [value*(1 + 3.5*math.exp(-math.log(frequency/120e6)**2/0.02))
                   for frequency, value in zip(frequencies, integrator(57e6, frequencies))]
         self.assertEqual(len(extract.unity_crossings(frequencies, peaked)), 3)
-        error, met = extract.compare_responses(transistors, (frequencies, peaked), UGF_LIMIT)
-        self.assertLess(error, 0.5)
-        self.assertTrue(met)
+        judged = extract.compare_responses(transistors, (frequencies, peaked))
+        self.assertLess(judged["error_pct"], 0.5)
 
     def test_response_without_crossing_fails(self):
         frequencies = sweep(1e3, 1e6)
@@ -312,8 +310,9 @@ class ModelCardTest(unittest.TestCase):
                            capture_output=True)
             (folder / "header.spice").write_text(f".param vdd={vdd}\n")
             (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+            (folder / "rropamp_fit.spice").write_text(extract.model_card(self.CARD))
             (folder / "dut.spice").write_text(extract.model_netlist(folder / "header.spice",
-                                                                    extract.model_card(self.CARD)))
+                                                                    folder / "rropamp_fit.spice"))
             printed = extract.simulate(folder, deck)
             return printed, folder
 
