@@ -310,22 +310,27 @@ def gap_parameter(target, knee, middle, gain, gbw_ratio, slew_volts):
     return middle - level/(1 - room)**(1/knee)
 
 
-def fit_knee(distances, gains_db, gap, middle):
-    """Knee sharpness that best gives the gain drop on one side, the gap held."""
+def fit_limit(distances, gains_db, target, middle, gain, gbw_ratio, slew_volts):
+    """Gap and knee of one side: the follower stops target volts from the rail, and the gain drop
+    against output level is met as closely as that allows."""
     if len(distances) != len(gains_db) or len(distances) < 2:
         raise ExtractError("an output limit needs two or more levels")
-    if not all(math.isfinite(value) for value in list(distances) + list(gains_db) + [gap]):
+    if not all(math.isfinite(value) for value in list(distances) + list(gains_db) + [target]):
         raise ExtractError("an output level, gain or gap is not a number")
-    if not 0 < gap < middle - max(abs(distance) for distance in distances):
-        raise ExtractError(f"a gap of {gap} V leaves an output level beyond the rail")
+    room = middle - max(abs(distance) for distance in distances)
     best = None
     for step in range(1000):
         knee = 100**(step/999)
-        cost = sum((relative_gain_db(distance, gap, knee, middle) - gain)**2
-                   for distance, gain in zip(distances, gains_db))
+        gap = gap_parameter(target, knee, middle, gain, gbw_ratio, slew_volts)
+        if not 0 < gap < room:
+            continue
+        cost = sum((relative_gain_db(distance, gap, knee, middle) - level_gain)**2
+                   for distance, level_gain in zip(distances, gains_db))
         if best is None or cost < best[0]:
-            best = (cost, knee)
-    return best[1]
+            best = (cost, gap, knee)
+    if best is None:
+        raise ExtractError(f"no knee of 1 to 100 gives a follower gap of {1e3*target:.4g} mV")
+    return best[1], best[2]
 
 
 # ============================================================================
@@ -418,19 +423,15 @@ def fit(folder, vdd, thd=False):
     fp2, qp2, fz, gbw = fit_pair(frequencies, response, gain, figures["grid"][GRID//2], top)
     grid = [gbw_parameter(reading, fp2, qp2, fz) for reading in figures["grid"]]
 
-    # Knee from the gain against output level, gap from the follower at the rail
+    # Gap and knee from the follower at the rail and the gain against output level
     gain_db = 20*math.log10(gain)
     sides = {"low": (grid[0], figures["slew_fall"]), "high": (grid[-1], figures["slew_rise"])}
     limits = {}
     for side, (rail_gbw, slew) in sides.items():
-        target = figures[f"gap_{side}"]
         levels = [(level - middle, level_gain - gain_db) for level, level_gain
                   in zip(figures["levels"], figures["level_gains"]) if (level < middle) == (side == "low")]
-        gap = target
-        for _ in range(4):
-            knee = fit_knee(*zip(*levels), gap, middle)
-            gap = gap_parameter(target, knee, middle, gain, rail_gbw/grid[GRID//2], slew*1e6/(2*math.pi*gbw))
-        limits[side] = (gap, fit_knee(*zip(*levels), gap, middle))
+        limits[side] = fit_limit(*zip(*levels), figures[f"gap_{side}"], middle, gain,
+                                 rail_gbw/grid[GRID//2], slew*1e6/(2*math.pi*gbw))
 
     parameters = {f"gbw{index:02d}": value for index, value in enumerate(grid)}
     parameters.update(gain_db=gain_db, fp2=fp2, qp2=qp2, fz=fz,

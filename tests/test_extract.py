@@ -238,14 +238,21 @@ class OutputTest(unittest.TestCase):
         with self.assertRaises(extract.ExtractError):
             extract.gap_parameter(-0.01, 2.5, 1.65, 1.15e5, 0.97, 0.07)
 
-    def test_known_knee(self):
+    def test_known_limit(self):
         distances = [-(1.65 - rail_gap) for rail_gap in (0.05, 0.1, 0.2, 0.35, 0.6, 0.9)]
         gains = [extract.relative_gain_db(distance, 0.003, 4.0, 1.65) for distance in distances]
-        self.assertAlmostEqual(extract.fit_knee(distances, gains, 0.003, 1.65)/4.0, 1, delta=0.01)
+        target = self.follower_gap(0.003, 4.0, 1.65, 1.15e5, 0.97, 0.07)
+        gap, knee = extract.fit_limit(distances, gains, target, 1.65, 1.15e5, 0.97, 0.07)
+        self.assertAlmostEqual(gap/0.003, 1, delta=0.01)
+        self.assertAlmostEqual(knee/4.0, 1, delta=0.01)
+
+    def test_unreachable_limit_fails(self):
+        distances = [-(1.65 - rail_gap) for rail_gap in (0.05, 0.1, 0.2, 0.35, 0.6, 0.9)]
+        gains = [extract.relative_gain_db(distance, 0.003, 4.0, 1.65) for distance in distances]
         with self.assertRaises(extract.ExtractError):
-            extract.fit_knee(distances, gains, 0.06, 1.65)
+            extract.fit_limit(distances, gains, 1e-6, 1.65, 1.15e5, 0.97, 0.07)
         with self.assertRaises(extract.ExtractError):
-            extract.fit_knee(distances[:1], gains[:1], 0.003, 1.65)
+            extract.fit_limit(distances[:1], gains[:1], 0.004, 1.65, 1.15e5, 0.97, 0.07)
 
 
 # ============================================================================
