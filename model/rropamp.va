@@ -48,8 +48,8 @@ module rropamp(VDD, VSS, INP, INN, OUT);
     parameter real fz          = 1e15;                  // zero with the pair, Hz, negative in the right half-plane
     parameter real slew_rise   = 6e6    from (0:inf);   // rising output slew, V/s
     parameter real slew_fall   = 6e6    from (0:inf);   // falling output slew, V/s
-    parameter real gap_low     = 0.01   from (0:inf);   // closest approach of OUT to VSS, V
-    parameter real gap_high    = 0.01   from (0:inf);   // closest approach of OUT to VDD, V
+    parameter real gap_low     = 0.01   from (0:inf);   // output limit from VSS at full gain loss, V
+    parameter real gap_high    = 0.01   from (0:inf);   // output limit from VDD at full gain loss, V
     parameter real knee_low    = 8      from [1:100];   // sharpness of the lower output limit
     parameter real knee_high   = 8      from [1:100];   // sharpness of the upper output limit
     parameter real rout        = 100    from (0:inf);   // open-loop output resistance, Ohm
