@@ -169,23 +169,22 @@ def thd_plus_noise_dbc(times, values, frequency, periods=THD_PERIODS):
     if step <= 0 or any(abs((later - earlier) - step) > 1e-3*step
                         for earlier, later in zip(times, times[1:])):
         raise ExtractError("the waveform is not uniformly sampled")
-    exact = periods/frequency/step
-    count = round(exact)
-    if abs(exact - count) > 1e-3:
-        raise ExtractError(f"the sample step {step:.4g} s does not divide the period of {frequency} Hz")
+    count = round(periods/frequency/step)
     if count < 40*periods or count > len(values):
         raise ExtractError(f"the waveform holds fewer than {periods} periods of {frequency} Hz")
 
+    # Least squares of DC and the fundamental, so a window of not quite whole
+    # periods (ngspice rounds the sample step to six digits) leaks nothing
     window = values[-count:]
-    turn = 2*math.pi*periods/count
-    mean = sum(window)/count
-    cosine = 2/count*sum(value*math.cos(turn*index) for index, value in enumerate(window))
-    sine = 2/count*sum(value*math.sin(turn*index) for index, value in enumerate(window))
+    turn = 2*math.pi*frequency*step
+    basis = [(1.0, math.cos(turn*index), math.sin(turn*index)) for index in range(count)]
+    normal = [[sum(row[i]*row[j] for row in basis) for j in range(3)] for i in range(3)]
+    right = [sum(row[i]*value for row, value in zip(basis, window)) for i in range(3)]
+    mean, cosine, sine = solve(normal, right)
     fundamental = math.hypot(cosine, sine)
     if fundamental == 0:
         raise ExtractError("the waveform has no fundamental")
-    residue = sum((value - mean - cosine*math.cos(turn*index) - sine*math.sin(turn*index))**2
-                  for index, value in enumerate(window))/count
+    residue = sum((value - mean - cosine*row[1] - sine*row[2])**2 for row, value in zip(basis, window))/count
     return 10*math.log10(max(residue, 1e-24*fundamental**2)/(fundamental**2/2))
 
 

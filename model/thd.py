@@ -41,8 +41,8 @@ def git(*arguments):
     return done.stdout.strip()
 
 
-def stamp(folder):
-    when = datetime.datetime.fromtimestamp((folder / "follower.txt").stat().st_mtime, datetime.timezone.utc)
+def stamp(waveform):
+    when = datetime.datetime.fromtimestamp(waveform.stat().st_mtime, datetime.timezone.utc)
     return when.strftime("%Y-%m-%d %H:%M UTC")
 
 
@@ -79,8 +79,8 @@ def report():
         "1. At 10 kHz",
         "============",
         "",
-        f"The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of {stamp(CIRCUIT_RUN)}, "
-        f"and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of {stamp(MODEL_RUN)}.",
+        f"The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of {stamp(CIRCUIT_RUN / 'follower.txt')}, "
+        f"and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of {stamp(MODEL_RUN / 'model' / 'follower.txt')}.",
         "",
         "===========  ===========",
         "Netlist      THD+N (dBc)",

@@ -120,10 +120,10 @@ class DistortionTest(unittest.TestCase):
 
     STEP = 8e-9
 
-    def wave(self, *extras, periods=11):
+    def wave(self, *extras, periods=11, step=STEP):
         frequency = extract.THD_FREQUENCY
-        count = round(periods/frequency/self.STEP)
-        times = [index*self.STEP for index in range(count + 1)]
+        count = round(periods/frequency/step)
+        times = [index*step for index in range(count + 1)]
         values = []
         for time in times:
             value = 1.65 + 1.3*math.sin(2*math.pi*frequency*time)
@@ -150,11 +150,13 @@ class DistortionTest(unittest.TestCase):
         with self.assertRaises(extract.ExtractError):
             extract.thd_plus_noise_dbc(times, values, extract.THD_FREQUENCY)
         times, values = self.wave()
-        with self.assertRaises(extract.ExtractError):
-            extract.thd_plus_noise_dbc([time*1.0004 for time in times], values, extract.THD_FREQUENCY)
         times[100] += 0.3*self.STEP
         with self.assertRaises(extract.ExtractError):
             extract.thd_plus_noise_dbc(times, values, extract.THD_FREQUENCY)
+
+    def test_step_rounded_to_six_digits_is_read(self):
+        distortion = extract.thd_plus_noise_dbc(*self.wave(step=8.00001e-9), extract.THD_FREQUENCY)
+        self.assertLess(distortion, -120)
 
     def test_garbled_waveform_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
