@@ -1,36 +1,36 @@
-.. Written by model/thd.py (make thd) from the runs named below, on commit 5a4534c, with uncommitted changes
+.. Written by model/thd.py (make thd) from the runs named below, on commit 6c86341
 
-=====================
-rropamp follower THD
-=====================
+=======================
+rropamp follower THD+N
+=======================
 
-The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/2 and 10 pF) is simulated at tt, 3.3 V, 27 C, once on the transistors with the input stage extracted and once on the Verilog-A model fitted at the same corner. THD is taken over two periods after three periods of settling, from the second to the ninth harmonic.
+The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/2 and 10 pF) is simulated at tt, 3.3 V, 27 C, once on the transistors with the input stage extracted and once on the Verilog-A model fitted at the same corner. THD+N is the energy of all but the fundamental and DC over ten periods, after one period of settling, against the fundamental.
 
 1. At 10 kHz
 ============
 
-The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 00:33 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 00:32 UTC.
+The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 05:53 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 05:38 UTC.
 
-===========  =========
-Netlist      THD (dBc)
-===========  =========
-Transistors      -97.3
-Model           -102.1
-Difference        -4.8
-===========  =========
+===========  ===========
+Netlist      THD+N (dBc)
+===========  ===========
+Transistors        -93.5
+Model              -99.4
+Difference          -6.0
+===========  ===========
 
 2. Model against frequency
 ==========================
 
-The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 00:33 UTC.
+The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 05:57 UTC.
 
-================  =========
-Frequency (kHz)   THD (dBc)
-================  =========
-               1     -109.8
-               3     -108.3
-              10     -102.1
-              30      -93.1
-             100      -82.2
-             300      -67.1
-================  =========
+================  ===========
+Frequency (kHz)   THD+N (dBc)
+================  ===========
+               1       -105.8
+               3       -104.8
+              10        -99.4
+              30        -90.8
+             100        -80.2
+             300        -66.8
+================  ===========
