@@ -1,4 +1,4 @@
-.. Written by model/thd.py (make thd) from the runs named below, on commit 6c86341
+.. Written by model/thd.py (make thd) from the runs named below, on commit ff444d7
 
 =======================
 rropamp follower THD+N
@@ -9,7 +9,7 @@ The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/
 1. At 10 kHz
 ============
 
-The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 05:53 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 05:38 UTC.
+The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 05:53 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 06:05 UTC.
 
 ===========  ===========
 Netlist      THD+N (dBc)
@@ -22,7 +22,7 @@ Difference          -6.0
 2. Model against frequency
 ==========================
 
-The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 05:57 UTC.
+The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 06:09 UTC.
 
 ================  ===========
 Frequency (kHz)   THD+N (dBc)
