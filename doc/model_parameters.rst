@@ -8,8 +8,8 @@ gain_db              dB      open-loop gain at 1 Hz, common mode and output at m
 fp2, qp2, fz         Hz, -   open-loop response at mid-supply from 1/16 to 1/2 of the transistors' UGF, fitted by least squares to (1 + s/wz)/(1 + s/(qp2 w2) + s²/w2²) once the dominant pole is taken out
 slew_rise            V/s     10 % to 90 % slew of the follower step from 0.5 V to 2.8 V
 slew_fall            V/s     10 % to 90 % slew of the follower step from 2.8 V to 0.5 V
-gap_low, gap_high    V       follower output with its input driven to each rail through 1 kOhm, less the share of the gap that the model's own loop gain adds at the rail
-knee_low, knee_high  -       open-loop gain at 1 Hz with the output held 0.05 V to 0.9 V from each rail, the gap held
+gap_low, gap_high    V       follower output with its input driven to each rail through 1 kOhm, which the model's follower is set to reach exactly
+knee_low, knee_high  -       open-loop gain at 1 Hz with the output held 0.05 V to 0.9 V from each rail, met as closely as the follower's gap allows
 rout                 Ohm     median open-loop output impedance, load taken out, over the band of the pair fit
 idd                  A       supply current averaged over a 10 us transient, output at mid-supply
 load_r, load_c       Ohm, F  the load of the decks, fixed
