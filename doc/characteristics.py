@@ -13,12 +13,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "layout"))
+import caps  # noqa: E402
 from runfiles import RunFileError, read_config, table  # noqa: E402
 
 CONFIG      = "signoff/rropamp.toml"
 BUILD       = "build"
 TABLE       = "doc/characteristics.rst"
 FIGURES     = "doc/figures.rst"
+MATCHED     = "doc/matched_nets.rst"
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_hot")
 EXTRACTED   = "rropamp_input, extracted"
 AREA        = "rropamp_input.area_um2"
@@ -32,37 +35,38 @@ class CharacteristicsError(RunFileError):
 # Parameters of the table
 # ===========================================================================
 
-# Parameter, conditions, bench, unit, digits, figure from the printed values and the supply
+# Parameter, conditions, bench, unit, decimals (None for a power of ten), figure from the printed values
+# and the supply
 PARAMETERS = [
-    ("Slew rate, rising", "follower, 0.5 V to 2.8 V, 10 to 90 %", "step", "V/us", 3,
+    ("Slew rate, rising", "follower, 0.5 V to 2.8 V, 10 to 90 %", "step", "V/us", 2,
      lambda printed, vdd: printed["slew_rise_v_per_us"]),
-    ("Slew rate, falling", "follower, 2.8 V to 0.5 V, 10 to 90 %", "step", "V/us", 3,
+    ("Slew rate, falling", "follower, 2.8 V to 0.5 V, 10 to 90 %", "step", "V/us", 2,
      lambda printed, vdd: printed["slew_fall_v_per_us"]),
-    ("Settling time", "1 V step about VDD/2, to 1 mV", "step", "ns", 3,
+    ("Settling time", "1 V step about VDD/2, to 1 mV", "step", "ns", 0,
      lambda printed, vdd: printed["settling_ns"]),
-    ("Output swing, low", "input at 0 V", "swing", "mV", 3,
+    ("Output swing, low", "input at 0 V", "swing", "mV", 1,
      lambda printed, vdd: printed["low_v"] * 1e3),
-    ("Output swing, high (VDD less output)", "input at VDD", "swing", "mV", 3,
+    ("Output swing, high (VDD less output)", "input at VDD", "swing", "mV", 1,
      lambda printed, vdd: printed["high_gap_v"] * 1e3),
-    ("Output, input 0.3 V below VSS", "follower", "input_range", "mV", 3,
+    ("Output, input 0.3 V below VSS", "follower", "input_range", "mV", 1,
      lambda printed, vdd: printed["out_bottom_v"] * 1e3),
-    ("VDD less output, input 0.3 V above VDD", "follower", "input_range", "mV", 3,
+    ("VDD less output, input 0.3 V above VDD", "follower", "input_range", "mV", 1,
      lambda printed, vdd: printed["top_gap_v"] * 1e3),
-    ("Lowest input followed within 10 mV", "follower", "input_range", "mV", 2,
+    ("Lowest input followed within 10 mV", "follower", "input_range", "mV", 1,
      lambda printed, vdd: printed["cm_low_v"] * 1e3),
-    ("Highest input followed within 10 mV, from VDD", "follower", "input_range", "mV", 2,
+    ("Highest input followed within 10 mV, from VDD", "follower", "input_range", "mV", 1,
      lambda printed, vdd: (printed["cm_high_v"] - vdd) * 1e3),
-    ("Largest output fall, input driven below VSS", "follower", "input_range", "mV", 2,
+    ("Largest output fall, input driven below VSS", "follower", "input_range", "mV", None,
      lambda printed, vdd: printed["reversal_low_mv"]),
-    ("Largest output fall, input driven above VDD", "follower", "input_range", "mV", 2,
+    ("Largest output fall, input driven above VDD", "follower", "input_range", "mV", None,
      lambda printed, vdd: printed["reversal_high_mv"]),
-    ("CMRR", "100 Hz, common mode VDD/2", "rejection", "dB", 3,
+    ("CMRR", "100 Hz, common mode VDD/2", "rejection", "dB", 1,
      lambda printed, vdd: printed["cmrr_100hz_db"]),
-    ("CMRR", "1 MHz, common mode VDD/2", "rejection", "dB", 3,
+    ("CMRR", "1 MHz, common mode VDD/2", "rejection", "dB", 1,
      lambda printed, vdd: printed["cmrr_1mhz_db"]),
-    ("PSRR from VDD", "100 Hz, common mode VDD/2", "rejection", "dB", 3,
+    ("PSRR from VDD", "100 Hz, common mode VDD/2", "rejection", "dB", 1,
      lambda printed, vdd: printed["psrr_100hz_db"]),
-    ("PSRR from VDD", "1 MHz, common mode VDD/2", "rejection", "dB", 3,
+    ("PSRR from VDD", "1 MHz, common mode VDD/2", "rejection", "dB", 1,
      lambda printed, vdd: printed["psrr_1mhz_db"]),
 ]
 
@@ -127,7 +131,7 @@ def read_runs(build, vdd):
         runs[bench] = (min(stamps), max(stamps), " and ".join(sorted(views)))
 
     figures = []
-    for parameter, conditions, bench, unit, digits, formula in PARAMETERS:
+    for parameter, conditions, bench, unit, decimals, formula in PARAMETERS:
         values = {}
         for corner in CORNERS:
             try:
@@ -135,7 +139,7 @@ def read_runs(build, vdd):
             except KeyError as error:
                 folder = bench_folder(build, bench, corner)
                 raise CharacteristicsError(f"{folder}/run.log: no {error.args[0]}") from None
-        figures.append((parameter, conditions, unit, digits, values))
+        figures.append((parameter, conditions, unit, decimals, values))
     return figures, runs
 
 
@@ -155,6 +159,19 @@ def read_area(build):
     if not isinstance(verdict, str) or not verdict:
         raise CharacteristicsError(f"{path}: no verdict")
     return float(area), verdict, stamp_of(path)
+
+
+def read_matched(build):
+    """Wiring capacitance of the matched nets in the netlist that the input stage's sign-off extracted."""
+    path = Path(build) / "signoff" / "rropamp_input" / "netlists" / "rropamp_input.spice"
+    if not path.is_file():
+        raise CharacteristicsError(f"{path} is missing")
+    if EXTRACTED not in path.read_text().split("\n", 1)[0]:
+        raise CharacteristicsError(f"{path} is not an extracted netlist")
+    try:
+        return caps.pairs(caps.capacitors(path)), stamp_of(path)
+    except caps.CapsError as error:
+        raise CharacteristicsError(f"{path}: {error}") from None
 
 
 def read_overlap(build):
@@ -180,8 +197,8 @@ def read_overlap(build):
 # Documents
 # ===========================================================================
 
-def rounded(value, digits):
-    return f"{value:.{digits}g}" if abs(value) >= 10 ** -digits else f"{value:.1e}"
+def rounded(value, decimals):
+    return f"{value:.1e}" if decimals is None else f"{value:.{decimals}f}"
 
 
 def worst_range(figures):
@@ -200,8 +217,8 @@ def side(value, below, above):
 
 
 def table_document(figures, runs, stamp):
-    lines = [(parameter, conditions, *(rounded(values[corner], digits) for corner in CORNERS), unit)
-             for parameter, conditions, unit, digits, values in figures]
+    lines = [(parameter, conditions, *(rounded(values[corner], decimals) for corner in CORNERS), unit)
+             for parameter, conditions, unit, decimals, values in figures]
     made = ", ".join(f"{bench} {first}" + (f" to {last}" if last != first else "") + f" ({view})"
                      for bench, (first, last, view) in runs.items())
     lowest, highest, gap, fall = worst_range(figures)
@@ -233,6 +250,21 @@ def figures_document(area, overlap, stamp):
     ]) + "\n"
 
 
+def matched_document(matched, stamp):
+    rows, extracted = matched
+    lines = [(f"{first}/{second}", f"{first_ff:.2f}", f"{second_ff:.2f}", f"{ratio:.3f}")
+             for first, second, first_ff, second_ff, ratio in rows]
+    return "\n".join([
+        f".. Generated by doc/characteristics.py on {stamp}. Do not edit.",
+        "",
+        f"The wiring capacitance of each matched pair of nets, read from the netlist that "
+        f"``signoff run signoff/rropamp_input.toml`` extracted on {extracted}, is given below. Each figure is "
+        f"the sum of every wiring capacitor on the net, device capacitance excluded.",
+        "",
+        *table(("Nets", "First (fF)", "Second (fF)", "Ratio"), lines),
+    ]) + "\n"
+
+
 # ===========================================================================
 # Main
 # ===========================================================================
@@ -244,6 +276,7 @@ def main(argv=None):
     parser.add_argument("--build", default=BUILD)
     parser.add_argument("--table", default=TABLE)
     parser.add_argument("--figures", default=FIGURES)
+    parser.add_argument("--matched", default=MATCHED)
     args = parser.parse_args(argv)
 
     root = Path(args.root)
@@ -253,13 +286,15 @@ def main(argv=None):
         figures, runs = read_runs(build, supplies(args.config, root))
         area = read_area(build)
         overlap = read_overlap(build)
+        matched = read_matched(build)
     except RunFileError as error:
         print(f"characteristics.py: error: {error}", file=sys.stderr)
         return 1
     (root / args.table).write_text(table_document(figures, runs, stamp))
     (root / args.figures).write_text(figures_document(area, overlap, stamp))
+    (root / args.matched).write_text(matched_document(matched, stamp))
     print(f"wrote {args.table}: {len(figures)} parameters at {len(CORNERS)} corners; "
-          f"wrote {args.figures}: area {area[0]:,.0f} um2, overlap {overlap[0]:.3f} V")
+          f"wrote {args.figures}: area {area[0]:,.0f} um2, overlap {overlap[0]:.3f} V; wrote {args.matched}")
     return 0
 
 

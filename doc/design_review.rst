@@ -74,7 +74,7 @@ A second review, of the layout plan and the model, added R8 to R12. The runs nam
    * - R8
      - The arrays as planned could not pass LVS. The tail device's 12 um by 2 um fingers cannot be units of the PMOS array, a dummy with only its gate on the rail extracts as an extra device, the mirror's diode has 11 fingers, and two windows side by side are not common-centroid.
      - medium
-     - The tail device keeps its own fingers at the row ends, dummies have gate, source and drain on their rail on their own diffusion, the odd mirror finger sits at the centre, and the two windows interleave about one centre.
+     - The tail device keeps its own fingers at the row ends, dummies have gate, source and drain on their rail on their own diffusion, the odd mirror finger sits at the centre, and the two windows interleave about one centre. The odd mirror finger at the centre of one row gave way to two half fingers when the mirror was folded (R25 in section 3).
      - LVS of ``signoff/rropamp_input.toml`` matches. The planted fault ``tests/faults/pair_gate_on_other_input.patch`` makes it fail.
    * - R9
      - Every bench probed the tail device's drain current, which does not survive extraction, so every run would end in an ngspice error.
@@ -90,11 +90,86 @@ A second review, of the layout plan and the model, added R8 to R12. The runs nam
      - OpenVAF has no table model and no arrays, and a fixed tanh knee at the swing limits sets the model's distortion whatever the amplifier does.
      - medium
      - gm as 21 scalar parameters on a grid normalised to VDD, and output limits fitted to the transistors' gain against output level, applied to the first stage's load so that they lower the DC gain and leave the gain-bandwidth alone.
-     - The model bench at every corner: the UGF error is under 0.09 %. ``make thd`` at tt gives -97.3 dBc on the transistors and -102.1 dBc on the model (``doc/thd.rst``). A knee placed outside the Miller integrator first gave -78.6 dBc (``doc/failures.rst``, note 11).
+     - The model bench at every corner: the UGF error was under 0.09 %, because the pair was fitted at the UGF on which it was judged (R18 in section 3). ``make thd`` at tt gives -97.3 dBc on the transistors and -102.1 dBc on the model (``doc/thd.rst``). A knee placed outside the Miller integrator first gave -78.6 dBc (``doc/failures.rst``, note 11).
    * - R12
      - A model fault that the model's parameters follow is not caught, and a signed error passes a lone maximum by being negative.
      - medium
      - The planted slip breaks the model's structure (nulling resistors ten times too long), because the model has poles and no zero, and the error is printed unsigned.
-     - The [[fault]] entry ``tests/faults/nulling_resistors_long.patch`` fails model_ugf_agreement with 62 % to 72 % at the four corners. A Miller half halved was not tried as a fault, for the reason given in the failing case.
+     - The [[fault]] entry ``tests/faults/nulling_resistors_long.patch`` fails model_ugf_agreement with 62 % to 72 % at the four corners. A Miller half halved was not tried as a fault, for the reason given in the failing case. The mechanism given in the fix was wrong: the slip was caught by three 0 dB crossings of a high-Q fit (R19 in section 3), and the fault and the fit have since been replaced.
 
 The review also judged the extracted wiring at about one degree of phase margin at ff_hot. The extracted run reads 69.9 deg there against 70.0 deg on the schematic with estimated wire loads.
+
+3. Findings on the drawn input stage and the model as built
+============================================================
+
+A review of what had landed read the layout script, the built GDS with its extracted netlist, and the model with its fitting bench, and added R13 to R22. A review of the repair plan added R25 and R26. The figures after each fix come from ``signoff run signoff/rropamp_input.toml`` of 2026-12-25 06:40 UTC, ``make caps`` and ``signoff sim signoff/rropamp.toml rejection`` at the four corners of the same hour, and ``signoff run signoff/rropamp.toml`` of 2026-12-25 06:53 UTC (which ended SIGNOFF PASS), all with the repaired input stage extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The PMOS row lists were written from the centre outwards, so two row ends carried a live switch unit with no dummy beyond it, and the switch and tail centroids lay 3.4 um and 2.5 um off the pair's centre. LVS accepts any order.
+     - high
+     - Every row is written literally left to right, with a dummy at both ends. The build computes each matched group's width-weighted centroid from the placed instances, prints its offset, and stops beyond 0.05 um or on a row end that is not a dummy tied to its rail.
+     - ``make layout`` prints 12 offsets, all 0.000 um. ``tests/test_rropamp_input.py`` swaps units in copies of the row table (switch against pair, INP against INN, the mirror's half finger) and sees the check stop, and removes an end dummy and sees the placement stop.
+   * - R14
+     - The drain nets coupled unequally to the tail nets: PFOLD1/PFOLD2 wiring 44.15/57.98 fF, of which 10.9/22.1 fF to NTAIL.
+     - medium
+     - In each channel the tail and switch tracks run nearest the row, then a rail track, then the drains. The tails are bused on both sides, and the drain and input tracks are mirror images that end past their last unit.
+     - ``make caps``: PFOLD1/PFOLD2 51.56/51.73 fF (ratio 0.997), NFOLD1/NFOLD2 76.30/76.35 fF (0.999), PFOLD to NTAIL 6.86/6.87 fF. CMRR at 1 MHz moved from 59.3 to 59.8 dB at tt and by 0.2 to 0.6 dB at the other corners (datasheet, section 2.2).
+   * - R15
+     - INP coupled 10.1 fF to VREF and 1.0 fF to VBP, INN 1.6 fF and 9.8 fF.
+     - medium
+     - INP and INN are flanked only by rail tracks in the channels and by rail buses on Metal3.
+     - ``make caps``: INP/INN 205.25/205.65 fF (0.998), each 0.81 fF to VREF and 1.94 fF to VBP. Row input_noise on the extracted stage.
+   * - R16
+     - 21,903 um² with 14 % active area, because the 145 um mirror row set the width of both rings.
+     - low
+     - Mirror folded into two rows, each ring sized from its own rows.
+     - 12,816 um² (figure rropamp_input.area_um2 of the drawn stage's sign-off), against a target of 15,000 um².
+   * - R17
+     - The layout script was a placer and channel router with a row class and a stack language, and INP, INN and the drains had single cuts.
+     - medium
+     - Rows, channel tracks, tap lines and bus positions are typed out for this cell. Every device-to-track Via1 and track-to-bus Via2 is doubled. Only the rail ties to the rings keep single vias.
+     - Reading ``layout/rropamp_input.py``. LVS a match and DRC zero errors in the drawn stage's sign-off; the planted fault ``tests/faults/pair_gate_on_other_input.patch``, rewritten for the literal rows, fails LVS.
+   * - R25
+     - XMM2 has 11 fingers, so 6 + 5 in two rows would put its centroid at least 0.23 um off.
+     - medium
+     - XMM2's odd finger is drawn as two 2 um halves, one in each mirror row, placed mirror-wise. LVS adds the widths, and the centroid check weighs units by width.
+     - The layout build prints XMM1 and XMM2 at 0.000 um from their centre, and LVS matches.
+   * - R18
+     - The non-dominant pair was solved from the transistors' UGF and phase and then judged at that UGF, so with the Miller halves cut to a quarter the row still read 0.055 %.
+     - high
+     - The model is fitted on the gm grid, the gain at 1 Hz, the open-loop response from 1/16 to 1/2 of the UGF (a pole pair and a zero), the step slew and the follower swing. Its UGF is judged as the first 0 dB crossing at mid-supply, and at 0.1 V from each rail in the project row model_ugf_sides. A pair that cannot be fitted stops the bench.
+     - Rows model_ugf_agreement (0.69 % at tt, 1.34 % at worst, ss_cold) and model_ugf_sides (5.02 % at worst, tt) at the four corners. ``tests/test_extract.py`` fails a model whose UGF is off by more than the limit and judges a response with three crossings at its first. In a scratch run of the model bench at tt on the earlier drawing, with the Miller halves cut to a quarter in the transistors, the refitted model followed them (35.44 against 35.89 MHz, 1.26 %), so the model row does not catch that slip, and the phase margin row is the one that must. In the same scratch runs the tt card with its gm grid raised four times, judged against the intact transistors, failed at 181 %.
+   * - R19
+     - The planted model fault (nulling resistors ten times too long) was caught by three 0 dB crossings of a high-Q fit, not by the mechanism that the documents gave.
+     - medium
+     - The fault ``tests/faults/model_grid_in_radians.patch`` writes the gm grid onto the card divided by 2 pi, as if its ``|A| f`` readings were angular frequencies.
+     - The fault entry on model_ugf_agreement. In the sign-off run the bench printed gbw10 at 2.29 MHz against the transistors' 14.38 MHz at tt, the model's phase at the transistors' UGF unchanged at -105.9 deg, and the model's UGF at 2.29 MHz against 16.23 MHz: 85.5 % to 86.0 % at the four corners.
+   * - R20
+     - The THD figure took harmonics 2 to 9 over two periods, so a model follower ringing 0.15 V at 50 MHz read -71 dBc.
+     - medium
+     - THD+N, all energy but DC and the fundamental, over ten periods after one period of settling, with DC and the fundamental fitted by least squares.
+     - Row thd_model. ``tests/test_extract.py`` reads a follower ringing 0.15 V at 50 MHz as -18.8 dBc, which fails. The bench prints the model against the transistors at tt (-99.6 against -93.4 dBc in ``make thd`` of 2026-12-25 07:17 UTC).
+   * - R21
+     - The model stopped 37/40 mV from the rails against 9/8 mV, drew a fixed 409 uA, and still followed at VDD = 1.0 V.
+     - medium
+     - Output gaps fitted to the follower's gap at each rail, sourced current drawn from VDD and sunk current into VSS, no gain below 1.725 V, the lowest supply at which the pairs overlap.
+     - The model bench prints swing and supply currents for both netlists: gaps agree to 0.01 mV at every corner (fitted on that deck), and supply in less ground out equals the 165 uA load at each rail. The model's idle current does not fall when it sinks, so its total rail currents read 160 to 290 uA above the transistors' at tt. ``tests/test_extract.py`` shows no gain at 1.6 V and full gain at 3.0 V.
+   * - R22
+     - Slew and output resistance were typed-in constants, symmetric, with rout 10 Ohm.
+     - medium
+     - Rise and fall slew from the step bench at each corner, rout from the median open-loop output impedance over the pair's fitting band, the fitted load named on the card.
+     - The model bench prints both slews for both netlists (for example 4.251/4.800 V/us on the transistors and 4.251/4.801 on the model at ss_cold, fitted on that deck). rout is 336 to 425 Ohm. The card holds for the fitted load only, because no other load was simulated.
+   * - R26
+     - A cut-off at the fitted supply would remove gain between 3.0 V and 3.3 V at tt.
+     - low
+     - The cut-off is the overlap supply, 1.725 V, whatever the corner.
+     - ``tests/test_extract.py`` (no gain at 1.6 V, full gain at 3.0 V). The tt card at 3.0 V was not run against the transistors at that supply.

@@ -73,3 +73,38 @@ The first model applied its output limits after the first stage, as a soft clip 
 ====================================
 
 With the input stage extracted, each ac plot of the gm sweep holds every node of the netlist, about 25 MB. ngspice keeps every plot of a run in memory, so one run of the gm curve deck grew to 3.8 GB, and eight such runs at once would not fit in the machine's 23 GB. The gm deck and the model bench now destroy each plot once its figure is read. The gm figures at tt are the same as before to the last printed digit (3.4271 %).
+
+13. VDD shorted to VBP in the rewritten layout
+==============================================
+
+The first extraction of the rewritten layout script failed LVS with VDD and VBP shorted. The two PMOS pair rows had been typed with six ABBA groups (24 pair units) in place of four, so each row was 105 um long against a ring placed for 90.5 um. The tail units at the row ends lay across the ntap ring, whose contacts landed on their gate poly. The centroid check passed, because 24 units in ABBA order are as well centred as 16. With four groups the rows are 90.48 um long and LVS matches. A second slip was found while the short was traced. The P1/P2 gate channel holds two tracks each of VDD, VREF and VBP, and reading the channel by net kept only the lower one of each. Each unit now takes the track of its net nearest its own row.
+
+14. Matched nets equal but heavy
+================================
+
+In the first clean build of the new floor plan every Metal2 track ran the whole width of the cell and every Metal3 bus its whole height. ``make caps`` gave ratios within 0.3 %, but 250.3 fF on INP, 102.8 fF on PFOLD1 and 116.7 fF on NFOLD1, with 37.7 fF between PFOLD1 and PFOLD2. The drain and input tracks now end past their last unit as mirror images, and each bus spans only its own tracks and the rails beside INP and INN. The totals are 205.25/205.65, 51.56/51.73 and 76.30/76.35 fF.
+
+15. Start-up fault no longer caught on the repaired extraction
+==============================================================
+
+With the repaired input stage extracted, the start-up bench with the planted start-up fault stopped at 0.76 ms at ff_hot with 'timestep too small' at the follower's input, so startup_loop had no value and the fault was not caught. The deck finished with every capacitance scaled by 0.99 but not by 1.01, so the run sat at the edge of convergence and a change of the drawing would only have hidden it. The transient's largest step is now 0.5 us in place of 1 us. The faulted run then finishes at every corner and fails startup_loop (99.98 % at ss_cold), and the clean run meets every start-up row (``signoff sim signoff/rropamp.toml startup`` at the four corners, 2 minutes).
+
+16. Pole pair fitted behind the output resistance
+=================================================
+
+With the fitted output resistance (about 360 Ohm) driving the 10 pF load inside the model, the pair fit needed phase lead, and came out with a negative Q. Below half the UGF the transistors lag less than that RC alone, because the nulling zero cancels the output pole. The model now drives the fitted load with exactly the fitted response, and the pair gained a zero. In fits of the tt response over windows from 1/4 to 1/2 of the UGF and spans of 4 to 16, the predicted UGF stayed within 0.6 %, where a pair alone read 8 to 21 % high and a pole with a zero 3 to 9 % low.
+
+17. Model follower short of the rails by the resistive drop
+===========================================================
+
+165 uA of load current through 360 Ohm put the model follower about 59 mV from a rail. An inductive shunt at 10 kHz left a 16 us tail, and the model still stopped 25 and 34 mV from the rails. The drive of note 16 removed the drop into the fitted load.
+
+18. Output gap fitted alone came out negative
+=============================================
+
+At ss_hot (-0.4 mV) and ff_hot (-25 mV) the knee fitted to the gain against output level took the gain away 30 mV from a rail, where the transistor follower still reaches 11 mV. Gap and knee are now fitted together, with the follower's gap at the rail held exactly.
+
+19. Model not loaded by the bench's ngspice
+===========================================
+
+signoff sets SPICE_USERINIT_DIR, so the model bench's own ``.spiceinit`` was not read and ngspice stopped with 'Unknown model type rropamp'. The bench now points SPICE_USERINIT_DIR at its own folder.

@@ -1,4 +1,4 @@
-.. Written by model/thd.py (make thd) from the runs named below, on commit ff444d7
+.. Written by model/thd.py (make thd) from the runs named below, on commit a688f4f, with uncommitted changes
 
 =======================
 rropamp follower THD+N
@@ -9,28 +9,28 @@ The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/
 1. At 10 kHz
 ============
 
-The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 05:53 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 06:05 UTC.
+The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 07:17 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 07:11 UTC.
 
 ===========  ===========
 Netlist      THD+N (dBc)
 ===========  ===========
-Transistors        -93.5
-Model              -99.4
-Difference          -6.0
+Transistors        -93.4
+Model              -99.6
+Difference          -6.1
 ===========  ===========
 
 2. Model against frequency
 ==========================
 
-The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 06:09 UTC.
+The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 07:17 UTC.
 
 ================  ===========
 Frequency (kHz)   THD+N (dBc)
 ================  ===========
                1       -105.8
                3       -104.8
-              10        -99.4
-              30        -90.8
-             100        -80.2
+              10        -99.6
+              30        -91.0
+             100        -80.3
              300        -66.8
 ================  ===========

@@ -13,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import characteristics  # noqa: E402
 from characteristics import CharacteristicsError  # noqa: E402
 
+KNOWN = Path(__file__).resolve().parent / "cases" / "caps_known.spice"
+
 CONFIG = """\
 [[corner]]
 name = "tt"
@@ -69,6 +71,9 @@ def build_tree(root, changes=None):
     overlap = root / "build" / "overlap" / "overlap.txt"
     overlap.parent.mkdir(parents=True)
     overlap.write_text("run           2026-12-25 06:00 UTC\ncorner        tt\nminimum_vdd_v 1.725\n")
+    netlist = root / "build" / "signoff" / "rropamp_input" / "netlists" / "rropamp_input.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* rropamp_input, extracted by Magic\n" + KNOWN.read_text())
     return root
 
 
@@ -97,6 +102,7 @@ class KnownRuns(unittest.TestCase):
         (self.root / "doc").mkdir(exist_ok=True)
         code, errors = run(self.root)
         self.assertEqual(code, 0, errors)
+        self.matched = (self.root / "doc" / "matched_nets.rst").read_text()
         return ((self.root / "doc" / "characteristics.rst").read_text(),
                 (self.root / "doc" / "figures.rst").read_text())
 
@@ -113,6 +119,12 @@ class KnownRuns(unittest.TestCase):
         self.assertIn("which ended SIGNOFF PASS", figures)
         self.assertIn(".. |overlap_supply| replace:: 1.725 V", figures)
         self.assertIn("of 2026-12-25 06:00 UTC at tt", figures)
+
+    def test_matched_nets(self):
+        self.read()
+        self.assertRegex(self.matched, r"\nINP/INN\s+16\.00\s+13\.00\s+1\.231\n")
+        self.assertRegex(self.matched, r"\nPFOLD1/PFOLD2\s+30\.00\s+50\.00\s+0\.600\n")
+        self.assertRegex(self.matched, r"\nNFOLD1/NFOLD2\s+40\.00\s+40\.00\s+1\.000\n")
 
     def test_worst_range_either_way(self):
         table, _ = self.read()
@@ -183,6 +195,16 @@ class BrokenRuns(unittest.TestCase):
     def test_missing_overlap(self):
         (self.root / "build" / "overlap" / "overlap.txt").write_text("run 2026-12-25 06:00 UTC\n")
         self.fails("no run or no minimum_vdd_v")
+
+    def test_schematic_netlist(self):
+        netlist = self.root / "build" / "signoff" / "rropamp_input" / "netlists" / "rropamp_input.spice"
+        netlist.write_text(KNOWN.read_text())
+        self.fails("is not an extracted netlist")
+
+    def test_garbled_netlist(self):
+        netlist = self.root / "build" / "signoff" / "rropamp_input" / "netlists" / "rropamp_input.spice"
+        netlist.write_text(netlist.read_text().replace("Cw4 PFOLD1 VSS 20e-15", "Cw4 PFOLD1 VSS twenty"))
+        self.fails("rropamp_input.spice:")
 
     def test_missing_supply(self):
         config = self.root / "signoff" / "rropamp.toml"

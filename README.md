@@ -47,41 +47,46 @@ The ports of the top cell are given in the table below.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 00:13 UTC, which ended SIGNOFF PASS, with the input stage extracted from its drawn layout (Magic, devices and wiring capacitance) and the other four blocks simulated from their schematics. The sign-off table labels these rows "met on the schematic" because four of the five blocks are schematic, but every simulation of the run read the extracted input stage. The transistor figures are the same as those of the first extracted run, of 2026-12-24 23:22 UTC. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column but one gives the worst figure of the earlier run of 2026-12-24 on the schematic alone, with estimated wire loads on the input stage. The table holds one line per row of the specification's limits.
+Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 06:53 UTC, which ended SIGNOFF PASS, with the input stage extracted from its repaired layout (Magic, devices and wiring capacitance) and the other four blocks simulated from their schematics. The sign-off table labels these rows "met on the schematic" because four of the five blocks are schematic, but every simulation of the run read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 00:13 UTC, on the earlier drawing of the input stage and with the earlier model fit. The table holds one line per row of the specification's limits.
 
-| Row | Figure | Limit | Typical | Worst, extracted (where) | Worst, schematic | Met |
-|-----|--------|-------|---------|--------------------------|------------------|-----|
-| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.4 mV | 10.4 mV (tt) | 10.4 mV | yes |
-| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.4 mV | 13.2 mV (ss_hot) | 13.3 mV | yes |
+| Row | Figure | Limit | Typical | Worst (where) | Worst, earlier drawing | Met |
+|-----|--------|-------|---------|---------------|------------------------|-----|
+| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 10.3 mV (tt) | 10.4 mV | yes |
+| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 13.3 mV (ss_hot) | 13.2 mV | yes |
 | startup | follower error 200 us after a 1 ms ramp | at most 20 mV | 0.002 mV | 0.005 mV (ss_cold) | 0.005 mV | yes |
-| gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.4 % | 4.2 % (ss_hot) | 4.2 % | yes |
+| gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.5 % | 4.2 % (ss_hot) | 4.2 % | yes |
 | dc_gain | open-loop gain | at least 75 dB | 96.2 dB | 83.9 dB (ff_hot, cm -1) | 83.9 dB | yes |
-| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.7 MHz | 11.7 MHz (ss_hot, cm +1) | 11.7 MHz | yes |
-| phase_margin | follower phase margin | at least 55 deg | 75.8 deg | 69.9 deg (ff_hot, cm 0) | 70.0 deg | yes |
+| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.7 MHz | 11.6 MHz (ss_hot, cm +1) | 11.7 MHz | yes |
+| phase_margin | follower phase margin | at least 55 deg | 75.7 deg | 69.8 deg (ff_hot, cm 0) | 69.9 deg | yes |
 | swing_low | follower output, input at 0 V | at most 0.15 V | 0.009 V | 0.012 V (ss_hot) | 0.012 V | yes |
 | swing_high | VDD less follower output, input at VDD | at most 0.15 V | 0.008 V | 0.011 V (ss_hot) | 0.011 V | yes |
-| input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.0 nV/rtHz (ss_hot, cm 0) | 15.1 nV/rtHz | yes |
-| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 0.95 mV | 0.95 mV (tt, cm +1) | 0.94 mV | yes |
+| input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.1 nV/rtHz (ss_hot, cm 0) | 15.0 nV/rtHz | yes |
+| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 1.04 mV | 1.04 mV (tt, cm +1) | 0.95 mV | yes |
 | supply_current | quiescent supply current | at most 1000 uA | 430 uA | typical only | 430 uA | yes |
-| model_ugf_agreement | model against transistors, UGF | at most 10 % | 0.07 % | 0.09 % (ss_cold) | not run | yes |
-| gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.4 % | 4.2 % (ss_hot) | 4.2 % | yes |
-| thd_model | follower THD on the model (stretch) | at most -60 dBc | -102.1 dBc | -89.7 dBc (ss_hot) | not run | yes |
+| model_ugf_agreement | model against transistors, UGF at mid-supply | at most 10 % | 0.69 % | 1.34 % (ss_cold) | 0.09 % (fitted at the UGF) | yes |
+| gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.5 % | 4.2 % (ss_hot) | 4.2 % | yes |
+| thd_model | follower THD+N on the model (stretch) | at most -60 dBc | -99.6 dBc | -87.3 dBc (ss_hot) | -89.7 dBc (harmonics 2 to 9) | yes |
 
-The drawn input stage is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-24 23:22 UTC. DRC reports zero errors, LVS a match, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.4 % at tt and 4.2 % at worst (ss_hot), against at most 20 %.
+With the same fixed seeds the offset sigma rose from 0.95 mV to 1.04 mV and the worst mismatch sample of gm_flat_mismatch from 3.85 % to 4.12 %. The drawing's devices changed (the mirror in two rows, with two half fingers), and the part of each change in the rise was not isolated.
 
-The project adds rows of its own, listed below with the extracted run's figures.
+The drawn input stage is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-25 06:40 UTC, which ended SIGNOFF PASS. DRC reports zero errors, LVS a match, the cell measures 12,816 um2 (21,903 um2 before the repair), and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.5 % at tt and 4.2 % at worst (ss_hot), against at most 20 %. The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` on the same extraction gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF, each pair within 0.3 % (before the repair 170.59/164.66, 44.15/57.98 and 75.45/74.41 fF).
+
+The project adds rows of its own, listed below with the same run's figures.
 
 | Row | Figure | Limit | Worst (where) |
 |-----|--------|-------|---------------|
-| startup_loop | bias loop current 200 us after the ramp, from the operating point | at most 5 % | 3e-6 % (ff_hot) |
+| startup_loop | bias loop current 200 us after the ramp, from the operating point | at most 5 % | 1.4e-5 % (ss_cold) |
 | startup_branch | start-up injector current as a share of the loop current | at most 1 % | 1.4e-23 % (ff_hot) |
-| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 3.85 % (sample 28) |
+| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 4.12 % (sample 8) |
+| model_ugf_sides | model against transistors, UGF at 0.1 V from each rail | at most 10 % | 5.02 % (tt) |
 
-A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve: the 30 samples lie between 3.17 % and 3.85 %.
+A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve: the 30 samples lie between 3.33 % and 4.12 %.
 
-The three planted faults were caught in these runs. The start-up injector's gate wired to VSS fails startup_loop (100 % at ss_cold), nulling resistors ten times too long fail model_ugf_agreement (62 % to 72 % at the four corners), and a PMOS pair unit whose gate lands on the other input fails LVS.
+The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew and the follower swing, and it is judged on its UGF at three common modes and on its follower THD+N, which are never fitted (`doc/model_parameters.rst`).
 
-The full datasheet, with the user figures (slew rate, settling, input range, CMRR and PSRR), the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, and every part not built, would be listed in `signoff/pending`, which CI prints; the list is empty. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, the result of the plan's design review is in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners is in `doc/crossings.rst`.
+The three planted faults were caught in the same run. The start-up injector's gate wired to VSS fails startup_loop (99.98 % at ss_cold and ss_hot). A gm grid written onto the model card divided by 2 pi, as if its `|A| f` readings were angular frequencies, fails model_ugf_agreement: the bench prints gbw10 at 2.29 MHz against the transistors' 14.38 MHz at tt, the model's phase at the transistors' UGF does not move, and the model's UGF falls to about gbw10, an error of 85.5 % to 86.0 % at the four corners. A PMOS pair unit whose gate lands on the other input fails LVS.
+
+The full datasheet, with the user figures (slew rate, settling, input range, CMRR and PSRR at 100 Hz and 1 MHz before and after the repair), the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, and every part not built, is listed in `signoff/pending`, which CI prints; no row of the specification is open, and the list holds the power-down mode and the drawing of the other blocks, which are not built yet. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, the results of the design reviews are in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners is in `doc/crossings.rst`.
 
 ## 3. Tools
 
@@ -116,14 +121,14 @@ Other targets are listed below.
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
 
-`make check` runs the tests, draws the layout, runs `make rules`, compiles the model, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row). CI runs `.ci/run`, which installs what is missing and calls `make check`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`make check` runs the tests, draws the layout, runs `make rules`, compiles the model, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row). CI runs `.ci/run`, which installs what is missing and calls `make sim` and then `make check` on its clean checkout. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## 5. Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | `cells/` | one subcircuit per block and the top level |
-| `model/` | the Verilog-A model, the bench that fits it to the transistors, and the THD comparison |
+| `model/` | the Verilog-A model, the plain ngspice decks and the bench that fit it to the transistors and judge it, and the THD comparison |
 | `layout/` | the input stage's layout script, the own rule check and the plot script |
 | `benches/` | one ngspice deck per figure group of the limits, the DC servo and the open-loop fixture |
 | `sizing/` | `gmid.py` and the gm/ID tables it writes |
