@@ -6,6 +6,7 @@
 
 import csv
 import dataclasses
+import datetime
 import math
 import tomllib
 from pathlib import Path
@@ -102,6 +103,12 @@ def last_line(text):
     """The last line that a command printed, cut to 200 characters."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     return lines[-1][:200] if lines else "no output"
+
+
+def written(path):
+    """When a run file was last written, in UTC to the minute."""
+    moment = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
 def table(header, lines):

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "layout"))
 import caps  # noqa: E402
-from runfiles import RunFileError, read_config, table  # noqa: E402
+from runfiles import RunFileError, read_config, table, written  # noqa: E402
 
 CONFIG      = "signoff/rropamp.toml"
 BUILD       = "build"
@@ -109,11 +109,6 @@ def bench_folder(build, bench, corner):
     return Path(build) / "signoff" / f"rropamp.sim.{bench}" / "spec" / bench / corner
 
 
-def stamp_of(path):
-    moment = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
-    return moment.strftime("%Y-%m-%d %H:%M UTC")
-
-
 def read_runs(build, vdd):
     """Figures of every parameter at every corner, and how each bench was run."""
     benches = sorted({bench for _, _, bench, _, _, _ in PARAMETERS})
@@ -123,7 +118,7 @@ def read_runs(build, vdd):
         for corner in CORNERS:
             folder = bench_folder(build, bench, corner)
             printed[bench, corner] = read_printed(folder / "run.log")
-            stamps.append(stamp_of(folder / "run.log"))
+            stamps.append(written(folder / "run.log"))
             cells = folder / "cells.spice"
             if not cells.is_file():
                 raise CharacteristicsError(f"{cells} is missing")
@@ -158,7 +153,7 @@ def read_area(build):
     verdict = report.get("verdict")
     if not isinstance(verdict, str) or not verdict:
         raise CharacteristicsError(f"{path}: no verdict")
-    return float(area), verdict, stamp_of(path)
+    return float(area), verdict, written(path)
 
 
 def read_matched(build):
@@ -169,7 +164,7 @@ def read_matched(build):
     if EXTRACTED not in path.read_text().split("\n", 1)[0]:
         raise CharacteristicsError(f"{path} is not an extracted netlist")
     try:
-        return caps.pairs(caps.capacitors(path)), stamp_of(path)
+        return caps.pairs(caps.capacitors(path)), written(path)
     except caps.CapsError as error:
         raise CharacteristicsError(f"{path}: {error}") from None
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from runfiles import RunFileError, Value, bars, read_config, read_values, table, worst  # noqa: E402
+from runfiles import RunFileError, Value, bars, read_config, read_values, table, worst, written  # noqa: E402
 
 CONFIG    = "signoff/rropamp.toml"
 RUN       = "build/signoff/rropamp"
@@ -165,11 +165,6 @@ def source(entry, run):
     if netlist.is_file() and "extracted" in netlist.read_text().split("\n", 1)[0]:
         return "input stage extracted"
     return entry.worst.netlist
-
-
-def written(path):
-    moment = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
-    return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
 # ===========================================================================

@@ -27,7 +27,6 @@ VDD_OVERLAP   = 1.725       # lowest supply with the pairs overlapping, make ove
 LEVELS        = 12          # output levels of the gain against level sweep
 THD_FREQUENCY = 10e3
 THD_PERIODS   = 10          # analysed, after one settling period
-SWING_LIMIT   = 20          # model gap against the transistors', %
 TIMEOUT       = 1800
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_runfiles.py  Configurations and run values read from known files
 # ---------------------------------------------------------------------------
+import os
 import sys
 import tempfile
 import unittest
@@ -21,6 +22,17 @@ class RunFilesTest(unittest.TestCase):
 
     def tearDown(self):
         self.folder.cleanup()
+
+    # Time stamps
+    def test_written_known(self):
+        path = self.root / "values.csv"
+        path.write_text(HEADER)
+        os.utime(path, (1798178700, 1798178700))
+        self.assertEqual(runfiles.written(path), "2026-12-25 06:05 UTC")
+
+    def test_written_missing_fails(self):
+        with self.assertRaises(OSError):
+            runfiles.written(self.root / "values.csv")
 
     # values.csv
     def test_values_known(self):
