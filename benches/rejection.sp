@@ -13,12 +13,14 @@
 .param vdd=3.3
 
 VSUP     VDD    0      {vdd}
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN      EN     0      1.08
 VMID     MID    0      {vdd/2}
 
 * Differential input
 VSRC     SRC    0      DC {vdd/2} AC 1
 RSRC     SRC    INP    1k
-XDUT     VDD    0      INP    INN    OUT    rropamp
+XDUT     VDD    0      INP    INN    OUT    EN     rropamp
 XSERVO   OUT    INN    servo
 RLOAD    OUT    MID    10k
 CLOAD    OUT    0      10p
@@ -26,7 +28,7 @@ CLOAD    OUT    0      10p
 * Common mode, VCM moves INN with INP
 VSRCC    SRCC   0      DC {vdd/2} AC 1
 RSRCC    SRCC   INPC   1k
-XCOMMON  VDD    0      INPC   INNC   OUTC   rropamp
+XCOMMON  VDD    0      INPC   INNC   OUTC   EN     rropamp
 XSERVOC  OUTC   HOLDC  servo
 VCM      INNC   HOLDC  DC 0 AC 1
 RLOADC   OUTC   MID    10k
@@ -36,7 +38,7 @@ CLOADC   OUTC   0      10p
 VSUPS    VDDS   0      DC {vdd} AC 1
 VSRCS    SRCS   0      DC {vdd/2}
 RSRCS    SRCS   INPS   1k
-XSUPPLY  VDDS   0      INPS   INNS   OUTS   rropamp
+XSUPPLY  VDDS   0      INPS   INNS   OUTS   EN     rropamp
 XSERVOS  OUTS   INNS   servo
 RLOADS   OUTS   MID    10k
 CLOADS   OUTS   0      10p

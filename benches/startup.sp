@@ -8,19 +8,21 @@
 
 * Supply, inputs and load reference all ramp together from 0 V
 VSUP    VDD   0     DC {vdd}     PWL(0 0 1m {vdd})
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN    0     1.08
 VMID    MID   0     DC {vdd/2}   PWL(0 0 1m {vdd/2})
 VLOW    SRCL  0     DC {0.3*vdd} PWL(0 0 1m {0.3*vdd})
 VHIGH   SRCH  0     DC {0.7*vdd} PWL(0 0 1m {0.7*vdd})
 
 * Follower at 0.3 VDD
 RSRCL   SRCL  INPL  1k
-XLOW    VDD   0     INPL  OUTL  OUTL  rropamp
+XLOW    VDD   0     INPL  OUTL  OUTL  EN  rropamp
 RLOADL  OUTL  MID   10k
 CLOADL  OUTL  0     10p
 
 * Follower at 0.7 VDD
 RSRCH   SRCH  INPH  1k
-XHIGH   VDD   0     INPH  OUTH  OUTH  rropamp
+XHIGH   VDD   0     INPH  OUTH  OUTH  EN  rropamp
 RLOADH  OUTH  MID   10k
 CLOADH  OUTH  0     10p
 

@@ -10,12 +10,14 @@
 .param small_low={vdd/2 - small/2} small_high={vdd/2 + small/2}
 
 VSUP    VDD  0    {vdd}
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN   0    1.08
 VMID    MID  0    {vdd/2}
 VSRC    SRC  0    PWL(0 {low} 2e-6 {low} {2e-6+edge} {high} 12e-6 {high} {12e-6+edge} {low}
 +                     22e-6 {low} {22e-6+edge} {small_low} 32e-6 {small_low} {32e-6+edge} {small_high}
 +                     42e-6 {small_high} {42e-6+edge} {small_low} 52e-6 {small_low})
 RSRC    SRC  INP  1k
-XDUT    VDD  0    INP  OUT  OUT  rropamp
+XDUT    VDD  0    INP  OUT  OUT  EN  rropamp
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 

@@ -2,7 +2,7 @@
 * rropamp_bias.spice  Constant-gm bias, start-up and references
 * ---------------------------------------------------------------------------
 
-.subckt rropamp_bias VDD VSS VBP VBPC VBN VBNC VREF VREFL VREFH
+.subckt rropamp_bias VDD VSS VBP VBPC VBN VBNC VREF VREFL VREFH PD PDN
 
 * ===========================================================================
 * Beta multiplier
@@ -16,7 +16,8 @@ XMP2  NG    VBP   VDD   VDD   sg13_hv_pmos w=12u   l=2u            $ unit source
 
 * NMOS pair and resistor
 XMN1  NG    NG    VSS   VSS   sg13_hv_nmos w=48u   l=2u            $ gm/ID near 15 at tt, l=2u for low DIBL
-XMN2  VBP   NG    NR    VSS   sg13_hv_nmos w=384u  l=2u   ng=8     $ eight fingers of XMN1, ratio 8
+XMN2  ND    NG    NR    VSS   sg13_hv_nmos w=384u  l=2u   ng=8     $ eight fingers of XMN1, ratio 8
+XSR   ND    PD    VBP   VDD   sg13_hv_pmos w=4u    l=0.4u          $ opens the resistor path when off, in the drain so IREF keeps R1 alone
 XR1   NR    VSS   VSS   rppd         w=2u    l=64.9u b=0           $ trimmed for IREF = 10 uA at tt
 
 * ===========================================================================
@@ -44,10 +45,22 @@ XMP7  PX    VBPC  VDD   VDD   sg13_hv_pmos w=3u    l=8u            $ triode, set
 * ===========================================================================
 * XMPU holds SU high while XMN1 carries no current, and XMSU then pulls VBP
 * down into NG. Once the loop runs, XMSD pulls SU to VSS and XMSU sits at
-* a negative Vgs.
-XMPU  SU    VSS   VDD   VDD   sg13_hv_pmos w=0.5u  l=100u          $ weak pull-up, 0.3 to 0.7 uA
+* a negative Vgs. PD is at VSS while the amplifier is on; when off it turns
+* XMPU off and XMSO holds SU at VSS, so the branch draws nothing.
+XMPU  SU    PD    VDD   VDD   sg13_hv_pmos w=0.5u  l=100u          $ weak pull-up, 0.3 to 0.7 uA
+XMSO  SU    PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ holds the injector off when off
 XMSD  SU    NG    VSS   VSS   sg13_hv_nmos w=4u    l=1u            $ sinks far more than XMPU gives
 XMSU  VBP   SU    NG    VSS   sg13_hv_nmos w=2u    l=1u            $ start-up injector
+
+* ===========================================================================
+* Power-down
+* ===========================================================================
+* Off, every bias line goes to the rail that turns its devices off, so no
+* current flows in the amplifier but leakage.
+XSBP  VBP   PDN   VDD   VDD   sg13_hv_pmos w=2u    l=0.4u          $ VBP to VDD turns every PMOS source off
+XSBPC VBPC  PDN   VDD   VDD   sg13_hv_pmos w=2u    l=0.4u          $ VBPC to VDD turns the PMOS cascodes off
+XSBN  VBN   PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ VBN to VSS turns every NMOS sink off
+XSBNC VBNC  PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ VBNC to VSS turns the NMOS cascodes off
 
 * ===========================================================================
 * Reference divider
@@ -57,7 +70,8 @@ XMSU  VBP   SU    NG    VSS   sg13_hv_nmos w=2u    l=1u            $ start-up in
 XR2   VSS   VREFL VSS   rhigh        w=0.5u  l=191u  b=0           $ VREFL = 0.460 VDD
 XR3   VREFL VREF  VSS   rhigh        w=0.5u  l=4u    b=0           $ VREF - VREFL = 0.0096 VDD
 XR4   VREF  VREFH VSS   rhigh        w=0.5u  l=4u    b=0           $ VREFH - VREF = 0.0096 VDD
-XR5   VREFH VDD   VSS   rhigh        w=0.5u  l=216u  b=0           $ VREF = 0.470 VDD, 2.5 uA at tt
+XR5   VREFH DIVT  VSS   rhigh        w=0.5u  l=216u  b=0           $ VREF = 0.470 VDD, 2.5 uA at tt
+XSD   DIVT  PD    VDD   VDD   sg13_hv_pmos w=8u    l=0.4u          $ opens the divider when off, 0.7 kOhm moves VREF about 1 mV
 
 * Tap decoupling
 XC1   VREFL VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
@@ -79,5 +93,7 @@ XCW9  NR    VSS   cparasitic   c=3f                                $ estimated n
 XCW10 NX    VSS   cparasitic   c=2f                                $ estimated node load
 XCW11 PX    VSS   cparasitic   c=2f                                $ estimated node load
 XCW12 SU    VSS   cparasitic   c=2f                                $ estimated node load
+XCW13 ND    VSS   cparasitic   c=3f                                $ estimated node load
+XCW14 DIVT  VSS   cparasitic   c=2f                                $ estimated node load
 
 .ends rropamp_bias

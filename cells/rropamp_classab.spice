@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * rropamp_classab.spice  Floating class-AB control and floating source
 * ---------------------------------------------------------------------------
-.subckt rropamp_classab VDD VSS VBP VBN GATEP GATEN MIRP MIRN
+.subckt rropamp_classab VDD VSS VBP VBN GATEP GATEN MIRP MIRN PD PDN
 
 * pmos translinear stack
 XMDP1  STACKP  STACKP  VDD     VDD  sg13_hv_pmos  w=10.8u  l=0.8u  $ XMPO density at 10 uA, IQ = 20x stack current
@@ -20,6 +20,13 @@ XMFN   GATEP   BIASN   GATEN   VSS  sg13_hv_nmos  w=3.2u   l=2u    $ 1.6x XMDN2,
 * floating current source
 XMFP2  MIRN    BIASP   MIRP    VDD  sg13_hv_pmos  w=11u    l=2u    $ 15 uA at gm/ID 4.3, gm a fifth of the top mirror gm
 XMFN2  MIRP    BIASN   MIRN    VSS  sg13_hv_nmos  w=2.8u   l=2u    $ 15 uA, gm matched to XMFP2 so mirror steering cancels in IB
+
+* power-down switches
+* Off, the stacks lose their current and BIASP and BIASN would float about
+* a threshold inside the rails, leaving the floating pair a few uA between
+* the held output gates. These pulls turn all four floating devices off.
+XSAP   BIASP   PDN     VDD     VDD  sg13_hv_pmos  w=1u     l=0.4u  $ BIASP to VDD
+XSAN   BIASN   PD      VSS     VSS  sg13_hv_nmos  w=1u     l=0.45u $ BIASN to VSS
 
 * wire loads
 XCW1   BIASP   VSS     cparasitic  c=10f

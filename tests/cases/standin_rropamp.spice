@@ -3,12 +3,13 @@
 * ---------------------------------------------------------------------------
 * A transconductance into an integrator (gm/(2 pi cint) = 10 MHz), one more
 * pole, and an ideal output. gm may slope with the common mode and the input
-* may carry an offset, so that each bench figure has a known answer. The
-* devices and nodes that the benches probe are stand-ins of the same names.
+* may carry an offset, so that each bench figure has a known answer. EN is
+* not used here. The devices and nodes that the benches probe are stand-ins
+* of the same names.
 .param gm0=628.3185u slope=0 cint=10p rint=1G rpole=1k cpole=15.91549p
 .param osa=0 osb=0 iloop=10u istart=0.1u
 
-.subckt rropamp VDD VSS INP INN OUT
+.subckt rropamp VDD VSS INP INN OUT EN
 
 * Amplifier
 RMID1   VDD   MID   1Meg
