@@ -2,7 +2,7 @@
 rropamp design failures
 =======================
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model.
+Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 22 concern the power-down mode. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted.
 
 1. PMOS pair at gm/ID 20
 ========================
@@ -108,3 +108,19 @@ At ss_hot (-0.4 mV) and ff_hot (-25 mV) the knee fitted to the gain against outp
 ===========================================
 
 signoff sets SPICE_USERINIT_DIR, so the model bench's own ``.spiceinit`` was not read and ngspice stopped with 'Unknown model type rropamp'. The bench now points SPICE_USERINIT_DIR at its own folder.
+
+20. Class-AB pair conducting when off
+=====================================
+
+The first cut of the mode held VBP, VBPC, VBN, VBNC, GATEP and GATEN at their off rails and nothing more. A scratch transient at tt with EN at 0.3 V then drew 4.57 uA from VDD, all of it through the GATEP switch into the floating class-AB pair (2.8 uA in XMFP, 1.7 uA in XMFN). With their stacks unfed, BIASP floated 0.83 V below VDD and BIASN 0.71 V above VSS, which left both floating devices on between the held output gates. XSAP now pulls BIASP to VDD and XSAN pulls BIASN to VSS when off, and the same run drew 1.4 nA.
+
+21. Operating point lost at ff_hot with a keeper on PD
+======================================================
+
+The first receiver gated its weak pull-down with PD, so that EN drew nothing while on. With it the follower's operating point failed at ff_hot in scratch runs (gmin and source stepping, then the transient operating point with the receiver's X node near -1.3 V), while the receiver alone, and the amplifier with PD and PDN from ideal sources, converged. The pull-down is now a static 0.5/200 um NMOS with its gate at VDD, which draws at most 0.83 uA at EN = VDD (row en_current). In the handover bench the same failure came back with the inverters at L = 1 um and went away at the minimum length. Which element tips the solver was not isolated, so these operating points sit near the edge of convergence at ff_hot, and every power-down bench prints the bias loop current that shows where it started.
+
+22. Enable bench started with both amplifiers off
+=================================================
+
+The first enable bench took its operating point with EN at 0 V. At ff_hot both followers off gave NaN at every node, and the run had no value. The bench now takes its operating point on, turns EN off at 2 us and steps it back at 45 us, so the amplifiers have been off for 43 us, about as long as the off-current benches wait before they average (45 us). The enable time is 0.35 to 0.48 us at the four corners (``signoff sim signoff/rropamp.toml enable_time`` of 2026-12-25 08:49 UTC, input stage extracted).
+

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# power_down.py  Datasheet tables of the power-down mode
+# ---------------------------------------------------------------------------
+
+import argparse
+import datetime
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
+from characteristics import EXTRACTED, CharacteristicsError, read_printed  # noqa: E402
+from runfiles import RunFileError, table, written  # noqa: E402
+
+RUN      = "build/signoff/rropamp"
+DOCUMENT = "doc/power_down.rst"
+CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# Run folder of each bench below spec/BENCH/, after the corner's name
+SUFFIX = {"stability_shared": "_cm_side_0"}
+
+
+# ===========================================================================
+# Parameters
+# ===========================================================================
+
+# Parameter, conditions, bench, printed figure, unit, decimals
+LEVELS = [
+    ("EN switch point", "PD at VDD/2", "enable_levels", "switch_v", "V", 3),
+    ("Margin to the on level", "1.08 V less the switch point", "enable_levels", "on_margin_v", "V", 3),
+    ("Margin to the off level", "switch point less 0.3 V", "enable_levels", "off_margin_v", "V", 3),
+    ("EN current", "EN = 1.08 V", "enable_levels", "en_on_ua", "uA", 2),
+    ("EN current", "EN = VDD", "enable_levels", "en_current_ua", "uA", 2),
+]
+
+MODE = [
+    ("Supply current off", "EN = 0.3 V", "pd_current", "idd_na", "nA", 2),
+    ("Output leakage off", "EN = 0.3 V, OUT = 0.1 V", "pd_leakage", "leak_low_na", "nA", 2),
+    ("Output leakage off", "EN = 0.3 V, OUT = VDD - 0.1 V", "pd_leakage", "leak_high_na", "nA", 2),
+    ("Enable time to 1 mV", "follower at 0.3 VDD", "enable_time", "time_low_us", "us", 2),
+    ("Enable time to 1 mV", "follower at 0.7 VDD", "enable_time", "time_high_us", "us", 2),
+    ("Handover to 1 mV", "node from 0.3 VDD to 0.7 VDD", "handover", "up_us", "us", 2),
+    ("Handover to 1 mV", "node from 0.7 VDD to 0.3 VDD", "handover", "down_us", "us", 2),
+    ("Phase margin, disabled twin on OUT", "follower, VDD/2", "stability_shared", "pm_deg", "deg", 1),
+    ("Loop crossing, disabled twin on OUT", "follower, VDD/2", "stability_shared", "loop_ugf_mhz", "MHz", 2),
+]
+
+PATHS = [
+    ("Output pair", "output_pair_na"),
+    ("Receiver and its load", "receiver_na"),
+    ("Off switches", "switches_na"),
+    ("Start-up branch", "startup_na"),
+    ("Input stage, other devices and junctions", "other_na"),
+    ("Total", "idd_na"),
+]
+
+
+# ===========================================================================
+# Reading the sign-off run
+# ===========================================================================
+
+def bench_folder(run, bench, corner):
+    return Path(run) / "spec" / bench / f"{corner}{SUFFIX.get(bench, '')}"
+
+
+def read_verdict(run):
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise CharacteristicsError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacteristicsError(f"{path}: {error}") from None
+    verdict = report.get("verdict") if isinstance(report, dict) else None
+    if not isinstance(verdict, str) or not verdict:
+        raise CharacteristicsError(f"{path}: no verdict")
+    return verdict, written(path)
+
+
+def read_benches(run):
+    """Printed figures of each power-down bench at each corner, and the views they ran on."""
+    benches = sorted({entry[2] for entry in LEVELS + MODE} | {"pd_current"})
+    printed, views = {}, set()
+    for bench in benches:
+        for corner in CORNERS:
+            folder = bench_folder(run, bench, corner)
+            printed[bench, corner] = read_printed(folder / "run.log")
+            cells = folder / "cells.spice"
+            if not cells.is_file():
+                raise CharacteristicsError(f"{cells} is missing")
+            views.add("input stage extracted" if EXTRACTED in cells.read_text() else "input stage schematic")
+    return printed, " and ".join(sorted(views))
+
+
+def figure(printed, run, bench, corner, name):
+    try:
+        return printed[bench, corner][name]
+    except KeyError:
+        raise CharacteristicsError(f"{bench_folder(run, bench, corner)}/run.log: no {name}") from None
+
+
+# ===========================================================================
+# Document
+# ===========================================================================
+
+def lines_of(parameters, printed, run):
+    return [(parameter, conditions,
+             *(f"{figure(printed, run, bench, corner, name):.{decimals}f}" for corner in CORNERS), unit)
+            for parameter, conditions, bench, name, unit, decimals in parameters]
+
+
+def document(printed, view, verdict, stamp, run, made):
+    header = ("Parameter", "Conditions", *CORNERS, "Unit")
+    paths = [(path, *(f"{figure(printed, run, 'pd_current', corner, name):.3f}" for corner in CORNERS))
+             for path, name in PATHS]
+    worst = max(CORNERS, key=lambda corner: figure(printed, run, "pd_current", corner, "idd_na"))
+    return "\n".join([
+        f".. Generated by doc/power_down.py on {stamp} from {run}. Do not edit.",
+        "",
+        f"The figures below come from ``signoff run signoff/rropamp.toml`` of {made}, which ended SIGNOFF "
+        f"{verdict}, with the {view}. The EN receiver's levels and currents at each corner are given first.",
+        "",
+        *table(header, lines_of(LEVELS, printed, run)),
+        "",
+        "The mode's figures at each corner are given below.",
+        "",
+        *table(header, lines_of(MODE, printed, run)),
+        "",
+        f"The supply current off is split by the path it takes from VDD in the table below, in nA. Each path "
+        f"is read from its own devices, and the input stage, which is extracted and cannot be probed, falls "
+        f"with every other device and the junctions into the remainder. The total is highest at {worst}.",
+        "",
+        *table(("Path", *CORNERS), paths),
+    ]) + "\n"
+
+
+# ===========================================================================
+# Main
+# ===========================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's power-down tables")
+    parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--run", default=RUN)
+    parser.add_argument("--document", default=DOCUMENT)
+    args = parser.parse_args(argv)
+
+    root = Path(args.root)
+    run = root / args.run
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        verdict, made = read_verdict(run)
+        printed, view = read_benches(run)
+        text = document(printed, view, verdict, stamp, args.run, made)
+    except RunFileError as error:
+        print(f"power_down.py: error: {error}", file=sys.stderr)
+        return 1
+    (root / args.document).write_text(text)
+    print(f"wrote {args.document}: {len(LEVELS) + len(MODE)} parameters and {len(PATHS)} paths "
+          f"at {len(CORNERS)} corners")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
