@@ -49,5 +49,6 @@ meas tran loop_b find @n.xb.xbias.xmp1.nsg13_hv_pmos[ids] at=50u
 let loop_a_ua = 1e6*abs(loop_a)
 let loop_b_ua = 1e6*abs(loop_b)
 print up_us down_us time_us loop_a_ua loop_b_ua
+wrdata handover.txt v(node)
 .endc
 .end
