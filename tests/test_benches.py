@@ -86,6 +86,30 @@ class TrackBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["error_mv"], 13.0, delta=0.3)
 
 
+class DcErrorBenchTest(unittest.TestCase):
+
+    def test_error_rising_with_input(self):
+        # Offset 1 mV and 1 mV per volt: 1.15 mV at 0.15 V, 2.65 mV at VDD/2, 4.15 mV at VDD - 0.15 V
+        values = run_bench("dc_error", [("osa", 1e-3), ("osb", 1e-3)])
+        self.assertAlmostEqual(values["error_low_mv"], 1.15, delta=0.01)
+        self.assertAlmostEqual(values["error_mid_mv"], 2.65, delta=0.01)
+        self.assertAlmostEqual(values["error_high_mv"], 4.15, delta=0.01)
+        self.assertAlmostEqual(values["worst_mv"], 4.15, delta=0.01)
+        self.assertAlmostEqual(values["loop_min_ua"], 10, delta=0.01)
+
+    def test_error_falling_with_input(self):
+        # Offset 3 mV less 1 mV per volt: 2.85 mV at 0.15 V, -0.15 mV at VDD - 0.15 V
+        values = run_bench("dc_error", [("osa", 3e-3), ("osb", -1e-3)])
+        self.assertAlmostEqual(values["error_low_mv"], 2.85, delta=0.01)
+        self.assertAlmostEqual(values["error_high_mv"], -0.15, delta=0.01)
+        self.assertAlmostEqual(values["worst_mv"], 2.85, delta=0.01)
+
+    def test_missing_bias_fails(self):
+        standin = STANDIN.read_text().replace("XBIAS   VDD   VSS   standin_bias\n", "")
+        with self.assertRaises(SpiceError):
+            run_bench("dc_error", standin=standin)
+
+
 class StartupBenchTest(unittest.TestCase):
 
     def test_worst_follower_high(self):
