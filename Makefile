@@ -43,13 +43,18 @@ caps: layout
 # Datasheet plots from the curve benches, outside CI
 # Two simulations at a time, so the curves can run beside other work. The
 # step bench runs at every corner, as in characterise, because each sim
-# empties the bench's folder.
+# empties the bench's folder. The PMOS-pair follower is not part of the IP
+# and is drawn beside rropamp's DC error.
 curves: layout
 	$(SIGNOFF) sim signoff/rropamp.toml gm_curve --corner tt,ss_cold,ss_hot,ff_hot -j 2
 	$(SIGNOFF) sim signoff/rropamp.toml bode --corner tt -j 1
 	$(PYTHON) doc/curves.py gm bode
 	$(SIGNOFF) sim signoff/rropamp.toml step --corner $(CORNERS) -j 2
 	$(PYTHON) doc/curves.py step
+	$(SIGNOFF) sim signoff/rropamp.toml dc_error --corner tt,ss_cold -j 2
+	$(SIGNOFF) sim signoff/rropamp.toml pmos_follower --corner tt,ss_cold -j 2
+	$(SIGNOFF) sim signoff/rropamp.toml handover --corner tt -j 1
+	$(PYTHON) doc/curves.py dc_error handover application
 
 # Datasheet tables from the last sign-off, characterise and overlap runs in build/
 datasheet:
