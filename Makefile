@@ -60,6 +60,7 @@ curves: layout
 datasheet:
 	$(PYTHON) doc/tables.py
 	$(PYTHON) doc/characteristics.py
+	$(PYTHON) doc/power_down.py
 
 # Verilog-A model, compiled for ngspice
 model: build/model/rropamp.osdi

@@ -11,6 +11,8 @@ Rail-to-rail input and output operational amplifier, IHP SG13G2, sg13_hv 3.3 V M
 
 rropamp buffers slow monitor voltages, such as received optical power and laser bias, into a sampling ADC. Both inputs and the output reach each rail. Complementary NMOS and PMOS input pairs share one 60 uA tail current, and a current switch steers it from the PMOS pair to the NMOS pair as the common mode rises past a reference at 0.470 VDD. Two correction windows, one 32 mV below and one 32 mV above that reference, take part of the tail current away where both pairs conduct. The total input gm therefore stays within a few percent from rail to rail, and one Miller capacitance compensates the amplifier at every common mode. A folded-cascode summing stage, a floating class-AB control and a common-source output pair follow. A beta-multiplier with its own start-up biases every block.
 
+An EN input, driven directly by 1.2 V core logic, turns the amplifier off. Off, it draws a few nA and its output is high-impedance, so two or more rropamp followers can share one ADC input and the one being read drives it (section 1.3).
+
 Every figure in this datasheet comes from ngspice on the kit's models. Figures marked as extracted were simulated with the input stage extracted from its drawn layout (devices and wiring capacitance) and the other four blocks from their schematics. No part has been fabricated.
 
 1.1 Block diagram
@@ -21,6 +23,7 @@ The amplifier is built from the five blocks below, each one subcircuit in ``cell
 ===================  ==================================================================  =========
 Block                Function                                                            View
 ===================  ==================================================================  =========
+rropamp_enable       EN receiver, two inverters giving PD and PDN at VDD levels          schematic
 rropamp_bias         beta-multiplier, start-up, cascode replicas, reference divider      schematic
 rropamp_input        NMOS and PMOS pairs, current switch, NMOS tail mirror, correction   drawn
 rropamp_summing      two cascoded mirrors that add the pair currents                     schematic
@@ -44,10 +47,20 @@ VDD    supply     positive supply
 VSS    supply     ground
 INP    input      non-inverting input
 INN    input      inverting input
-OUT    output     output
+OUT    output     output, high-impedance while off
+EN     input      enable, on at 1.08 V to VDD, off at 0.3 V or less
 =====  =========  ==========================================
 
-1.3 Operating conditions
+EN has a weak pull-down, so a floating EN turns the amplifier off.
+
+1.3 Application
+---------------
+
+The receive-power and bias-monitor voltages reach the monitor ADC through rropamp followers that share one ADC input, as shown below. Exactly one EN is high at a time. The follower being read drives the node, and every other follower is off with its output high-impedance.
+
+.. image:: rropamp_application.png
+
+1.4 Operating conditions
 ------------------------
 
 Every figure holds under the conditions below unless a table names others.
@@ -58,6 +71,8 @@ Condition          Range                                    Sign-off corners
 Supply VDD         3.0 V to 3.6 V                           tt 3.3 V, ss 3.0 V, ff 3.6 V
 Temperature        -40 C to 95 C                            tt 27 C, ss_cold -40 C, ss_hot and ff_hot 95 C
 Input common mode  0 V to VDD                               0.1 V or 0.15 V from each rail, VDD/2
+EN, on             1.08 V to VDD                            1.08 V in every bench
+EN, off            0 V to 0.3 V                             0.3 V or 0 V in the power-down benches
 Load               10 kOhm to VDD/2 in parallel with 10 pF
 Source             1 kOhm
 =================  =======================================  ==============================================
@@ -100,10 +115,17 @@ The repair moves CMRR at 1 MHz by 0.2 to 0.6 dB, although the imbalance of the P
 
 Follower THD+N (all energy but DC and the fundamental, over ten settled periods) at 2.6 Vpp and 10 kHz is -93.4 dBc on the transistors at tt (``make thd`` of 2026-12-25 07:17 UTC, input stage extracted), and the model gives -99.6 dBc at the same corner (``doc/thd.rst``).
 
+2.3 Power-down mode
+-------------------
+
+The EN receiver is two narrow sg13_hv NMOS in series on EN against a weak PMOS load, followed by two inverters that give PD and PDN at VDD levels. The series pair leaks about ten times less than one device at EN = 0.3 V and 95 C, where the NMOS threshold has fallen to about 0.45 V. Off, PD pulls VBP and VBPC to VDD and VBN and VBNC to VSS, opens the reference divider and the beta-multiplier's resistor path, and holds the start-up branch off. PD also pulls GATEP to VDD and GATEN to VSS through switches of 1.2 kOhm or less, so that another buffer swinging the shared node cannot turn the output pair on through the Miller halves, and it pulls the class-AB control's BIASP and BIASN to their rails (``doc/failures.rst``, note 20). The drawn input stage is unchanged, because every current of it comes from VBP. On enable, the bias starts as it does at power-up.
+
+.. include:: power_down.rst
+
 3. Typical curves
 =================
 
-The curves are PNG files made by ``make curves`` of 2026-12-25 06:58 UTC (``doc/curves.py``) from the gm curve, open-loop and step benches, simulated with the input stage extracted, and by ``make plot`` from the built GDS.
+The curves are PNG files made by ``make curves`` (``doc/curves.py``) from the gm curve, open-loop and step benches of 2026-12-25 06:58 UTC and the DC-error, PMOS-pair follower and handover benches named below, simulated with the input stage extracted, and by ``make plot`` from the built GDS.
 
 The total input gm against common mode at the four corners is shown below, normalised to each curve's mean.
 
@@ -116,6 +138,16 @@ The open-loop gain and phase at tt, with the common mode and the output at mid-s
 The follower's response to a 0.5 V to 2.8 V step and to a 1 V step at tt is shown below.
 
 .. image:: rropamp_step.png
+
+The follower's DC error (output less input) over an input from 0 V to VDD at tt and ss_cold is shown below, beside that of a follower on a single PMOS pair. That follower is not part of the IP (``benches/pmos_follower.sp``). It has the same bias, summing stage, class-AB control, output stage and load, and a PMOS pair and tail of the drawn sizes at the same 60 uA, with no NMOS pair and no steering. The error is systematic, and the offset adds to it.
+
+.. image:: rropamp_dc_error.png
+
+rropamp holds its error within 0.1 mV from 0.04 V to VDD - 0.01 V at tt. The PMOS-pair follower holds 1 mV only up to VDD - 0.41 V at tt and VDD - 0.55 V at ss_cold, where its tail source leaves saturation and its gain collapses. At 0.15 V below VDD its error is -126 mV at tt and -303 mV at ss_cold, so monitor readings near full scale would be compressed (``signoff sim signoff/rropamp.toml dc_error pmos_follower --corner tt,ss_cold`` of 2026-12-25 08:57 UTC, rropamp with the input stage extracted).
+
+The node shared by two followers (inputs at 0.3 VDD and 0.7 VDD) is shown below at tt as EN of one falls and EN of the other rises at 20 us, and back at 50 us (``signoff sim signoff/rropamp.toml handover --corner tt`` of 2026-12-25 08:58 UTC, input stage extracted). The node settles within 1 mV of its new value 0.53 us after either edge. Note that it first moves up to 0.23 V the wrong way for about 0.3 us, because the output NMOS of the follower being enabled turns on about 100 ns before its PMOS, so a reading must wait for the handover time.
+
+.. image:: rropamp_handover.png
 
 The drawn input stage is shown below, with the NWell and its PMOS rows at the top and the NMOS rows inside the substrate ring at the bottom.
 
