@@ -101,7 +101,7 @@ class StartupBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["error_mv"], 2.01, delta=0.02)
 
     def test_missing_bias_fails(self):
-        standin = STANDIN.read_text().replace("XBIAS   VDD   VSS   standin_bias\n", "")
+        standin = STANDIN.read_text().replace("XBIAS   VDD   VSS   OFF   standin_bias\n", "")
         with self.assertRaises(SpiceError):
             run_bench("startup", standin=standin)
 

@@ -43,7 +43,7 @@ class RejectionBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["psrr_db"], decibels(gain(1) / 0.25), delta=0.05)
 
     def test_missing_bias_fails(self):
-        standin = STANDIN.replace("XBIAS   VDD   VSS   standin_bias\n", "")
+        standin = STANDIN.replace("XBIAS   VDD   VSS   OFF   standin_bias\n", "")
         with self.assertRaises(SpiceError):
             test_benches.run_bench("rejection", [("osb", 1e-4)], standin=standin)
 

@@ -2,14 +2,26 @@
 * standin_rropamp.spice  Linear stand-in of the amplifier for bench tests
 * ---------------------------------------------------------------------------
 * A transconductance into an integrator (gm/(2 pi cint) = 10 MHz), one more
-* pole, and an ideal output. gm may slope with the common mode and the input
-* may carry an offset, so that each bench figure has a known answer. EN is
-* not used here. The devices and nodes that the benches probe are stand-ins
-* of the same names.
+* pole, and an ideal output OUT that reaches the pin through a switch of
+* rout. gm may slope with the common mode and the input may carry an
+* offset, so that each bench figure has a known answer. The devices and
+* nodes that the benches probe are stand-ins of the same names.
+*
+* EN below the threshold turns the amplifier off at once. It turns on when
+* ENF, which follows EN through an RC, also passes the threshold. The
+* threshold is half the 1.08 V on level, so the delay is R C ln 2, set to
+* tdelay (1 + dslope v(INP)). Off, the integrator is clamped to MID, the pin
+* keeps only cpin and the leakage conductances, and each probed device
+* carries its own off current.
 .param gm0=628.3185u slope=0 cint=10p rint=1G rpole=1k cpole=15.91549p
 .param osa=0 osb=0 iloop=10u istart=0.1u
+.param rout=10m   cpin=5p     ghold=10
+.param tdelay=1u  dslope=0    cdelay=10p  rpull=30Meg vthreshold=0.54 vwidth=0.2m
+.param gsink=2n   gsource=1n  irest=50n
+.param ipair=25n  iload=10n   iinv1=20n   iinv2=40n
+.param isbp=1n    isbpc=2n    isd=4n      isap=8n     isgp=16n    ipu=12n
 
-.subckt rropamp VDD VSS INP INN OUT EN
+.subckt rropamp VDD VSS INP INN PIN EN
 
 * Amplifier
 RMID1   VDD   MID   1Meg
@@ -22,27 +34,71 @@ RPOLE   P     Q     {rpole}
 CPOLE   Q     MID   {cpole}
 EOUT    OUT   VSS   Q    VSS  1
 
+* Enable
+REN     EN    VSS   {rpull}
+BDELAY  VSS   ENF   I = {cdelay*ln(2)/tdelay}*v(EN, ENF)/(1 + {dslope}*v(INP, VSS))
+CDELAY  ENF   VSS   {cdelay}
+BOFF    OFF   VSS   V = 1 - 0.25*(1 + tanh((v(EN, VSS) - {vthreshold})/{vwidth}))
++                             *(1 + tanh((v(ENF, VSS) - {vthreshold})/{vwidth}))
+BPD     PD    VSS   V = v(VDD, VSS)*v(OFF, VSS)
+
+* Off state
+* The 10 S clamp outweighs the transconductance's current, at most about
+* 1 mA, so the integrator sits within 0.1 mV of MID while off.
+BHOLD   X     MID   I = v(OFF, VSS)*{ghold}*v(X, MID)
+BSWITCH OUT   PIN   I = (1 - v(OFF, VSS))*v(OUT, PIN)/{rout}
+CPIN    PIN   VSS   {cpin}
+BSINK   PIN   VSS   I = v(OFF, VSS)*{gsink}*v(PIN, VSS)
+BSOURCE VDD   PIN   I = v(OFF, VSS)*{gsource}*v(VDD, PIN)
+BREST   VDD   VSS   I = v(OFF, VSS)*{irest}
+
 * Fold nodes
 VNF1    NFOLD1 VSS  0.30
 VNF2    NFOLD2 VSS  0.31
 VPF1    VDD   PFOLD1 0.32
 VPF2    VDD   PFOLD2 0.33
 
-* Probed devices, their currents scaled with the supply
-XOUTPUT VDD   VSS   standin_output
-XBIAS   VDD   VSS   standin_bias
+* Probed devices, their on currents scaled with the supply
+XENABLE VDD   VSS   OFF   standin_enable
+XBIAS   VDD   VSS   OFF   standin_bias
+XCLASSAB VDD  VSS   OFF   standin_classab
+XOUTPUT VDD   VSS   OFF   standin_output
 .ends rropamp
 
-.subckt standin_output VDD VSS
-XMPO    PD    PD    VDD  VDD  sg13_hv_pmos w=12u l=2u
-BMPO    PD    VSS   I = 200u*v(VDD, VSS)/3.3
-XMNO    ND    ND    VSS  VSS  sg13_hv_nmos w=4u  l=2u
-BMNO    VDD   ND    I = 190u*v(VDD, VSS)/3.3
-.ends standin_output
+.subckt standin_enable VDD VSS OFF
+XML     DML   DML   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BML     DML   VSS   I = v(OFF, VSS)*{iload}
+XMP1    DP1   DP1   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMP1    DP1   VSS   I = v(OFF, VSS)*{iinv1}
+XMP2    DP2   DP2   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMP2    DP2   VSS   I = v(OFF, VSS)*{iinv2}
+.ends standin_enable
 
-.subckt standin_bias VDD VSS
+.subckt standin_bias VDD VSS OFF
 XMP1    LD    LD    VDD  VDD  sg13_hv_pmos w=12u l=2u
-BMP1    LD    VSS   I = {iloop}*v(VDD, VSS)/3.3
+BMP1    LD    VSS   I = (1 - v(OFF, VSS))*{iloop}*v(VDD, VSS)/3.3
 XMSU    SD    SD    VSS  VSS  sg13_hv_nmos w=4u  l=2u
-BMSU    VDD   SD    I = {istart}*v(VDD, VSS)/3.3
+BMSU    VDD   SD    I = (1 - v(OFF, VSS))*{istart}*v(VDD, VSS)/3.3
+XSBP    DBP   DBP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BSBP    DBP   VSS   I = v(OFF, VSS)*{isbp}
+XSBPC   DBPC  DBPC  VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BSBPC   DBPC  VSS   I = v(OFF, VSS)*{isbpc}
+XSD     DSD   DSD   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BSD     DSD   VSS   I = v(OFF, VSS)*{isd}
+XMPU    DPU   DPU   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMPU    DPU   VSS   I = v(OFF, VSS)*{ipu}
 .ends standin_bias
+
+.subckt standin_classab VDD VSS OFF
+XSAP    DAP   DAP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BSAP    DAP   VSS   I = v(OFF, VSS)*{isap}
+.ends standin_classab
+
+.subckt standin_output VDD VSS OFF
+XMPO    DPO   DPO   VDD  VDD  sg13_hv_pmos w=12u l=2u
+BMPO    DPO   VSS   I = (1 - v(OFF, VSS))*200u*v(VDD, VSS)/3.3 + v(OFF, VSS)*{ipair}
+XMNO    DNO   DNO   VSS  VSS  sg13_hv_nmos w=4u  l=2u
+BMNO    VDD   DNO   I = (1 - v(OFF, VSS))*190u*v(VDD, VSS)/3.3
+XSGP    DGP   DGP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BSGP    DGP   VSS   I = v(OFF, VSS)*{isgp}
+.ends standin_output
