@@ -22,8 +22,9 @@ GSINK    = 2e-9
 GSOURCE  = 1e-9
 CPIN     = 5e-12
 
-# Ring at 1 MHz rather than 10 MHz, so the benches' 20 ns largest step
-# integrates the stand-in's loop to within a few ns
+# The timing benches run the stand-in's loop at 1 MHz rather than 10 MHz.
+# Their largest step of 20 ns puts the last 1 mV crossing of a 10 MHz loop
+# about 80 ns late, and of a 1 MHz loop about 9 ns late.
 SLOW = [("cint", "100p"), ("cpole", "159.1549p")]
 
 
