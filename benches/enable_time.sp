@@ -7,7 +7,7 @@
 * back; the enable time is the time from the step until the output stays
 * within 1 mV of its value at 85 us, 40 us later, the worse of the two. The
 * operating point is taken on, where it converges at every corner; with
-* both amplifiers off it did not at ff_hot (doc/failures.rst).
+* both amplifiers off it did not at ff_hot (design failures, note 22).
 .include ../cells/rropamp.spice
 
 .param vdd=3.3
