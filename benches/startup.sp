@@ -36,7 +36,7 @@ let loop_op[1] = abs(@n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids])
 save v(outl) v(outh) v(srcl) v(srch)
 + @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids]   @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]
 + @n.xlow.xbias.xmsu.nsg13_hv_nmos[ids]  @n.xhigh.xbias.xmsu.nsg13_hv_nmos[ids]
-tran 0.5u 1.2m 0 0.5u
+tran 0.25u 1.2m 0 0.25u
 
 * Every figure is taken 200 us after the end of the ramp
 meas tran out_low     find v(outl) at=1.2m
