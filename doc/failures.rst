@@ -125,7 +125,7 @@ The first receiver gated its weak pull-down with PD, so that EN drew nothing whi
 The first enable bench took its operating point with EN at 0 V. At ff_hot both followers off gave NaN at every node, and the run had no value. The bench now takes its operating point on, turns EN off at 2 us and steps it back at 45 us, so the amplifiers have been off for 43 us, about as long as the off-current benches wait before they average (45 us). The enable time is 0.35 to 0.48 us at the four corners (``signoff sim signoff/rropamp.toml enable_time`` of 2026-12-25 08:49 UTC, input stage extracted).
 
 
-23. Start-up ramp stalled at the receiver's switch point
-========================================================
+23. Start-up ramp stalled at PD
+=============================
 
-With EN held at 1.08 V through the supply ramp, the start-up bench stopped at tt, -40 C with 'timestep too small' at 0.41 ms, where VDD passes 1.36 V and PD falls, with the trouble reported at PD (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 08:53 UTC, input stage extracted). The same deck with the input stage's schematic finished. A copy of the failing run finished with the transient's largest step halved to 0.25 us, and also with the estimated loads of PD and PDN raised from 20 fF to 200 fF. The bench now takes 0.25 us steps, because the failure is the solver's and not the circuit's, and every start-up row is met at the four corners (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 09:45 UTC, 56 s at four cores).
+With EN held at 1.08 V through the supply ramp, the start-up bench stopped at tt, -40 C with 'timestep too small' at 0.41 ms (VDD at 1.36 V) with the trouble reported at PD (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 08:53 UTC, input stage extracted). The same deck with the input stage's schematic finished. A copy of the failing run finished with the transient's largest step halved to 0.25 us, and also with the estimated loads of PD and PDN raised from 20 fF to 200 fF. The bench now takes 0.25 us steps, because the failure is the solver's and not the circuit's, and every start-up row is met at the four corners (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 09:45 UTC, 56 s at four cores).
