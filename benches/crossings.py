@@ -22,7 +22,7 @@ CONFIG   = "signoff/rropamp.toml"
 FOLDER   = "build/crossings"
 DOCUMENT = "doc/crossings.rst"
 INPUT    = "rropamp_input"
-PARALLEL = 3
+PARALLEL = 2
 SOURCES  = ["cells", "benches", "signoff"]
 
 
@@ -94,10 +94,22 @@ class Row:
         return margin(value, self.minimum, self.maximum)
 
 
-def block_benches(config):
+# The EN receiver's cell entry names pd_current, which holds EN at the off
+# level. Its level bench runs as well, because the EN current row reads that
+# bench alone, and a DC sweep of the receiver takes seconds.
+MORE_BENCHES = {"rropamp_enable": ["enable_levels"]}
+
+
+def block_benches(config, more=MORE_BENCHES):
+    """(block, bench) for each cell entry that names a bench, then each further bench of a block."""
     cells = [(cell["name"], cell["bench"]) for cell in config.get("cell", []) if "bench" in cell]
     if not cells:
         raise CrossingError("no [[cell]] entry names a bench")
+    names = [name for name, _ in cells]
+    for block, benches in more.items():
+        if block not in names:
+            raise CrossingError(f"no [[cell]] entry with a bench for {block}, which {', '.join(benches)} judges")
+        cells += [(block, bench) for bench in benches]
     return cells
 
 
@@ -108,6 +120,9 @@ def rows_of(config, benches):
         if bench in benches and not entry.get("samples"):
             rows.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("min"), entry.get("max"),
                             entry.get("stretch", False)))
+    unread = [bench for bench in benches if not any(row.bench == bench for row in rows)]
+    if unread:
+        raise CrossingError(f"no row without samples reads {', '.join(unread)}")
     return rows
 
 
@@ -119,24 +134,37 @@ ROW_LINE  = re.compile(r"^row (\w[\w.+-]*), (.+)$", re.M)
 LAST_LINE = re.compile(r"^Not a sign-off\. (.+); runs in (\S+)\s*$", re.M)
 
 
-def read_printed(text):
-    """Verdict of each row, and whether the input stage ran on its schematic."""
+def blocks_of(folder):
+    """Blocks that a run simulated, by the netlists that signoff wrote for it."""
+    folder = Path(folder) / "netlists"
+    blocks = {path.name.split(".")[0] for path in folder.glob("*.spice")}
+    if not blocks:
+        raise CrossingError(f"{folder} holds no netlist")
+    return blocks
+
+
+def read_printed(text, blocks):
+    """Verdict of each row, and the input stage's netlist: schematic, extracted, or none if not in the run."""
     last = LAST_LINE.search(text)
     if not last:
         raise CrossingError("signoff sim printed no 'Not a sign-off. ...; runs in FOLDER' line")
     netlists = last[1]
-    if netlists in ("Extracted netlists", "Configured netlists"):
-        stage = "extracted"
-    elif netlists.startswith("Schematic of "):
+    names = []
+    if netlists.startswith("Schematic of "):
         names = re.split(r", | and ", netlists.removeprefix("Schematic of "))
-        if INPUT in names:
-            stage = "schematic"
-        elif re.search(r" and \d+ more$", netlists):
-            raise CrossingError(f"cannot tell the input stage's netlist from '{netlists}'")
-        else:
-            stage = "extracted"
-    else:
+    elif netlists not in ("Extracted netlists", "Configured netlists"):
         raise CrossingError(f"unknown netlists '{netlists}'")
+
+    if INPUT not in blocks:
+        if INPUT in names:
+            raise CrossingError(f"signoff names {INPUT} a schematic, but the run wrote no netlist of it")
+        stage = "none"
+    elif INPUT in names:
+        stage = "schematic"
+    elif re.search(r" and \d+ more$", netlists):
+        raise CrossingError(f"cannot tell the input stage's netlist from '{netlists}'")
+    else:
+        stage = "extracted"
     return dict(ROW_LINE.findall(text)), stage
 
 
@@ -171,7 +199,7 @@ def judge(rows, crossing, code, text, folder):
     try:
         if code not in (0, 1):
             raise CrossingError(f"signoff sim exited {code}: {last_line(text)}")
-        verdicts, stage = read_printed(text)
+        verdicts, stage = read_printed(text, blocks_of(folder))
         values = read_values(Path(folder) / "spec" / "values.csv")
     except RunFileError as error:
         return [Entry(row, crossing, problem=str(error)) for row in rows]
@@ -238,15 +266,47 @@ def figure(entry):
 
 
 STAGES = {
-    ("schematic",): "The input stage was simulated from its schematic in every run.",
-    ("extracted",): "The input stage was simulated from its extracted layout in every run.",
+    ("schematic",): "The input stage was simulated from its schematic in every run that contains it.",
+    ("extracted",): "The input stage was simulated from its extracted layout in every run that contains it.",
     ("extracted", "schematic"): "The input stage was simulated from its schematic in some runs and from its "
                                 "extracted layout in others, as the table shows.",
 }
 
 
+def stages_text(entries):
+    stages = sorted({entry.stage for entry in entries if entry.stage not in ("", "none")})
+    text = STAGES.get(tuple(stages), "The netlist of the input stage is not known for every run.")
+    without = list(dict.fromkeys(entry.row.bench for entry in entries if entry.stage == "none"))
+    if without:
+        text += f" The runs of {', '.join(without)} contain no input stage."
+    return text
+
+
+def more_text(cells, entries):
+    """A sentence for each bench that a block runs beside its cell entry's."""
+    seen, text = set(), []
+    for block, bench in cells:
+        if block in seen:
+            rows = list(dict.fromkeys(entry.row.name for entry in entries if entry.row.bench == bench))
+            text.append(f"The block {block} is also judged by its own bench {bench}, which reads the "
+                        f"row{'s' * (len(rows) > 1)} {', '.join(rows)}.")
+        seen.add(block)
+    return " ".join(text)
+
+
 def document(entries, cells, run):
-    stages = sorted({entry.stage for entry in entries if entry.stage})
+    benches = " ".join(filter(None, [
+        "Each block is judged by the bench named in its cell entry of the sign-off configuration, as listed below.",
+        more_text(cells, entries),
+        "Each bench is run once at each crossing, and every row of the specification that reads its figures "
+        "is judged there against its limits.",
+    ]))
+    netlists = " ".join(filter(None, [
+        "The input stage column says whether the run simulated the input stage from its schematic or from its "
+        "extracted layout.",
+        run["schematics"] and f"The blocks with no layout in the configuration ({', '.join(run['schematics'])}) "
+                              "were simulated from their schematics.",
+    ]))
     title = "rropamp Supply and Temperature Crossings"
     text = [
         f".. Written by benches/crossings.py (make crossings) on {run['stamp']}",
@@ -267,22 +327,26 @@ def document(entries, cells, run):
         *table(["Crossing", "Devices", "VDD (V)", "Temperature (C)", "Resistors, capacitors, HBT"],
                [[one.name, one.process, f"{one.vdd:g}", f"{one.temp:g}", one.passives] for one in CROSSINGS]),
         "",
-        "Each block is judged by the bench named in its cell entry of the sign-off configuration, as "
-        "listed below. The bench is run once at each crossing, and every row of the specification that "
-        "reads its figures is judged there against its limits.",
+        benches,
         "",
         *table(["Block", "Bench"], [list(pair) for pair in cells]),
         "",
         "The start-up rows are specified at -40 C. At the hot crossings they are run at 95 C and held "
         "to the same limits, which asks more than the specification does.",
         "",
+        "Every bench of the amplifier drives EN at 1.08 V, the lowest on level, and pd_current holds "
+        "it at 0.3 V, the highest off level. The crossings therefore also judge the EN levels where the "
+        "corners do not. With slow devices at 3.6 V and -40 C the receiver's load draws more than at "
+        "3.0 V against the same pull at 1.08 V, and with fast devices at 3.0 V it draws less against "
+        "the same leakage at 0.3 V.",
+        "",
         "2. Run",
         "======",
         "",
         f"The figures below come from the run of {run['stamp']} on commit {run['commit']}"
         + (f", with uncommitted changes to {', '.join(run['changed'])}" if run["changed"] else "")
-        + f". It took {run['minutes']:.0f} min with {PARALLEL} simulations at a time. "
-        + STAGES.get(tuple(stages), "The netlist of the input stage is not known for every run."),
+        + f". It took {run['minutes']:.0f} min with {run['jobs']} simulations at a time. "
+        + stages_text(entries),
     ]
     if run["moved"]:
         text += ["", "Note that the working tree changed during the run, so the crossings may not all "
@@ -298,6 +362,8 @@ def document(entries, cells, run):
         *table(["Row", "Crossing", "Figure", "Condition", "Limit", "Result", "Input stage"],
                [[entry.row.name, entry.crossing.name, figure(entry), entry.where or "-", entry.row.limit,
                  result(entry), entry.stage or "-"] for entry in entries]),
+        "",
+        netlists,
         "",
         "4. Misses",
         "=========",
@@ -326,7 +392,10 @@ def document(entries, cells, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the block benches at the crossings and write the crossings document")
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("-j", "--jobs", type=int, default=PARALLEL, help="simulations at a time")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
 
     config = read_config(CONFIG, ROOT)
     cells = block_benches(config)
@@ -342,15 +411,17 @@ def main(argv=None):
     started = datetime.datetime.now(datetime.timezone.utc)
     before = git("diff", "HEAD", "--", *SOURCES)
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in benches]
-    with ThreadPoolExecutor(PARALLEL) as pool:
+    with ThreadPoolExecutor(args.jobs) as pool:
         done = pool.map(lambda job: simulate(args.signoff, *job, [row for row in rows if row.bench == job[1]]), jobs)
         entries = [entry for group in done for entry in group]
     run = {
-        "stamp":   started.strftime("%Y-%m-%d %H:%M UTC"),
-        "commit":  git("rev-parse", "--short", "HEAD"),
-        "changed": git("diff", "--name-only", "HEAD", "--", *SOURCES).split(),
-        "moved":   git("diff", "HEAD", "--", *SOURCES) != before,
-        "minutes": (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds() / 60,
+        "stamp":      started.strftime("%Y-%m-%d %H:%M UTC"),
+        "commit":     git("rev-parse", "--short", "HEAD"),
+        "changed":    git("diff", "--name-only", "HEAD", "--", *SOURCES).split(),
+        "moved":      git("diff", "HEAD", "--", *SOURCES) != before,
+        "minutes":    (datetime.datetime.now(datetime.timezone.utc) - started).total_seconds() / 60,
+        "jobs":       args.jobs,
+        "schematics": [cell["name"] for cell in config.get("cell", []) if "layout" not in cell],
     }
 
     # Table by row, then crossing
