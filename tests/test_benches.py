@@ -105,9 +105,10 @@ class DcErrorBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["worst_mv"], 2.85, delta=0.01)
 
     def test_missing_bias_fails(self):
-        standin = STANDIN.read_text().replace("XBIAS   VDD   VSS   standin_bias\n", "")
+        line = "XBIAS   VDD   VSS   OFF   standin_bias\n"
+        self.assertIn(line, STANDIN.read_text())
         with self.assertRaises(SpiceError):
-            run_bench("dc_error", standin=standin)
+            run_bench("dc_error", standin=STANDIN.read_text().replace(line, ""))
 
 
 class StartupBenchTest(unittest.TestCase):
