@@ -345,7 +345,7 @@ def document(entries, cells, run):
         "",
         f"The figures below come from the run of {run['stamp']} on commit {run['commit']}"
         + (f", with uncommitted changes to {', '.join(run['changed'])}" if run["changed"] else "")
-        + f". It took {run['minutes']:.0f} min with {run['jobs']} simulations at a time. "
+        + f". It took {run['minutes']:.0f} min with {run['jobs']} simulation{'s' * (run['jobs'] > 1)} at a time. "
         + stages_text(entries),
     ]
     if run["moved"]:

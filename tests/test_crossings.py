@@ -223,7 +223,7 @@ class CrossingsTest(unittest.TestCase):
         entries = [crossings.Entry(OFF, COLD, 141.5, stage="extracted")]
         text = crossings.document(entries, [("rropamp_enable", "pd_current")], run_of(jobs=1))
         self.assertIn("* pd_current at ss_3v6_cold is 141.5 nA against max 100 nA.", text)
-        self.assertIn("with 1 simulations at a time", text)
+        self.assertIn("with 1 simulation at a time", text)
 
     def test_jobs_below_one_fail(self):
         with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
