@@ -19,7 +19,7 @@ XMN2   PD     PDN    VSS    VSS  sg13_hv_nmos  w=2u    l=0.45u  $ drives the NMO
 XMP2   PD     PDN    VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u   $ twice the NMOS width
 
 * weak pull-down
-XMK    EN     VDD    VSS    VSS  sg13_hv_nmos  w=0.5u  l=200u   $ holds a floating EN low, under 1 uA at EN = VDD
+XMK    EN     VDD    VSS    VSS  sg13_hv_nmos  w=0.5u  l=200u   $ holds a floating EN low, at most 1.5 uA at EN = VDD
 
 * wire loads
 XCW1   X      VSS    cparasitic  c=2f                           $ estimated node load
