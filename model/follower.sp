@@ -9,10 +9,12 @@
 .csparam frequency={thd_frequency}
 
 VSUP    VDD  0    {vdd}
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN   0    1.08
 VMID    MID  0    {vdd/2}
 VSRC    SRC  0    SIN({vdd/2} 1.3 {thd_frequency})
 RSRC    SRC  INP  1k
-XDUT    VDD  0    INP  OUT  OUT  rropamp
+XDUT    VDD  0    INP  OUT  OUT  EN  rropamp
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 

@@ -7,10 +7,12 @@
 .csparam supply={vdd}
 
 VSUP    VDD  0    {vdd}
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN   0    1.08
 VMID    MID  0    {vdd/2}
 VSRC    SRC  0    DC {vdd/2} AC 1
 RSRC    SRC  INP  1k
-XDUT    VDD  0    INP  INN  OUT  rropamp
+XDUT    VDD  0    INP  INN  OUT  EN  rropamp
 XSERVO  OUT  INN  servo offset=0
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p

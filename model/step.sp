@@ -8,10 +8,12 @@
 .param low=0.5 high=2.8 edge=1n
 
 VSUP    VDD  0    {vdd}
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN   0    1.08
 VMID    MID  0    {vdd/2}
 VSRC    SRC  0    PWL(0 {low} 2e-6 {low} {2e-6+edge} {high} 12e-6 {high} {12e-6+edge} {low} 22e-6 {low})
 RSRC    SRC  INP  1k
-XDUT    VDD  0    INP  OUT  OUT  rropamp
+XDUT    VDD  0    INP  OUT  OUT  EN  rropamp
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 

@@ -7,11 +7,13 @@
 .csparam supply={vdd}
 
 VSUP    VDD  0    {vdd}
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN   0    1.08
 VNEG    VSS  0    0
 VMID    MID  0    {vdd/2}
 VSRC    SRC  0    PWL(0 {vdd/2} 5u {vdd/2} 6u 0 30u 0 31u {vdd} 55u {vdd})
 RSRC    SRC  INP  1k
-XDUT    VDD  VSS  INP  OUT  OUT  rropamp
+XDUT    VDD  VSS  INP  OUT  OUT  EN  rropamp
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
