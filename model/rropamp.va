@@ -11,10 +11,10 @@
 // Weight of grid point K in a piecewise-linear interpolation over x
 `define HAT(K) max(0.0, 1.0 - abs(20.0*x - K))
 
-module rropamp(VDD, VSS, INP, INN, OUT);
-    inout VDD, VSS, INP, INN, OUT;
-    electrical VDD, VSS, INP, INN, OUT;
-    electrical first, second, slope;
+module rropamp(VDD, VSS, INP, INN, OUT, EN);
+    inout VDD, VSS, INP, INN, OUT, EN;
+    electrical VDD, VSS, INP, INN, OUT, EN;
+    electrical first, second, slope, awake;
 
     // ========================================================================
     // Parameters
@@ -58,13 +58,34 @@ module rropamp(VDD, VSS, INP, INN, OUT);
     parameter real idd         = 430e-6 from [0:inf);   // quiescent supply current, A
     parameter real vdd_overlap = 1.725  from (0:inf);   // lowest supply at which the pairs overlap, V
 
+    // Power-down mode
+    parameter real idd_off      = 5e-9   from [0:inf);  // supply current off, A
+    parameter real en_delay     = 0.3e-6 from (0:inf);  // EN rising to the drive half on, s
+    parameter real off_delay    = 10e-9  from (0:inf);  // EN falling to the drive half off, s
+    parameter real en_threshold = 0.69   from (0:inf);  // EN switch point, V
+    parameter real en_width     = 0.02   from (0:inf);  // EN transition width, V
+    parameter real g_off        = 1e-10  from [0:inf);  // output leakage off, to each rail, S
+
     // Miller capacitance of the first stage, normalised
     localparam real cc = 1e-12;
 
+    // Time constant of the first stage's reset while off
+    localparam real reset_time = 10e-9;
+
     real supply, middle, x, gbw, gm, r1, alive, drive_current, limit, half, knee, room, share;
     real drive, current, sourced;
+    real asked, lag, on;
 
     analog begin
+
+        // Enable state A = V(awake), 0 off and 1 on, a first-order lag of
+        // the level that EN asks for: tau dA/dt = asked - A. tau is each
+        // delay over ln 2, so the drive is half on en_delay after EN rises
+        // and half off off_delay after it falls.
+        asked = 0.5*(1 + tanh((V(EN, VSS) - en_threshold)/en_width));
+        lag = V(awake) < asked ? en_delay/ln(2) : off_delay/ln(2);
+        I(awake) <+ V(awake) - asked + lag*ddt(V(awake));
+        on = 0.5*(1 + tanh((V(awake) - 0.5)/0.02));
 
         // Common mode as a share of the supply, held inside the rails
         supply = max(V(VDD, VSS), 1e-3);
@@ -82,7 +103,7 @@ module rropamp(VDD, VSS, INP, INN, OUT);
         // No gain below the supply at which both pairs still conduct, so a
         // card fitted at any corner serves the whole supply range above it
         alive = 0.5*(1 + tanh((supply - vdd_overlap)/0.01));
-        gm = `M_TWO_PI*gbw*cc*alive;
+        gm = `M_TWO_PI*gbw*cc*alive*on;
 
         // Input current into the Miller capacitance, saturating at the slew
         // current of each direction
@@ -106,6 +127,10 @@ module rropamp(VDD, VSS, INP, INN, OUT);
         r1 = pow(10, gain_db/20)/(`M_TWO_PI*gbw10*cc);
         I(first) <+ -drive_current + V(first)/(r1*share) + cc*ddt(V(first));
 
+        // Off, the first stage is held at mid-supply, so the loop restarts
+        // from the output level that the load sets
+        I(first) <+ (1 - on)*cc/reset_time*V(first);
+
         // Non-dominant pole pair and zero:
         // V(second)(1 + s/(q w2) + s^2/w2^2) = V(first)(1 + s/wz),
         // with V(slope) = dV(second)/dt / w2
@@ -121,10 +146,14 @@ module rropamp(VDD, VSS, INP, INN, OUT);
 
         // Sourced current comes from VDD and sunk current goes to VSS
         sourced = (current + sqrt(current*current + 1e-18))/2;
-        I(VDD, OUT) <+ sourced;
-        I(OUT, VSS) <+ sourced - current;
+        I(VDD, OUT) <+ on*sourced;
+        I(OUT, VSS) <+ on*(sourced - current);
 
-        // Quiescent current
-        I(VDD, VSS) <+ idd;
+        // Off, the output only leaks to the rails
+        I(VDD, OUT) <+ (1 - on)*g_off*V(VDD, OUT);
+        I(OUT, VSS) <+ (1 - on)*g_off*V(OUT, VSS);
+
+        // Quiescent current, on and off
+        I(VDD, VSS) <+ on*idd + (1 - on)*idd_off;
     end
 endmodule
