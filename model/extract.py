@@ -29,6 +29,16 @@ THD_FREQUENCY = 10e3
 THD_PERIODS   = 10          # analysed, after one settling period
 TIMEOUT       = 1800
 
+# Power-down mode
+FOLLOW_MV     = 10          # level error that shows a follower on, or its output free while off
+ON_TOLERANCE  = 0.02        # supply current on after enable, share of the current before
+ENABLE_MATCH  = 0.005       # half time met to this share of the transistors'
+ENABLE_ROUNDS = 6
+EN_THRESHOLD  = 0.69        # middle of the off and on levels, 0.3 V and 1.08 V
+EN_WIDTH      = 0.02
+OFF_DELAY     = 10e-9
+G_OFF         = 1e-10       # output leakage off, to each rail
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE  = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.M)
 FAILED = re.compile(r"(?im)^\s*error\b|failed!|timestep too small|simulation\(s\) aborted|"
@@ -158,6 +168,54 @@ def gap_error_pct(transistor_v, model_v):
     if transistor_v <= 0:
         raise ExtractError(f"a transistor swing gap of {transistor_v} V cannot be compared")
     return 100*abs(model_v - transistor_v)/transistor_v
+
+
+def error_pct(transistor, model, what):
+    """Unsigned difference of the model, in % of the transistors' figure."""
+    if not (transistor > 0 and math.isfinite(model)):
+        raise ExtractError(f"no {what} to compare ({transistor}, {model})")
+    return 100*abs(model - transistor)/transistor
+
+
+def near(printed, names, meaning):
+    """Stop unless every level error printed under names lies within FOLLOW_MV."""
+    for name in names:
+        error = need(printed, name)
+        if abs(error) > FOLLOW_MV:
+            raise ExtractError(f"{name} is {error:.4g} mV, so {meaning}")
+
+
+def positive(printed, names, what):
+    values = [need(printed, name) for name in names]
+    if not all(value > 0 for value in values):
+        raise ExtractError(f"the {what} is not positive ({', '.join(f'{value:g}' for value in values)})")
+    return values
+
+
+def same_current(printed, before, after):
+    """Stop unless the supply current printed as after lies within ON_TOLERANCE of the one before."""
+    earlier, later = positive(printed, (before, after), "supply current on")
+    if abs(later/earlier - 1) > ON_TOLERANCE:
+        raise ExtractError(f"{after} is {later:.4g} uA against {earlier:.4g} uA of {before}, "
+                           "so a bias loop was not running in both")
+
+
+def enable_figures(printed):
+    """Enable and half times of the slower follower in us, and the supply current off of one amplifier in nA."""
+    near(printed, ("before_low_mv", "before_high_mv", "follow_low_mv", "follow_high_mv"), "a follower is not on")
+    near(printed, ("off_low_mv", "off_high_mv"), "an output is driven while off")
+    same_current(printed, "on_before_ua", "on_after_ua")
+    times = positive(printed, ("enable_low_us", "enable_high_us"), "enable time")
+    halves = positive(printed, ("half_low_us", "half_high_us"), "half time")
+    off, = positive(printed, ("off_current_na",), "supply current off")
+    return {"enable_us": worst(times), "half_us": worst(halves), "off_na": off}
+
+
+def handover_time(printed):
+    """Handover time of the slower edge in us."""
+    near(printed, ("follow_a_mv", "follow_b_mv"), "a follower does not hold the node in its turn")
+    same_current(printed, "on_a_ua", "on_a_again_ua")
+    return worst(positive(printed, ("handover_up_us", "handover_down_us"), "handover time"))
 
 
 def thd_plus_noise_dbc(times, values, frequency, periods=THD_PERIODS):
@@ -308,6 +366,26 @@ def gap_parameter(target, knee, middle, gain, gbw_ratio, slew_volts):
     return middle - level/(1 - room)**(1/knee)
 
 
+def next_delay(history, target):
+    """Enable delay for the next model run from the (delay, half time) pairs so far, by secant.
+
+    The first step takes the time to move one for one with the delay.
+    """
+    if not history or target <= 0:
+        raise ExtractError("no enable time to fit the delay from")
+    delay, time = history[-1]
+    slope = 1.0
+    if len(history) > 1:
+        earlier_delay, earlier_time = history[-2]
+        if delay != earlier_delay and (time - earlier_time)/(delay - earlier_delay) > 0:
+            slope = (time - earlier_time)/(delay - earlier_delay)
+    following = delay + (target - time)/slope
+    if not following > 0:
+        raise ExtractError(f"the model follower takes {1e6*(time - delay):.4g} us after its delay, "
+                           f"longer than the transistors' half time of {1e6*target:.4g} us")
+    return following
+
+
 def fit_limit(distances, gains_db, target, middle, gain, gbw_ratio, slew_volts):
     """Gap and knee of one side: the follower stops target volts from the rail, and the gain drop
     against output level is met as closely as that allows."""
@@ -397,6 +475,8 @@ def fit(folder, vdd, thd=False):
     loop = simulate(folder, "openloop.sp")
     step = simulate(folder, "step.sp")
     swing = simulate(folder, "swing.sp")
+    enable = enable_figures(simulate(folder, "enable.sp"))
+    handover = handover_time(simulate(folder, "handover.sp"))
     figures = {
         "grid": need(loop, "grid_hz", GRID),
         "levels": need(loop, "level_v", LEVELS),
@@ -406,12 +486,22 @@ def fit(folder, vdd, thd=False):
         "slew_fall": need(step, "slew_fall_v_per_us"),
         "gap_low": need(swing, "low_v"),
         "gap_high": need(swing, "high_gap_v"),
+        "enable_us": enable["enable_us"],
+        "half_us": enable["half_us"],
+        "off_na": enable["off_na"],
+        "handover_us": handover,
     }
     for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
         figures[name] = need(swing, name)
     for side in ("low", "mid", "high"):
         figures[side] = read_response(folder / f"response_{side}.txt")
     figures["impedance"] = read_response(folder / "impedance.txt")
+
+    # The follower's output sits at mid-supply while off, so the leakage to
+    # both rails carries g_off vdd/2 of the supply current
+    idd_off = 1e-9*figures["off_na"] - G_OFF*vdd/2
+    if not idd_off > 0:
+        raise ExtractError(f"a supply current off of {figures['off_na']:.4g} nA leaves no room for the leakage")
 
     frequencies, response = figures["mid"]
     gain = abs(value_at(frequencies, response, 1.0))
@@ -437,12 +527,33 @@ def fit(folder, vdd, thd=False):
                       gap_low=limits["low"][0], gap_high=limits["high"][0],
                       knee_low=limits["low"][1], knee_high=limits["high"][1],
                       rout=rout, load_r=LOAD_R, load_c=LOAD_C,
-                      idd=figures["idd_ua"]*1e-6, vdd_overlap=VDD_OVERLAP)
+                      idd=figures["idd_ua"]*1e-6, vdd_overlap=VDD_OVERLAP,
+                      idd_off=idd_off, en_delay=figures["half_us"]*1e-6/2, off_delay=OFF_DELAY,
+                      en_threshold=EN_THRESHOLD, en_width=EN_WIDTH, g_off=G_OFF)
     figures["top"] = top
     if thd:
         simulate(folder, "follower.sp")
         figures["thd"] = thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY)
     return parameters, figures
+
+
+def fit_enable_delay(folder, card, parameters, target_us):
+    """Enable delay at which the model follower meets the transistors' half time; the card is rewritten.
+
+    The half time holds the delay and the slew, both fitted, and not the small-signal settling to 1 mV,
+    so a model whose loop settles slowly still fits, and its enable time shows the difference.
+    """
+    target = 1e-6*target_us
+    history = []
+    for _ in range(ENABLE_ROUNDS):
+        card.write_text(model_card(parameters))
+        time = 1e-6*enable_figures(simulate(folder, "enable.sp"))["half_us"]
+        history.append((parameters["en_delay"], time))
+        if abs(time - target) <= ENABLE_MATCH*target:
+            return parameters["en_delay"]
+        parameters["en_delay"] = next_delay(history, target)
+    raise ExtractError(f"the enable delay does not meet a half time of {target_us:.4g} us in {ENABLE_ROUNDS} "
+                       f"model runs (last {1e6*history[-1][1]:.4g} us)")
 
 
 def judge(folder):
@@ -456,7 +567,10 @@ def judge(folder):
         slew_rise=need(step, "slew_rise_v_per_us"), slew_fall=need(step, "slew_fall_v_per_us"),
         gap_low=need(swing, "low_v"), gap_high=need(swing, "high_gap_v"),
         idd_ua=need(loop, "idd_ua"),
-        thd=thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY))
+        thd=thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY),
+        handover_us=handover_time(simulate(folder, "handover.sp")))
+    enable = enable_figures(simulate(folder, "enable.sp"))
+    figures.update(enable)
     for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
         figures[name] = need(swing, name)
     return figures
@@ -492,6 +606,15 @@ def report(parameters, transistors, model):
     for name in ("idd_ua", "idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
         stem = name.removesuffix("_ua")
         lines += [f"{stem}_transistor_ua = {transistors[name]:.6g}", f"{stem}_model_ua = {model[name]:.6g}"]
+
+    # The half time and the supply current off are fitted, the enable and handover times are not
+    for name, stem, unit, what in (("half_us", "enable_half", "us", "half time"),
+                                   ("enable_us", "enable_time", "us", "enable time"),
+                                   ("off_na", "off_current", "na", "supply current off"),
+                                   ("handover_us", "handover_time", "us", "handover time")):
+        lines += [f"{stem}_transistor_{unit} = {transistors[name]:.6g}",
+                  f"{stem}_model_{unit} = {model[name]:.6g}",
+                  f"{stem}_error_pct = {error_pct(transistors[name], model[name], what):.6g}"]
     lines.append(f"thd_dbc = {model['thd']:.6g}")
     if "thd" in transistors:
         lines += [f"thd_transistor_dbc = {transistors['thd']:.6g}",
@@ -519,6 +642,7 @@ def main(argv):
         card = folder / "rropamp_fit.spice"
         card.write_text(model_card(parameters))
         behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
+        fit_enable_delay(behaviour, card, parameters, transistors["half_us"])
         model = judge(behaviour)
         lines = report(parameters, transistors, model)
     except ExtractError as error:

@@ -116,6 +116,125 @@ class UgfTest(unittest.TestCase):
             extract.gap_error_pct(0.0, 0.01)
 
 
+class PowerDownTest(unittest.TestCase):
+
+    ENABLE = ("before_low_mv = 0.8\nbefore_high_mv = -0.6\nfollow_low_mv = 0.7\nfollow_high_mv = -0.5\n"
+              "off_low_mv = 0.02\noff_high_mv = -0.03\non_before_ua = 885\non_after_ua = 884\n"
+              "off_current_na = 9.4\nhalf_low_us = 0.29\nhalf_high_us = 0.27\n")
+    HANDOVER = "follow_a_mv = 0.4\nfollow_b_mv = -0.3\non_a_ua = 355\non_a_again_ua = 354\n"
+
+    def enable(self, low, high, extra=""):
+        return extract.read_printed(self.ENABLE + f"enable_low_us = {low}\nenable_high_us = {high}\n" + extra)
+
+    def test_known_enable_figures(self):
+        figures = extract.enable_figures(self.enable(0.36, 0.45))
+        self.assertAlmostEqual(figures["enable_us"], 0.45)
+        self.assertAlmostEqual(figures["half_us"], 0.29)
+        self.assertAlmostEqual(figures["off_na"], 9.4)
+        self.assertEqual(extract.enable_figures(self.enable(0.45, 0.36))["enable_us"], 0.45)
+        swapped = extract.read_printed(self.ENABLE.replace("half_low_us = 0.29", "half_low_us = 0.25")
+                                       + "enable_low_us = 0.36\nenable_high_us = 0.45\n")
+        self.assertAlmostEqual(extract.enable_figures(swapped)["half_us"], 0.27)
+
+    def test_enable_figures_missing_or_garbled_fail(self):
+        for printout in (self.ENABLE + "enable_low_us = 0.36\n",
+                         self.ENABLE + "enable_low_us = 0.36\nenable_high_us = x\n",
+                         self.ENABLE.replace("off_current_na = 9.4", "off_current_na = -9.4")
+                         + "enable_low_us = 0.36\nenable_high_us = 0.45\n",
+                         self.ENABLE.replace("off_current_na = 9.4\n", "")
+                         + "enable_low_us = 0.36\nenable_high_us = 0.45\n"):
+            with self.assertRaises(extract.ExtractError):
+                extract.enable_figures(extract.read_printed(printout))
+
+    def test_enable_time_before_the_step_fails(self):
+        with self.assertRaises(extract.ExtractError):
+            extract.enable_figures(self.enable(-0.1, 0.45))
+
+    def test_follower_left_off_fails(self):
+        for name in ("before_low_mv", "follow_low_mv", "follow_high_mv", "off_low_mv", "off_high_mv"):
+            for error in (-650, 650):
+                printed = self.enable(0.36, 0.45)
+                printed[name] = [error]
+                with self.assertRaises(extract.ExtractError):
+                    extract.enable_figures(printed)
+
+    def test_bias_not_back_fails(self):
+        printed = self.enable(0.36, 0.45)
+        printed["on_after_ua"] = [0.9*885]
+        with self.assertRaises(extract.ExtractError):
+            extract.enable_figures(printed)
+        printed["on_after_ua"] = [1.1*885]
+        with self.assertRaises(extract.ExtractError):
+            extract.enable_figures(printed)
+
+    def test_known_handover_time(self):
+        for up, down in ((0.52, 0.61), (0.61, 0.52)):
+            printed = extract.read_printed(self.HANDOVER + f"handover_up_us = {up}\nhandover_down_us = {down}\n")
+            self.assertAlmostEqual(extract.handover_time(printed), 0.61)
+
+    def test_handover_missing_or_left_off_fails(self):
+        with self.assertRaises(extract.ExtractError):
+            extract.handover_time(extract.read_printed(self.HANDOVER + "handover_up_us = 0.52\n"))
+        edges = "handover_up_us = 0.52\nhandover_down_us = 0.61\n"
+        with self.assertRaises(extract.ExtractError):
+            extract.handover_time(extract.read_printed(self.HANDOVER.replace("-0.3", "-1320") + edges))
+
+    def test_handover_with_a_bias_loop_off_fails(self):
+        # A's bias loop was off before the first edge and ran after its restart, or the other way round
+        edges = "handover_up_us = 0.52\nhandover_down_us = 0.61\n"
+        for before, after in ((12, 355), (355, 12)):
+            printout = self.HANDOVER.replace("on_a_ua = 355", f"on_a_ua = {before}")
+            printout = printout.replace("on_a_again_ua = 354", f"on_a_again_ua = {after}")
+            with self.assertRaises(extract.ExtractError):
+                extract.handover_time(extract.read_printed(printout + edges))
+
+    def test_error_is_unsigned_and_needs_a_figure(self):
+        self.assertAlmostEqual(extract.error_pct(0.40, 0.42, "enable time"), 5.0)
+        self.assertAlmostEqual(extract.error_pct(0.40, 0.38, "enable time"), 5.0)
+        with self.assertRaises(extract.ExtractError):
+            extract.error_pct(0.0, 0.38, "enable time")
+        with self.assertRaises(extract.ExtractError):
+            extract.error_pct(0.40, math.nan, "enable time")
+
+    def test_delay_steps_one_for_one_then_by_secant(self):
+        self.assertAlmostEqual(extract.next_delay([(0.2e-6, 0.3e-6)], 0.45e-6), 0.35e-6)
+        self.assertAlmostEqual(extract.next_delay([(0.2e-6, 0.6e-6)], 0.45e-6), 0.05e-6)
+        # time = 2 delay + 0.1 us, so the secant lands on 0.175 us
+        history = [(0.2e-6, 0.5e-6), (0.25e-6, 0.6e-6)]
+        self.assertAlmostEqual(extract.next_delay(history, 0.45e-6), 0.175e-6)
+        with self.assertRaises(extract.ExtractError):
+            extract.next_delay([(0.2e-6, 0.8e-6)], 0.45e-6)
+        with self.assertRaises(extract.ExtractError):
+            extract.next_delay([], 0.45e-6)
+
+    def half(self, low, high):
+        printout = self.ENABLE.replace("half_low_us = 0.29\nhalf_high_us = 0.27\n", "")
+        return extract.read_printed(printout + f"half_low_us = {low}\nhalf_high_us = {high}\n"
+                                    "enable_low_us = 0.9\nenable_high_us = 0.8\n")
+
+    def test_delay_fit_meets_the_half_time(self):
+        # A model follower half way 0.05 us after its delay, and 1.5 times slower beyond 0.2 us
+        def simulate(folder, deck):
+            delay = extract.model_card.call_args.args[0]["en_delay"]
+            time = 0.05e-6 + delay + 0.5*max(delay - 0.2e-6, 0)
+            return self.half(1e6*time - 0.01, 1e6*time)
+        parameters = {"en_delay": 0.1e-6}
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(extract, "simulate", side_effect=simulate), \
+                mock.patch.object(extract, "model_card", return_value=""):
+            delay = extract.fit_enable_delay(Path(folder), Path(folder) / "card.spice", parameters, 0.38)
+        self.assertAlmostEqual(0.05e-6 + delay + 0.5*max(delay - 0.2e-6, 0), 0.38e-6,
+                               delta=extract.ENABLE_MATCH*0.38e-6)
+        self.assertAlmostEqual(delay, 0.43e-6/1.5, delta=0.002e-6)
+        self.assertEqual(parameters["en_delay"], delay)
+
+    def test_delay_fit_that_cannot_meet_fails(self):
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(extract, "simulate", return_value=self.half(0.6, 0.5)):
+            with self.assertRaises(extract.ExtractError):
+                extract.fit_enable_delay(Path(folder), Path(folder) / "card.spice", {"en_delay": 0.1e-6}, 0.45)
+
+
 class DistortionTest(unittest.TestCase):
 
     STEP = 8e-9
@@ -309,9 +428,11 @@ class ModelCardTest(unittest.TestCase):
     CARD = {**{f"gbw{index:02d}": 15e6 for index in range(21)},
             "gain_db": 100, "fp2": 40e6, "qp2": 1.2, "fz": 30e6, "slew_rise": 6e6, "slew_fall": 7e6,
             "gap_low": 0.003, "gap_high": 0.003, "knee_low": 3, "knee_high": 3, "rout": 360,
-            "load_r": 10e3, "load_c": 10e-12, "idd": 400e-6, "vdd_overlap": 1.725}
+            "load_r": 10e3, "load_c": 10e-12, "idd": 400e-6, "vdd_overlap": 1.725,
+            "idd_off": 5e-9, "en_delay": 0.25e-6, "off_delay": 10e-9, "en_threshold": 0.69, "en_width": 0.02,
+            "g_off": 1e-10}
 
-    def run_deck(self, deck, vdd):
+    def run_deck(self, deck, vdd, **changes):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             osdi = folder / "rropamp.osdi"
@@ -319,7 +440,7 @@ class ModelCardTest(unittest.TestCase):
                            capture_output=True)
             (folder / "header.spice").write_text(f".param vdd={vdd}\n")
             (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
-            (folder / "rropamp_fit.spice").write_text(extract.model_card(self.CARD))
+            (folder / "rropamp_fit.spice").write_text(extract.model_card({**self.CARD, **changes}))
             (folder / "dut.spice").write_text(extract.model_netlist(folder / "header.spice",
                                                                     folder / "rropamp_fit.spice"))
             printed = extract.simulate(folder, deck)
@@ -339,6 +460,24 @@ class ModelCardTest(unittest.TestCase):
         self.assertAlmostEqual(extract.need(printed, "grid_hz", 21)[10]/expected, 1, delta=0.01)
         printed, _ = self.run_deck("openloop.sp", 1.6)
         self.assertLess(extract.need(printed, "grid_hz", 21)[10], 1e-3*expected)
+
+    def test_off_current_and_enable_delay(self):
+        printed, _ = self.run_deck("enable.sp", 3.3)
+        figures = extract.enable_figures(printed)
+        self.assertAlmostEqual(figures["off_na"], 5 + 0.1*1.65, delta=0.01)
+        self.assertGreater(figures["enable_us"], 0.25)
+
+        # The drive turns on over a share of the lag, so the time grows a little faster than the delay
+        earlier = extract.enable_figures(self.run_deck("enable.sp", 3.3, en_delay=0.5e-6)[0])["enable_us"]
+        later = extract.enable_figures(self.run_deck("enable.sp", 3.3, en_delay=1e-6)[0])["enable_us"]
+        self.assertAlmostEqual((later - earlier)/0.5, 1, delta=0.25)
+
+    def test_output_off_drives_nothing(self):
+        # Each follower holds the shared node alone in its turn
+        printed, _ = self.run_deck("handover.sp", 3.3)
+        self.assertLess(abs(extract.need(printed, "follow_a_mv")), 0.1)
+        self.assertLess(abs(extract.need(printed, "follow_b_mv")), 0.1)
+        self.assertGreater(extract.handover_time(printed), 0)
 
 
 if __name__ == "__main__":
