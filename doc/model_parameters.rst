@@ -14,7 +14,19 @@ rout                 Ohm     median open-loop output impedance, load taken out, 
 idd                  A       supply current averaged over a 10 us transient, output at mid-supply
 load_r, load_c       Ohm, F  the load of the decks, fixed
 vdd_overlap          V       1.725 V, the lowest supply at which the pairs overlap at tt (``make overlap``), fixed
+idd_off              A       supply current of one follower of the enable deck over the last 10 us of 43 us with EN at 0 V, less the leakage through g_off with the output at mid-supply
+en_delay             s       met by model runs of the enable deck, by secant, until the model's half time is within 0.5 % of the transistors'
+off_delay            s       10 ns, fixed
+en_threshold         V       0.69 V, the middle of the highest off level (0.3 V) and the lowest on level (1.08 V), fixed
+en_width             V       0.02 V, fixed
+g_off                S       0.1 nS from the output to each rail while off, fixed
 ===================  ======  ===============================================================================================
+
+EN enters through an enable state A between 0 (off) and 1 (on), which lags the level that EN asks for, (1 + tanh((V(EN) - en_threshold)/en_width))/2, with a time constant of en_delay/ln 2 while it rises and off_delay/ln 2 while it falls. The drive is half on when A passes 0.5, so en_delay after EN rises. The gm, the output drive and the supply current idd are scaled by a steep function of A, (1 + tanh((A - 0.5)/0.02))/2, and idd_off takes the place of idd as the drive turns off. While off, the first stage is held at mid-supply, so the loop restarts from the output level that the load sets, and the output only leaks through g_off.
+
+The enable deck (``model/enable.sp``) runs the two followers of the enable time bench, at 0.3 VDD and 0.7 VDD, with EN falling to 0 V at 2 us and stepping back to 1.08 V at 45 us. It stops the bench unless both followers sit within 10 mV of their inputs before EN falls and at the end, both outputs sit within 10 mV of mid-supply while off, and the supply current at the end is within 2 % of the current before EN fell. The enable time is the time from the step until the slower output stays within 1 mV of its final value. The half time is the time from the step until the slower output has come half way from its level off to its final value, which holds the delay and the slew but hardly any small-signal settling. The delay is fitted to the half time, so a model whose loop settles too slowly still fits and shows it in its enable time. The handover deck (``model/handover.sp``) repeats the handover bench, two followers on one node handing over in both directions, and its time is that of the slower edge. It stops the bench unless each follower holds the node within 10 mV in its turn, and unless the supply current with A on before the first edge is within 2 % of the current after A has restarted, because the operating point with one amplifier off does not converge on the transistors and the transient one can leave a bias loop off.
+
+The off-state parameters that are fixed are not drawn from the transistors. en_threshold serves every EN level of the specification, and off_delay sets how fast the drive of a follower that hands over lets go of the node.
 
 No fitted point lies at or above half of the transistors' UGF, and the UGF itself is never fitted. The model drives the fitted load with exactly the fitted response, so another load changes its response as a source of resistance rout would. The card is valid for the fitted load only, because no other load was simulated. Below vdd_overlap the model has no gain, so a card fitted at any corner serves supplies from 3.0 V to 3.6 V.
 
@@ -28,6 +40,19 @@ ugf_sides_error_pct  model_ugf_sides      at most 10 %     the same at common mo
 thd_dbc              thd_model            at most -60 dBc  THD+N of the model follower, 2.6 Vpp at 10 kHz, all energy but the fundamental over ten settled periods
 thd_difference_db    none                 none             model THD+N less the transistors', at tt
 ===================  ===================  ===============  ========================================================
+
+The power-down figures of the model and the transistors are printed at every corner from the same decks, and no row reads them. They are listed below.
+
+=========================  =========  ==============================================================================
+Figure                     Fitted     Compared
+=========================  =========  ==============================================================================
+enable_half_error_pct      yes        half time of the slower follower of the enable deck, unsigned
+enable_time_error_pct      in part    enable time to 1 mV of the slower follower of the enable deck, unsigned
+off_current_error_pct      yes        supply current of one amplifier off, EN at 0 V, unsigned
+handover_time_error_pct    no         handover time to 1 mV of the slower edge of the handover deck, unsigned
+=========================  =========  ==============================================================================
+
+The half time and the supply current off are fitted on the deck that compares them, so their agreement checks the fit and predicts nothing. The enable time adds to the half time the settling of the fitted loop, which is not fitted to it. The handover time is not fitted. It tests the enable state, the off delay and the high-impedance output of two models together against two transistor amplifiers. Note that the pd_current row judges the transistors with EN at 0.3 V, while idd_off is taken at 0 V.
 
 The swing gaps, the slew rates and the supply currents at each rail are printed for both netlists as well. The gaps and the slew rates are fitted from the same decks on which they are compared, so their agreement checks the fit and predicts nothing.
 

@@ -185,6 +185,8 @@ MODEL_PARAMETERS = [(f"gbw{index:02d}", "MHz", 1e-6) for index in range(21)] + [
     ("knee_high", "-",    1),
     ("rout",      "Ohm",  1),
     ("idd",       "uA",   1e6),
+    ("idd_off",   "nA",   1e9),
+    ("en_delay",  "us",   1e6),
 ]
 
 
@@ -223,6 +225,14 @@ AGREEMENT = [
     ("slew_rise_model_v_per_us",       "rising slew, model",           "V/us"),
     ("slew_fall_transistor_v_per_us",  "falling slew, transistors",    "V/us"),
     ("slew_fall_model_v_per_us",       "falling slew, model",          "V/us"),
+    ("enable_half_transistor_us",      "half time, transistors",       "us"),
+    ("enable_half_model_us",           "half time, model",             "us"),
+    ("enable_time_transistor_us",      "enable time, transistors",     "us"),
+    ("enable_time_model_us",           "enable time, model",           "us"),
+    ("off_current_transistor_na",      "current off, transistors",     "nA"),
+    ("off_current_model_na",           "current off, model",           "nA"),
+    ("handover_time_transistor_us",    "handover time, transistors",   "us"),
+    ("handover_time_model_us",         "handover time, model",         "us"),
     ("thd_dbc",                        "model THD+N, 10 kHz",          "dBc"),
 ]
 
@@ -264,7 +274,11 @@ def parameters_document(run, stamp):
         *table(("Parameter", "Unit", *CORNERS), lines),
         "",
         "The model is compared with the transistors at each corner in the table below. The UGF "
-        "error is taken with the output at mid-supply, and the gaps and slew on the follower.",
+        "error is taken with the output at mid-supply, and the gaps and slew on the follower. The "
+        "half and enable times and the supply current off of one amplifier come from two followers "
+        "with EN stepped from 0 V to 1.08 V, and the handover time from two followers on one node. "
+        "The half time and the supply current off are fitted to the transistors, so their agreement "
+        "checks the fit. The enable time is fitted in part, and the handover time not at all.",
         "",
         *table(("Figure", "Unit", *CORNERS), agreement),
     ]) + "\n"
