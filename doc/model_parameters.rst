@@ -24,7 +24,7 @@ g_off                S       0.1 nS from the output to each rail while off, fixe
 
 No fitted point lies at or above half of the transistors' UGF, and the UGF itself is never fitted. The model drives the fitted load with exactly the fitted response, so another load changes its response as a source of resistance rout would. The card is valid for the fitted load only, because no other load was simulated. Below vdd_overlap the model has no gain, so a card fitted at any corner serves supplies from 3.0 V to 3.6 V.
 
-EN enters through an enable state A between 0 (off) and 1 (on), which lags the level that EN asks for, (1 + tanh((V(EN) - en_threshold)/en_width))/2, with a time constant of en_delay/ln 2 while it rises and off_delay/ln 2 while it falls. The drive is half on when A passes 0.5, so en_delay after EN rises. The gm, the output drive and the supply current idd are scaled by a steep function of A, (1 + tanh((A - 0.5)/0.02))/2, and idd_off takes the place of idd as the drive turns off. While off, the first stage is held at mid-supply, so the loop restarts from the output level that the load sets, and the output only leaks through g_off.
+EN enters through an enable state A between 0 (off) and 1 (on), which lags the level that EN asks for, (1 + tanh((V(EN) - en_threshold)/en_width))/2, with a time constant of en_delay/ln 2 while it rises and off_delay/ln 2 while it falls. The drive is half on when A passes 0.5, so en_delay after EN rises. The gm, the output drive and the supply current idd are scaled by a steep function of A, (1 + tanh((A - 0.5)/0.02))/2, and idd_off takes the place of idd as the drive turns off. While off, the first stage is held at mid-supply, so the loop restarts from the output level that the load sets, and the output only leaks through g_off. The model draws no current from EN, although the transistors' EN receiver has a weak pull-down.
 
 The enable deck (``model/enable.sp``) runs the two followers of the enable time bench, at 0.3 VDD and 0.7 VDD, with EN falling to 0 V at 2 us and stepping back to 1.08 V at 45 us. It stops the bench unless both followers sit within 10 mV of their inputs before EN falls and at the end, both outputs sit within 10 mV of mid-supply while off, and the supply current at the end is within 2 % of the current before EN fell. The enable time is the time from the step until the slower output stays within 1 mV of its final value. The half time is the time from the step until the slower output has come half way from its level off to its final value, which holds the delay and the slew but hardly any small-signal settling. The delay is fitted to the half time, so a model whose loop settles too slowly still fits and shows it in its enable time. The handover deck (``model/handover.sp``) repeats the handover bench, two followers on one node handing over in both directions, and its time is that of the slower edge. It stops the bench unless each follower holds the node within 10 mV in its turn, and unless the supply current with A on before the first edge is within 2 % of the current after A has restarted, because the operating point with one amplifier off does not converge on the transistors and the transient one can leave a bias loop off.
 
