@@ -26,21 +26,34 @@ RLOAD   NODE  MID   10k
 CLOAD   NODE  0     10p
 
 .control
-save v(node) @n.xa.xbias.xmp1.nsg13_hv_pmos[ids] @n.xb.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(node) v(srca) v(srcb) @n.xa.xbias.xmp1.nsg13_hv_pmos[ids] @n.xb.xbias.xmp1.nsg13_hv_pmos[ids]
 tran 5n 80u 0 20n
 
-* A's reading before the first edge, B's at the end of its turn
+* A's reading before the first edge, B's at the end of its turn, each
+* against its own input
 meas tran read_a find v(node) at=20u
 meas tran read_b find v(node) at=50u
 meas tran read_a_again find v(node) at=80u
+meas tran input_a find v(srca) at=80u
+meas tran input_b find v(srcb) at=80u
+let track_a_mv       = 1000*abs(read_a - input_a)
+let track_b_mv       = 1000*abs(read_b - input_b)
+let track_a_again_mv = 1000*abs(read_a_again - input_a)
 
-* Last time NODE is 1 mV from the reading after each edge
-let dev_up   = 1000*abs(v(node) - read_b)
-let dev_down = 1000*abs(v(node) - read_a_again)
-meas tran last_up when dev_up=1 cross=LAST from=20u to=50u
-meas tran last_down when dev_down=1 cross=LAST from=50u to=80u
-let up_us   = 1e6*(last_up - 20u)
-let down_us = 1e6*(last_down - 50u)
+* Last time NODE is 1 mV from the reading after each edge. The deviation
+* is forced above 1 mV up to the edge, so a node that never moves crosses
+* just after it.
+let dev_up   = 1000*abs(v(node) - read_b) + 2*(time le 20u)
+let dev_down = 1000*abs(v(node) - read_a_again) + 2*(time le 50u)
+meas tran last_up when dev_up=1 cross=LAST from=15u to=50u
+meas tran last_down when dev_down=1 cross=LAST from=45u to=80u
+
+* An edge whose reading is not within 10 mV of the input of the follower
+* that should hold the node reads the whole 30 us window
+let ok_up   = (track_a_mv lt 10)*(track_b_mv lt 10)
+let ok_down = (track_b_mv lt 10)*(track_a_again_mv lt 10)
+let up_us   = ok_up*1e6*(last_up - 20u) + (1 - ok_up)*30
+let down_us = ok_down*1e6*(last_down - 50u) + (1 - ok_down)*30
 let time_us = (up_us + down_us + abs(up_us - down_us))/2
 
 * Each bias loop runs in its turn: A before the first edge, B before the second
@@ -48,7 +61,7 @@ meas tran loop_a find @n.xa.xbias.xmp1.nsg13_hv_pmos[ids] at=20u
 meas tran loop_b find @n.xb.xbias.xmp1.nsg13_hv_pmos[ids] at=50u
 let loop_a_ua = 1e6*abs(loop_a)
 let loop_b_ua = 1e6*abs(loop_b)
-print up_us down_us time_us loop_a_ua loop_b_ua
+print track_a_mv track_b_mv track_a_again_mv up_us down_us time_us loop_a_ua loop_b_ua
 wrdata handover.txt v(node)
 .endc
 .end

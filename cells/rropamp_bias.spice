@@ -56,11 +56,13 @@ XMSU  VBP   SU    NG    VSS   sg13_hv_nmos w=2u    l=1u            $ start-up in
 * Power-down
 * ===========================================================================
 * Off, every bias line goes to the rail that turns its devices off, so no
-* current flows in the amplifier but leakage.
+* current flows in the amplifier but leakage. Left free, NG would float at
+* 0.1 to 0.4 V on leakage and restart the loop without the injector.
 XSBP  VBP   PDN   VDD   VDD   sg13_hv_pmos w=2u    l=0.4u          $ VBP to VDD turns every PMOS source off
 XSBPC VBPC  PDN   VDD   VDD   sg13_hv_pmos w=2u    l=0.4u          $ VBPC to VDD turns the PMOS cascodes off
 XSBN  VBN   PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ VBN to VSS turns every NMOS sink off
 XSBNC VBNC  PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ VBNC to VSS turns the NMOS cascodes off
+XSNG  NG    PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ NG to VSS, so every enable starts from zero through the injector
 
 * ===========================================================================
 * Reference divider

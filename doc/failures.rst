@@ -129,3 +129,8 @@ The first enable bench took its operating point with EN at 0 V. At ff_hot both f
 =============================
 
 With EN held at 1.08 V through the supply ramp, the start-up bench stopped at tt, -40 C with 'timestep too small' at 0.41 ms (VDD at 1.36 V) with the trouble reported at PD (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 08:53 UTC, input stage extracted). The same deck with the input stage's schematic finished. A copy of the failing run finished with the transient's largest step halved to 0.25 us, and also with the estimated loads of PD and PDN raised from 20 fF to 200 fF. The bench now takes 0.25 us steps, because the failure is the solver's and not the circuit's, and every start-up row is met at the four corners (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 09:45 UTC, 56 s at four cores).
+
+24. Start-up fault no longer caught
+===================================
+
+With the mode in place, the planted start-up fault (the injector's gate on VSS) passed every start-up row at the four corners, so the bias loop started on the supply ramp without the injector. Off, NG also floated at 0.1 to 0.4 V on leakage (scratch off-state runs at the four corners), so on enable XMN2 restarted the loop without the injector too, and the enable bench with the fault read 0.53 to 0.77 us. XSNG now holds NG at VSS while off, so every enable starts from zero through the injector, as at power-up. With the fault the followers then never turn on, and the enable and handover benches read their whole windows (40 and 30 us) in place of failing to measure. What starts the loop on the ramp was not isolated, so the fault stays unmet on startup_loop in ``signoff/pending`` and is caught on enable_time by a second entry.

@@ -169,13 +169,24 @@ class EnableTimeBenchTest(unittest.TestCase):
             self.assertAlmostEqual(values["time_high_us"], high, delta=0.02)
             self.assertEqual(values["time_us"], values[worse])
 
-    def test_never_on_fails(self):
-        with self.assertRaises(SpiceError):
-            test_benches.run_bench("enable_time", [*SLOW, ("vthreshold", 1.5)])
+    def test_never_on_reads_the_window(self):
+        # The outputs stay at mid-supply, 0.66 V from their inputs
+        values = test_benches.run_bench("enable_time", [*SLOW, ("vthreshold", 1.5)])
+        self.assertAlmostEqual(values["track_low_mv"], 1000 * (MID - LOW), delta=1)
+        self.assertEqual(values["time_low_us"], 40)
+        self.assertEqual(values["time_us"], 40)
 
-    def test_never_off_fails(self):
+    def test_never_off_reads_the_window(self):
+        # The outputs never leave their inputs for mid-supply
+        values = test_benches.run_bench("enable_time", [*SLOW, ("vthreshold", -1)])
+        self.assertAlmostEqual(values["off_high_mv"], 1000 * (HIGH - MID), delta=1)
+        self.assertEqual(values["time_high_us"], 40)
+        self.assertEqual(values["time_us"], 40)
+
+    def test_missing_bias_fails(self):
+        standin = without("XBIAS   VDD   VSS   OFF   standin_bias\n")
         with self.assertRaises(SpiceError):
-            test_benches.run_bench("enable_time", [*SLOW, ("vthreshold", -1)])
+            test_benches.run_bench("enable_time", SLOW, standin=standin)
 
 
 # ===========================================================================
@@ -203,13 +214,23 @@ class HandoverBenchTest(unittest.TestCase):
             self.assertAlmostEqual(values["down_us"], down, delta=0.02)
             self.assertEqual(values["time_us"], values[worse])
 
-    def test_never_on_fails(self):
-        with self.assertRaises(SpiceError):
-            test_benches.run_bench("handover", [*SLOW, ("vthreshold", 1.5)])
+    def test_never_on_reads_the_window(self):
+        # Both followers stay off and the load holds the node at mid-supply
+        values = test_benches.run_bench("handover", [*SLOW, ("vthreshold", 1.5)])
+        self.assertAlmostEqual(values["track_b_mv"], 1000 * (HIGH - MID), delta=1)
+        self.assertEqual(values["up_us"], 30)
+        self.assertEqual(values["down_us"], 30)
 
-    def test_never_off_fails(self):
+    def test_never_off_reads_the_window(self):
+        # Both followers drive the node at once, so it sits between the inputs
+        values = test_benches.run_bench("handover", [*SLOW, ("vthreshold", -1)])
+        self.assertGreater(values["track_a_mv"], 10)
+        self.assertEqual(values["time_us"], 30)
+
+    def test_missing_bias_fails(self):
+        standin = without("XBIAS   VDD   VSS   OFF   standin_bias\n")
         with self.assertRaises(SpiceError):
-            test_benches.run_bench("handover", [*SLOW, ("vthreshold", -1)])
+            test_benches.run_bench("handover", SLOW, standin=standin)
 
 
 # ===========================================================================
