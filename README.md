@@ -1,10 +1,10 @@
 # rropamp
 
-rropamp is a rail-to-rail input and output operational amplifier, hard IP on IHP SG13G2 built from the sg13_hv 3.3 V MOS. It buffers the receive-power and bias-monitor voltages of an optical-link transceiver into the chip's monitor ADC. Complementary NMOS and PMOS input pairs share one tail current, and a current switch steers that current from the PMOS pair to the NMOS pair as the common mode rises. A correction network of two more switches takes part of the tail current away where both pairs conduct, so the total input gm stays flat from rail to rail and one Miller capacitance compensates the amplifier at every common mode.
+rropamp is a rail-to-rail input and output operational amplifier, hard IP on IHP SG13G2 built from the sg13_hv 3.3 V MOS. It buffers the receive-power and bias-monitor voltages of an optical-link transceiver into the chip's monitor ADC. An EN input from 1.2 V core logic turns it off with its output high-impedance, so several followers can share one ADC input. Complementary NMOS and PMOS input pairs share one tail current, and a current switch steers that current from the PMOS pair to the NMOS pair as the common mode rises. A correction network of two more switches takes part of the tail current away where both pairs conduct, so the total input gm stays flat from rail to rail and one Miller capacitance compensates the amplifier at every common mode.
 
 ## 1. Block diagram
 
-The figure below shows the five blocks and the nets between them. Each block is one hand-written subcircuit in `cells/`, and `cells/rropamp.spice` only instantiates them.
+The figure below shows the amplifier's five blocks and the nets between them. A sixth block, `rropamp_enable`, receives EN and drives PD and PDN, which switch the bias, the class-AB control and the output off (not drawn in the figure). Each block is one hand-written subcircuit in `cells/`, and `cells/rropamp.spice` only instantiates them.
 
 ```
               VBP VREF VREFL VREFH                 VBPC VBNC
@@ -43,7 +43,8 @@ The ports of the top cell are given in the table below.
 | VSS  | supply    | ground |
 | INP  | input     | non-inverting input, 0 V to VDD |
 | INN  | input     | inverting input, 0 V to VDD |
-| OUT  | output    | drives 10 kOhm to VDD/2 in parallel with 10 pF |
+| OUT  | output    | drives 10 kOhm to VDD/2 in parallel with 10 pF, high-impedance while off |
+| EN   | input     | on at 1.08 V to VDD, off at 0.3 V or less, weak pull-down |
 
 ## 2. Results
 
@@ -115,9 +116,9 @@ Other targets are listed below.
 | `make thd` | follower THD of the transistors and the model at tt, and the model against frequency (`doc/thd.rst`) |
 | `make characterise` | the datasheet's step, input range, rejection and swing benches at the four corners |
 | `make overlap` | the lowest supply at which the input gm stays within its flatness limit, at tt |
-| `make curves` | the datasheet's curves, from the gm curve, open-loop and step benches |
-| `make datasheet` | the datasheet's generated tables, from the last sign-off, characterise and overlap runs in `build/` |
-| `make crossings` | each block's shortest bench at the supply, temperature and process crossings, outside CI (`doc/crossings.rst`) |
+| `make curves` | the datasheet's curves, from the gm curve, open-loop, step, DC-error, PMOS-pair follower and handover benches, and the application figure |
+| `make datasheet` | the datasheet's generated tables, from the last sign-off, characterise and overlap runs in `build/`, the power-down tables included |
+| `make crossings` | each block's shortest bench, and the EN receiver's level bench, at the supply, temperature and process crossings, outside CI (`doc/crossings.rst`) |
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
 
@@ -130,7 +131,7 @@ Other targets are listed below.
 | `cells/` | one subcircuit per block and the top level |
 | `model/` | the Verilog-A model, the plain ngspice decks and the bench that fit it to the transistors and judge it, and the THD comparison |
 | `layout/` | the input stage's layout script, the own rule check and the plot script |
-| `benches/` | one ngspice deck per figure group of the limits, the DC servo and the open-loop fixture |
+| `benches/` | one ngspice deck per figure group of the limits and of the power-down rows, the DC servo, the open-loop fixture, and a PMOS-pair follower for comparison, which is not part of the IP |
 | `sizing/` | `gmid.py` and the gm/ID tables it writes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds decks written for them, `tests/faults/` the planted faults that sign-off must catch |
