@@ -177,7 +177,7 @@ A review of what had landed read the layout script, the built GDS with its extra
 4. Findings on the power-down plan
 ==================================
 
-A review of the plan for the power-down mode added R23 and R24; R25 and R26 concern the repairs and are in section 3. No simulation was run for the review. The figures below come from ``signoff run signoff/rropamp.toml`` of RUN_TIME, with the input stage extracted and the other blocks from their schematics, unless a scratch run is named. Scratch runs simulated every block from its schematic.
+A review of the plan for the power-down mode added R23 and R24; R25 and R26 concern the repairs and are in section 3. No simulation was run for the review. The figures below come from ``signoff run signoff/rropamp.toml`` of 2026-12-25 10:41 UTC (report written at 11:24 UTC), which ended SIGNOFF OPEN with every row met and one fault entry open (listed in ``signoff/pending``), with the input stage extracted and the other blocks from their schematics, unless a scratch run is named. Scratch runs simulated every block from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -191,15 +191,15 @@ A review of the plan for the power-down mode added R23 and R24; R25 and R26 conc
    * - R23
      - The start-up pull-up XMPU has its gate at VSS, so off it still carries 0.3 to 0.7 uA, and the off current fails at every corner.
      - high
-     - XMPU's gate on PD, and XMSO, an NMOS on PD, holds SU at VSS. XMPU is a path of the off-current budget.
-     - Row pd_current at the four corners, where the start-up branch reads START_FF nA at ff_hot. In scratch runs of the pd_current bench with XMPU's gate back at VSS the total was 459 nA at tt and 499 nA at ff_hot, and with XMSO removed as well 4.3 and 4.8 uA, as the review predicted. The planted fault ``tests/faults/divider_left_connected.patch`` leaves the divider connected when off and is caught by pd_current (FAULT_FIG).
+     - XMPU's gate on PD, and XMSO, an NMOS on PD, holds SU at VSS. XMPU is a path of the off-current budget. XSNG holds NG at VSS as well, so that every enable starts through the injector (``doc/failures.rst``, note 24).
+     - Row pd_current at the four corners, where the start-up branch reads 1.7e-5 nA at ff_hot. In scratch runs of the pd_current bench with XMPU's gate back at VSS the total was 459 nA at tt and 499 nA at ff_hot, and with XMSO removed as well 4.3 and 4.8 uA, as the review predicted. The planted fault ``tests/faults/divider_left_connected.patch`` leaves the divider connected when off and is caught by pd_current (4188 nA at ff_hot, and 1536 to 4188 nA at the four corners). The start-up fault is caught on enable by enable_time (40 us, the whole window, at every corner), and not on the supply ramp.
    * - R24
      - The off level was anchored at the corner of least leakage. At ff_hot one sg13_hv NMOS at EN = 0.3 V leaks enough to overpower a load sized at ss_cold.
      - medium
      - Two narrow NMOS (0.5/0.45 um) in series on EN, and a 0.5/100 um PMOS load. In scratch DC runs the pair pulls 7.0 uA at EN = 1.08 V at ss_cold against a load of 0.42 uA (17 times), and leaks 2.75 nA at EN = 0.3 V at ff_hot, 6.8 times less than one device, against a load of 0.48 uA (170 times).
-     - Rows pd_current at ff_hot with EN at 0.3 V (the receiver path reads RX_FF nA) and enable_time at ss_cold with EN at 1.08 V. The level bench puts the switch point at SW_SSCOLD V at ss_cold and SW_FF V at ff_hot, 0.28 V inside each level. At the crossings the margins are 0.26 V at ss, 3.6 V, -40 C (on) and ff, 3.0 V, 95 C (off), from ``make crossings`` of 2026-12-25 09:30 UTC.
+     - Rows pd_current at ff_hot with EN at 0.3 V (the receiver path reads 2.98 nA) and enable_time at ss_cold with EN at 1.08 V. The level bench puts the switch point at 0.798 V at ss_cold and 0.584 V at ff_hot, 0.28 V inside each level. At the crossings the margins are 0.26 V at ss, 3.6 V, -40 C (on) and ff, 3.0 V, 95 C (off), from ``make crossings`` of 2026-12-25 09:30 UTC.
 
-The review also worked the cases below and found them sound. Each was run, and the table gives what the runs showed.
+The review also worked the cases below and found them sound. The table gives what the runs showed, and names the case that was not run.
 
 .. list-table::
    :header-rows: 1
@@ -208,16 +208,16 @@ The review also worked the cases below and found them sound. Each was run, and t
    * - Case worked in the review
      - Run
    * - Enable time about 5 us at ss_cold, the reference divider taking about 1.8 us and the bias about 1 us.
-     - The enable time is ENABLE_WORST us at worst (row enable_time). Without mismatch the follower's output does not depend on which pair the settling reference selects. In scratch runs with 4 mV of offset on one NMOS pair device, the follower at 0.3 VDD settled in 1.2 us at tt and 1.8 us at ss_cold, when the reference passed its input.
+     - The enable time is 0.47 us at worst (row enable_time). Without mismatch the follower's output does not depend on which pair the settling reference selects. In scratch runs with 4 mV of offset on one NMOS pair device, the follower at 0.3 VDD settled in 1.2 us at tt and 1.8 us at ss_cold, when the reference passed its input.
    * - Off switches of 2.2 kOhm or less hold the output gates against 18 V/us.
-     - The switches are 6/0.4 um PMOS and 3/0.45 um NMOS. In scratch DC runs the PMOS reads 1.8 kOhm at ss_hot at 4/0.4 um, so it was widened, and the NMOS reads 1.0 kOhm at 2/0.45 um. The dynamic case is run only as the handover bench, where the follower turned off holds while the other swings the node 1.2 V.
+     - The switches are 6/0.4 um PMOS and 3/0.45 um NMOS, which read 1.21 and 0.67 kOhm at ss_hot in scratch DC runs with 10 mV across (a 4/0.4 um PMOS read 1.8 kOhm, so it was widened). The dynamic case is run only as the handover bench, where the follower turned off holds while the other swings the node 1.2 V.
    * - The class-AB pair passes nA when off.
      - Not so at first. With only the listed switches, BIASP and BIASN floated inside the rails and the floating pair passed 4.57 uA between the held gates at tt. Pulls on BIASP and BIASN fixed it (``doc/failures.rst``, note 20).
    * - No other path from VDD to VSS.
-     - The pd_current bench reads every path from its devices. The remainder, which holds the input stage, the other devices and the junctions, is OTHER_FF nA at ff_hot.
+     - The pd_current bench reads every path from its devices. The remainder, which holds the input stage, the other devices and the junctions, is 5.94 nA at ff_hot.
    * - Phase margin with a disabled twin a few degrees below 69.9 deg.
-     - PMS_WORST deg at worst, at ff_hot (row phase_margin_shared).
+     - 67.2 deg at worst, at ff_hot (row phase_margin_shared).
    * - A handover kick of about 8 mV.
-     - Not so. At tt the node first moves 0.23 V the wrong way for about 0.3 us, because the output NMOS of the follower being enabled turns on about 100 ns before its PMOS, and it settles to 1 mV in HANDOVER_WORST us at worst (row handover). Releasing the output gates only after the bias has settled would remove the kick. It was not tried, because the handover time is met.
+     - Not so. At tt the node first moves 0.23 V the wrong way for about 0.3 us, because the output NMOS of the follower being enabled turns on about 100 ns before its PMOS, and it settles to 1 mV in 0.65 us at worst (row handover). Releasing the output gates only after the bias has settled would remove the kick. It was not tried, because the handover time is met.
    * - Restart after a short EN pulse, and with EN high during a slow supply ramp.
      - EN stays at 1.08 V through the 1 ms ramp of the start-up bench, and every start-up row is met. A short EN pulse was not run.

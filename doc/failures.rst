@@ -126,7 +126,7 @@ The first enable bench took its operating point with EN at 0 V. At ff_hot both f
 
 
 23. Start-up ramp stalled at PD
-=============================
+===============================
 
 With EN held at 1.08 V through the supply ramp, the start-up bench stopped at tt, -40 C with 'timestep too small' at 0.41 ms (VDD at 1.36 V) with the trouble reported at PD (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 08:53 UTC, input stage extracted). The same deck with the input stage's schematic finished. A copy of the failing run finished with the transient's largest step halved to 0.25 us, and also with the estimated loads of PD and PDN raised from 20 fF to 200 fF. The bench now takes 0.25 us steps, because the failure is the solver's and not the circuit's, and every start-up row is met at the four corners (``signoff sim signoff/rropamp.toml startup`` of 2026-12-25 09:45 UTC, 56 s at four cores).
 

@@ -6,6 +6,7 @@
 import argparse
 import dataclasses
 import datetime
+import re
 import sys
 from pathlib import Path
 
@@ -147,14 +148,29 @@ def document(entries, sources, stamp):
     return "\n".join(text) + "\n"
 
 
-def source(entry, run):
+AMPLIFIER = re.compile(r"^X\S*\s.*\srropamp\s*$", re.M | re.I)
+
+
+def benches_without_amplifier(config, root):
+    """Benches whose deck instantiates no rropamp, such as the EN receiver's own."""
+    alone = set()
+    for bench in read_config(config, root).get("bench", []):
+        deck = bench.get("deck")
+        if deck and not AMPLIFIER.search((Path(root) / deck).read_text()):
+            alone.add(bench.get("name"))
+    return alone
+
+
+def source(entry, run, alone=()):
     """What a row's figure was simulated on.
 
     signoff labels a row of the amplifier schematic while any block is, so the input stage's netlist in the
-    run folder tells whether it was extracted.
+    run folder tells whether it was extracted. A bench without the amplifier simulates schematics alone.
     """
     if entry.worst is None:
         return "-"
+    if entry.row.figure.split(".")[0] in alone:
+        return "schematic"
     if entry.row.figure.startswith("model.thd"):
         return "model"
     if entry.row.figure.startswith("model."):
@@ -296,8 +312,9 @@ def build(root, config, run, input_config, input_run):
     rows = rows_of(read_config(config, root), config)
     entries = summarize(rows, read_values(values_path), values_path)
     sources.append((run, written(values_path)))
+    alone = benches_without_amplifier(config, root)
     for entry in entries:
-        entry.source = source(entry, root / run)
+        entry.source = source(entry, root / run, alone)
 
     # The drawn input stage has its own run, which may not have been made
     input_values = root / input_run / "spec" / "values.csv"

@@ -31,6 +31,8 @@ def write_log(folder, figures, extracted=True):
     lines += [f"{name} = {value:.10e}" for name, value in figures.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     view = "rropamp_input, extracted by Magic" if extracted else "rropamp_input"
+    if folder.parent.name == "enable_levels":
+        view = "rropamp_enable"
     (folder / "cells.spice").write_text(f"* The cells of bench\n* {view}\n")
 
 
@@ -85,7 +87,7 @@ class PowerDownTableTest(unittest.TestCase):
                          ["-0.53", "0.47", "1.47", "2.47", "us"])
         self.assertEqual(row(text, "Phase", "margin,")[-5:], ["72.7", "73.7", "74.7", "75.7", "deg"])
         self.assertEqual(row(text, "Receiver", "and", "its", "load")[-4:], ["0.062", "1.062", "2.062", "3.062"])
-        self.assertIn("ended SIGNOFF PASS, with the input stage extracted", text)
+        self.assertIn("ended SIGNOFF PASS. Its benches of the amplifier ran with the input stage extracted", text)
 
     def test_highest_total_either_way(self):
         build_run(self.root, {"tt": 9.0, "ss_cold": 2.0, "ss_hot": 3.0, "ff_hot": 4.0})
@@ -97,7 +99,7 @@ class PowerDownTableTest(unittest.TestCase):
 
     def test_schematic_run_is_named(self):
         build_run(self.root, extracted=False)
-        self.assertIn("with the input stage schematic", make(self.root)[1])
+        self.assertIn("ran with the input stage schematic, and", make(self.root)[1])
 
     def fails(self, words):
         code, text = make(self.root)
@@ -124,6 +126,12 @@ class PowerDownTableTest(unittest.TestCase):
         run = build_run(self.root)
         (run / "report.json").unlink()
         self.fails("report.json is missing")
+
+    def test_no_bench_with_the_input_stage(self):
+        run = build_run(self.root)
+        for cells in run.glob("spec/*/*/cells.spice"):
+            cells.write_text("* The cells of bench\n* rropamp_enable\n")
+        self.fails("no bench holds the input stage")
 
     def test_missing_shared_stability_folder(self):
         run = build_run(self.root)

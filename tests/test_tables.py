@@ -188,6 +188,34 @@ class TablesTest(unittest.TestCase):
         line = [line for line in (self.root / "tables.rst").read_text().splitlines() if line.startswith("dc_gain")][0]
         self.assertTrue(line.endswith("input stage extracted"), line)
 
+    def test_bench_without_amplifier_is_schematic(self):
+        # The noise bench here holds only a receiver, the gain bench the whole amplifier
+        (self.root / "benches").mkdir()
+        (self.root / "benches" / "noise.sp").write_text("* receiver alone\nXRX VDD 0 EN PD PDN rropamp_enable\n")
+        (self.root / "benches" / "openloop.sp").write_text("* amplifier\nXDUT VDD 0 INP INN OUT EN rropamp\n")
+        config = (self.root / "signoff" / "amp.toml")
+        config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n'
+                                   '[[bench]]\nname = "openloop"\ndeck = "benches/openloop.sp"\n')
+        netlists = self.root / "run" / "netlists"
+        netlists.mkdir()
+        (netlists / "rropamp_input.spice").write_text("* rropamp_input, extracted by Magic\n.subckt rropamp_input\n")
+        self.write(GAIN_LINES + NOISE_LINES)
+        code, said = self.main()
+        self.assertEqual(code, 0, said)
+        lines = {}
+        for line in (self.root / "tables.rst").read_text().splitlines():
+            if line[:1].isalpha():
+                lines.setdefault(line.split()[0], line)
+        self.assertTrue(lines["input_noise"].endswith(" schematic"), lines["input_noise"])
+        self.assertTrue(lines["dc_gain"].endswith("input stage extracted"), lines["dc_gain"])
+
+    def test_missing_deck_fails(self):
+        config = (self.root / "signoff" / "amp.toml")
+        config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/none.sp"\n')
+        self.write(GAIN_LINES)
+        with self.assertRaises(OSError):
+            self.main()
+
     def test_model_parameters_in_units(self):
         self.write(GAIN_LINES)
         code, said = self.main()

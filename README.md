@@ -48,46 +48,52 @@ The ports of the top cell are given in the table below.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 06:53 UTC, which ended SIGNOFF PASS, with the input stage extracted from its repaired layout (Magic, devices and wiring capacitance) and the other four blocks simulated from their schematics. The sign-off table labels these rows "met on the schematic" because four of the five blocks are schematic, but every simulation of the run read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 00:13 UTC, on the earlier drawing of the input stage and with the earlier model fit. The table holds one line per row of the specification's limits.
+Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 10:41 UTC (report written at 11:24 UTC), with the input stage extracted from its layout (Magic, devices and wiring capacitance) and the other five blocks simulated from their schematics, and with EN at 1.08 V, the lowest on level, in every bench. The run ended SIGNOFF OPEN: every row was met, and one of the four planted faults was not caught (see below). The sign-off table labels these rows "met on the schematic" because five of the six blocks are schematic, but every simulation of the amplifier read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 06:53 UTC, before the power-down mode, with the same drawing. The table holds one line per row of the specification's limits.
 
-| Row | Figure | Limit | Typical | Worst (where) | Worst, earlier drawing | Met |
+| Row | Figure | Limit | Typical | Worst (where) | Worst, before the mode | Met |
 |-----|--------|-------|---------|---------------|------------------------|-----|
-| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 10.3 mV (tt) | 10.4 mV | yes |
-| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 13.3 mV (ss_hot) | 13.2 mV | yes |
+| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 10.3 mV (tt) | 10.3 mV | yes |
+| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 13.3 mV (ss_hot) | 13.3 mV | yes |
 | startup | follower error 200 us after a 1 ms ramp | at most 20 mV | 0.002 mV | 0.005 mV (ss_cold) | 0.005 mV | yes |
 | gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.5 % | 4.2 % (ss_hot) | 4.2 % | yes |
 | dc_gain | open-loop gain | at least 75 dB | 96.2 dB | 83.9 dB (ff_hot, cm -1) | 83.9 dB | yes |
-| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.7 MHz | 11.6 MHz (ss_hot, cm +1) | 11.7 MHz | yes |
-| phase_margin | follower phase margin | at least 55 deg | 75.7 deg | 69.8 deg (ff_hot, cm 0) | 69.9 deg | yes |
+| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.6 MHz | 11.6 MHz (ss_hot, cm +1) | 11.6 MHz | yes |
+| phase_margin | follower phase margin | at least 55 deg | 75.7 deg | 69.75 deg (ff_hot, cm 0) | 69.80 deg | yes |
 | swing_low | follower output, input at 0 V | at most 0.15 V | 0.009 V | 0.012 V (ss_hot) | 0.012 V | yes |
 | swing_high | VDD less follower output, input at VDD | at most 0.15 V | 0.008 V | 0.011 V (ss_hot) | 0.011 V | yes |
-| input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.1 nV/rtHz (ss_hot, cm 0) | 15.0 nV/rtHz | yes |
-| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 1.04 mV | 1.04 mV (tt, cm +1) | 0.95 mV | yes |
+| input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.1 nV/rtHz (ss_hot, cm 0) | 15.1 nV/rtHz | yes |
+| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 0.99 mV | 0.99 mV (tt, cm -1) | 1.04 mV (tt, cm +1) | yes |
 | supply_current | quiescent supply current | at most 1000 uA | 430 uA | typical only | 430 uA | yes |
-| model_ugf_agreement | model against transistors, UGF at mid-supply | at most 10 % | 0.69 % | 1.34 % (ss_cold) | 0.09 % (fitted at the UGF) | yes |
+| model_ugf_agreement | model against transistors, UGF at mid-supply | at most 10 % | 0.73 % | 1.36 % (ss_cold) | 1.34 % | yes |
 | gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.5 % | 4.2 % (ss_hot) | 4.2 % | yes |
-| thd_model | follower THD+N on the model (stretch) | at most -60 dBc | -99.6 dBc | -87.3 dBc (ss_hot) | -89.7 dBc (harmonics 2 to 9) | yes |
+| thd_model | follower THD+N on the model (stretch) | at most -60 dBc | -99.6 dBc | -87.3 dBc (ss_hot) | -87.3 dBc | yes |
 
-With the same fixed seeds the offset sigma rose from 0.95 mV to 1.04 mV and the worst mismatch sample of gm_flat_mismatch from 3.85 % to 4.12 %. The drawing's devices changed (the mirror in two rows, with two half fingers), and the part of each change in the rise was not isolated.
+The mode moved no binding row by more than its last digit here, except the two mismatch rows. With the same fixed seeds, offset sigma went from 1.04 mV to 0.99 mV and the worst sample of gm_flat_mismatch from 4.12 % to 4.13 % (sample 8 to sample 7). The mismatch draws follow the order of the devices in the netlist, which the new switches changed, so these moves are a new set of samples and not an effect of the mode.
 
-The drawn input stage is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-25 06:40 UTC, which ended SIGNOFF PASS. DRC reports zero errors, LVS a match, the cell measures 12,816 um2 (21,903 um2 before the repair), and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.5 % at tt and 4.2 % at worst (ss_hot), against at most 20 %. The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` on the same extraction gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF, each pair within 0.3 % (before the repair 170.59/164.66, 44.15/57.98 and 75.45/74.41 fF).
+The drawn input stage did not change and is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-25 06:40 UTC, which ended SIGNOFF PASS. DRC reports zero errors, LVS a match, the cell measures 12,816 um2, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.5 % at tt and 4.2 % at worst (ss_hot), against at most 20 %. The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF.
 
 The project adds rows of its own, listed below with the same run's figures.
 
 | Row | Figure | Limit | Worst (where) |
 |-----|--------|-------|---------------|
-| startup_loop | bias loop current 200 us after the ramp, from the operating point | at most 5 % | 1.4e-5 % (ss_cold) |
+| startup_loop | bias loop current 200 us after the ramp, from the operating point | at most 5 % | 9.8e-6 % (tt) |
 | startup_branch | start-up injector current as a share of the loop current | at most 1 % | 1.4e-23 % (ff_hot) |
-| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 4.12 % (sample 8) |
-| model_ugf_sides | model against transistors, UGF at 0.1 V from each rail | at most 10 % | 5.02 % (tt) |
+| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 4.13 % (sample 7) |
+| model_ugf_sides | model against transistors, UGF at 0.1 V from each rail | at most 10 % | 5.03 % (tt) |
+| pd_current | VDD current with EN at 0.3 V, 55 us off | at most 100 nA | 10.6 nA (ff_hot) |
+| pd_leakage | OUT current off, OUT at 0.1 V and at VDD - 0.1 V | at most 20 nA | 3.5 nA (ff_hot) |
+| enable_time | follower settled to 1 mV after EN steps to 1.08 V | at most 10 us | 0.47 us (ss_hot) |
+| handover | two followers on one node, settled to 1 mV after the handover | at most 10 us | 0.65 us (ss_cold) |
+| en_current | EN current at EN = VDD | at most 2 uA | 0.83 uA (ff_hot) |
+| phase_margin_shared | follower phase margin with a disabled rropamp on its output | at least 55 deg | 67.2 deg (ff_hot) |
 
-A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve: the 30 samples lie between 3.33 % and 4.12 %.
+A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve. The last six judge the power-down mode, which lets followers share one ADC input. At ff_hot the 10.6 nA off current splits into 1.15 nA through the output pair, 2.98 nA through the EN receiver and its load, 0.49 nA through the off switches, 1.7e-5 nA through the start-up branch, and 5.94 nA through the input stage, the other devices and the junctions, which the bench cannot read one by one. The operating points of the handover and shared-stability benches converged only by ngspice's transient fallback at some corners (handover at all four, the shared stability bench at ss_cold and ss_hot), and each bench prints the bias loop current that shows the amplifier it judges was running.
 
-The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew and the follower swing, and it is judged on its UGF at three common modes and on its follower THD+N, which are never fitted (`doc/model_parameters.rst`).
+The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew, the follower swing, the enable delay and the off current, and it is judged on its UGF at three common modes and on its follower THD+N, which are never fitted. The handover time of two model followers, which is not fitted either, X (`doc/model_parameters.rst`).
 
-The three planted faults were caught in the same run. The start-up injector's gate wired to VSS fails startup_loop (99.98 % at ss_cold and ss_hot). A gm grid written onto the model card divided by 2 pi, as if its `|A| f` readings were angular frequencies, fails model_ugf_agreement: the bench prints gbw10 at 2.29 MHz against the transistors' 14.38 MHz at tt, the model's phase at the transistors' UGF does not move, and the model's UGF falls to about gbw10, an error of 85.5 % to 86.0 % at the four corners. A PMOS pair unit whose gate lands on the other input fails LVS.
+Four planted faults were run. A reference divider left connected when off fails pd_current (4188 nA at ff_hot). A gm grid written onto the model card divided by 2 pi fails model_ugf_agreement (85.5 % to 86.0 % at the four corners). The start-up injector's gate wired to VSS is caught on enable by enable_time, where the followers never turn on and the bench reads its whole 40 us window. The same patch is not caught by startup_loop any more: on the supply ramp with EN at 1.08 V the bias loop now starts without the injector, by a mechanism not isolated, so that entry stands open in `signoff/pending`. A PMOS pair unit whose gate lands on the other input fails LVS of the input stage.
 
-The full datasheet, with the user figures (slew rate, settling, input range, CMRR and PSRR at 100 Hz and 1 MHz before and after the repair), the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, and every part not built, is listed in `signoff/pending`, which CI prints; no row of the specification is open, and the list holds the power-down mode and the drawing of the other blocks, which are not built yet. The gm correction, the design changes from the plan's budgets and their reasons are in `doc/failures.rst`, the results of the design reviews are in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners is in `doc/crossings.rst`.
+The full datasheet, with the power-down mode at the four corners, the user figures, the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, every fault not caught and every part not built is listed in `signoff/pending`, which CI prints: it holds the start-up fault's ramp entry and the drawing of the other blocks and the macro. The design changes and their reasons are in `doc/failures.rst`, the results of the design reviews in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners in `doc/crossings.rst`.
 
 ## 3. Tools
 
