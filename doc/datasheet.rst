@@ -118,7 +118,7 @@ Follower THD+N (all energy but DC and the fundamental, over ten settled periods)
 2.3 Power-down mode
 -------------------
 
-The EN receiver is two narrow sg13_hv NMOS in series on EN against a weak PMOS load, followed by two inverters that give PD and PDN at VDD levels. The series pair leaks about ten times less than one device at EN = 0.3 V and 95 C, where the NMOS threshold has fallen to about 0.45 V. Off, PD pulls VBP and VBPC to VDD and VBN and VBNC to VSS, opens the reference divider and the beta-multiplier's resistor path, holds NG at VSS and holds the start-up branch off, so that every enable starts the bias through its injector as at power-up. PD also pulls GATEP to VDD and GATEN to VSS through switches of 1.2 kOhm or less, so that another buffer swinging the shared node cannot turn the output pair on through the Miller halves, and it pulls the class-AB control's BIASP and BIASN to their rails (``doc/failures.rst``, note 20). The drawn input stage is unchanged, because every current of it comes from VBP.
+The EN receiver is two narrow sg13_hv NMOS in series on EN against a weak PMOS load, followed by two inverters that give PD and PDN at VDD levels. The series pair leaks about seven times less than one device at EN = 0.3 V at ff_hot (2.75 against 18.7 nA in a scratch DC run), where the NMOS threshold has fallen to about 0.45 V. Off, PD pulls VBP and VBPC to VDD and VBN and VBNC to VSS, opens the reference divider and the beta-multiplier's resistor path, holds NG at VSS and holds the start-up branch off, so that every enable starts the bias through its injector as at power-up. PD also pulls GATEP to VDD and GATEN to VSS through switches of at most 1.21 kOhm (ss_hot, scratch DC run), so that another buffer swinging the shared node cannot turn the output pair on through the Miller halves, and it pulls the class-AB control's BIASP and BIASN to their rails (``doc/failures.rst``, note 20). The drawn input stage is unchanged, because every current of it comes from VBP.
 
 .. include:: power_down.rst
 
