@@ -13,7 +13,7 @@ rropamp buffers slow monitor voltages, such as received optical power and laser 
 
 An EN input, driven directly by 1.2 V core logic, turns the amplifier off. Off, it draws a few nA and its output is high-impedance, so two or more rropamp followers can share one ADC input and the one being read drives it (section 1.3).
 
-Every figure in this datasheet comes from ngspice on the kit's models. Figures marked as extracted were simulated with the input stage extracted from its drawn layout (devices and wiring capacitance) and the other four blocks from their schematics. No part has been fabricated.
+Every figure in this datasheet comes from ngspice on the kit's models. Figures marked as extracted were simulated with the input stage extracted from its drawn layout (devices and wiring capacitance) and the other five blocks, the EN receiver among them, from their schematics. No part has been fabricated.
 
 1.1 Block diagram
 -----------------

@@ -149,14 +149,31 @@ def document(entries, sources, stamp):
 
 
 AMPLIFIER = re.compile(r"^X\S*\s.*\srropamp\s*$", re.M | re.I)
+INCLUDE   = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
+
+
+def instantiates_amplifier(path, seen=None):
+    """Whether a deck, or a file it includes, instantiates rropamp; a missing file raises."""
+    seen = set() if seen is None else seen
+    path = path.resolve()
+    if path in seen:
+        return False
+    seen.add(path)
+    text = path.read_text()
+    if AMPLIFIER.search(text):
+        return True
+    # Files of the project are followed; a path through a variable or from the root is the kit's
+    return any(instantiates_amplifier(path.parent / name.strip("'\""), seen)
+               for name in INCLUDE.findall(text) if not name.strip("'\"").startswith(("$", "/")))
 
 
 def benches_without_amplifier(config, root):
-    """Benches whose deck instantiates no rropamp, such as the EN receiver's own."""
+    """Benches whose deck instantiates no rropamp, directly or through a fixture it includes,
+    such as the EN receiver's own."""
     alone = set()
     for bench in read_config(config, root).get("bench", []):
         deck = bench.get("deck")
-        if deck and not AMPLIFIER.search((Path(root) / deck).read_text()):
+        if deck and not instantiates_amplifier(Path(root) / deck):
             alone.add(bench.get("name"))
     return alone
 

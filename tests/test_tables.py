@@ -188,11 +188,12 @@ class TablesTest(unittest.TestCase):
         line = [line for line in (self.root / "tables.rst").read_text().splitlines() if line.startswith("dc_gain")][0]
         self.assertTrue(line.endswith("input stage extracted"), line)
 
-    def test_bench_without_amplifier_is_schematic(self):
-        # The noise bench here holds only a receiver, the gain bench the whole amplifier
+    def sources_of_two_benches(self, decks):
+        """Write the given bench files, run the noise and gain benches with the input stage extracted,
+        and return the table line of each row by its name."""
         (self.root / "benches").mkdir()
-        (self.root / "benches" / "noise.sp").write_text("* receiver alone\nXRX VDD 0 EN PD PDN rropamp_enable\n")
-        (self.root / "benches" / "openloop.sp").write_text("* amplifier\nXDUT VDD 0 INP INN OUT EN rropamp\n")
+        for name, text in decks.items():
+            (self.root / "benches" / name).write_text(text)
         config = (self.root / "signoff" / "amp.toml")
         config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n'
                                    '[[bench]]\nname = "openloop"\ndeck = "benches/openloop.sp"\n')
@@ -206,8 +207,35 @@ class TablesTest(unittest.TestCase):
         for line in (self.root / "tables.rst").read_text().splitlines():
             if line[:1].isalpha():
                 lines.setdefault(line.split()[0], line)
+        return lines
+
+    def test_bench_without_amplifier_is_schematic(self):
+        # The noise bench here holds only a receiver, the gain bench the whole amplifier
+        lines = self.sources_of_two_benches({
+            "noise.sp":    "* receiver alone\nXRX VDD 0 EN PD PDN rropamp_enable\n",
+            "openloop.sp": "* amplifier\nXDUT VDD 0 INP INN OUT EN rropamp\n"})
         self.assertTrue(lines["input_noise"].endswith(" schematic"), lines["input_noise"])
         self.assertTrue(lines["dc_gain"].endswith("input stage extracted"), lines["dc_gain"])
+
+    def test_amplifier_in_an_included_fixture_is_extracted(self):
+        # The gain bench reaches the amplifier only through its fixture, as the open-loop benches do;
+        # the fixture includes itself, which must not loop
+        lines = self.sources_of_two_benches({
+            "openloop.sp":    "* gain\n.include fixture.spice\n",
+            "fixture.spice":  "* fixture\n.include fixture.spice\nXDUT VDD 0 INP INN OUT EN rropamp\n",
+            "noise.sp":       "* receiver\n.include receiver.spice\n",
+            "receiver.spice": "XRX VDD 0 EN PD PDN rropamp_enable\n"})
+        self.assertTrue(lines["dc_gain"].endswith("input stage extracted"), lines["dc_gain"])
+        self.assertTrue(lines["input_noise"].endswith(" schematic"), lines["input_noise"])
+
+    def test_missing_included_fixture_fails(self):
+        (self.root / "benches").mkdir()
+        (self.root / "benches" / "noise.sp").write_text("* noise\n.include gone.spice\n")
+        config = (self.root / "signoff" / "amp.toml")
+        config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
+        self.write(GAIN_LINES)
+        with self.assertRaises(OSError):
+            self.main()
 
     def test_missing_deck_fails(self):
         config = (self.root / "signoff" / "amp.toml")

@@ -29,7 +29,7 @@ The figure below shows the amplifier's five blocks and the nets between them. A 
                                 +-----------------------------+
 ```
 
-The input stage is drawn by `layout/rropamp_input.py` from the kit's sg13_hv PCells; the other four blocks are schematic. The script lists each row left to right as its units appear, and every row ends in a dummy with gate, source and drain on its rail. In the NWell (top) the PMOS pair sits common-centroid in two rows of 16 two-finger units (ABBA above BAAB). Each row holds four units of the steering switch, two on each side of the pair, and three fingers of the tail device at its ends, two at one end and one at the other, swapped between the rows. The PMOS row of the two correction windows, interleaved about one centre, lies below them. Inside the substrate ring (bottom) the NMOS pair sits common-centroid in two rows, above the tail mirror folded into two rows and the NMOS row of the correction windows. The odd finger of the mirror's output device is drawn as two halves of 2 um, one in each mirror row, placed mirror-wise about the centre. The build computes the width-weighted centroid of every matched device from the placed instances, prints its offset from its pair's centre, and stops when one lies more than 0.05 um away or a row does not end in a dummy.
+The input stage is drawn by `layout/rropamp_input.py` from the kit's sg13_hv PCells; the other five blocks, the EN receiver among them, are schematic. The script lists each row left to right as its units appear, and every row ends in a dummy with gate, source and drain on its rail. In the NWell (top) the PMOS pair sits common-centroid in two rows of 16 two-finger units (ABBA above BAAB). Each row holds four units of the steering switch, two on each side of the pair, and three fingers of the tail device at its ends, two at one end and one at the other, swapped between the rows. The PMOS row of the two correction windows, interleaved about one centre, lies below them. Inside the substrate ring (bottom) the NMOS pair sits common-centroid in two rows, above the tail mirror folded into two rows and the NMOS row of the correction windows. The odd finger of the mirror's output device is drawn as two halves of 2 um, one in each mirror row, placed mirror-wise about the centre. The build computes the width-weighted centroid of every matched device from the placed instances, prints its offset from its pair's centre, and stops when one lies more than 0.05 um away or a row does not end in a dummy.
 
 In each channel the tail and switch tracks run nearest the row, then a rail track, then the two drain tracks. INP and INN have rail tracks and rail buses on both sides, and the tail nets have a bus on each side of the cell. Every connection from a device to its track and from a track to its bus has two vias. `make caps` prints the wiring capacitance of each matched pair of nets from the extracted netlist. The picture is made by `make plot` from the built GDS.
 
@@ -89,7 +89,7 @@ The project adds rows of its own, listed below with the same run's figures.
 
 A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve. The last six judge the power-down mode, which lets followers share one ADC input. At ff_hot the 10.6 nA off current splits into 1.15 nA through the output pair, 2.98 nA through the EN receiver and its load, 0.49 nA through the off switches, 1.7e-5 nA through the start-up branch, and 5.94 nA through the input stage, the other devices and the junctions, which the bench cannot read one by one. The operating points of the handover and shared-stability benches converged only by ngspice's transient fallback at some corners (handover at all four, the shared stability bench at ss_cold and ss_hot), and each bench prints the bias loop current that shows the amplifier it judges was running.
 
-The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew, the follower swing, the enable delay and the off current, and it is judged on its UGF at three common modes and on its follower THD+N, which are never fitted. The handover time of two model followers, which is not fitted either, X (`doc/model_parameters.rst`).
+The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew, the follower swing, the enable delay and the off current, and it is judged on its UGF at three common modes and on its follower THD+N, which are never fitted. The handover time of two model followers, which is not fitted either, is 24 % to 33 % shorter than that of two transistor followers at the four corners (0.37 against 0.51 us at tt), because the model's output stays off until its delay has passed, while the transistors' output stage wakes about 0.1 us after EN and first pushes the node the wrong way (`doc/model_parameters.rst`, and the fit table of `doc/model_fit.rst`).
 
 Four planted faults were run. A reference divider left connected when off fails pd_current (4188 nA at ff_hot). A gm grid written onto the model card divided by 2 pi fails model_ugf_agreement (85.5 % to 86.0 % at the four corners). The start-up injector's gate wired to VSS is caught on enable by enable_time, where the followers never turn on and the bench reads its whole 40 us window. The same patch is not caught by startup_loop any more: on the supply ramp with EN at 1.08 V the bias loop now starts without the injector, by a mechanism not isolated, so that entry stands open in `signoff/pending`. A PMOS pair unit whose gate lands on the other input fails LVS of the input stage.
 
