@@ -2,7 +2,6 @@
 # test_curves.py  Curve files read for the datasheet plots
 # ---------------------------------------------------------------------------
 import contextlib
-import importlib.util
 import io
 import math
 import sys
@@ -14,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import curves  # noqa: E402
 from curves import CurveError  # noqa: E402
 
-PLOTTING = importlib.util.find_spec("matplotlib") is not None
 
 GM = """\
  cm_v              gm_mhz            loop_ua
@@ -316,7 +314,6 @@ class CurvesTest(unittest.TestCase):
         self.assertIn("does not cover 50 us", err)
         self.assertEqual(list(self.build.glob("*.png")), [])
 
-    @unittest.skipUnless(PLOTTING, "matplotlib is not installed")
     def test_new_plots_drawn(self):
         self.write_runs()
         code, err = self.plot("dc_error", "handover", "application")

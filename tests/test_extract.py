@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 import math
 import os
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -421,9 +420,8 @@ class SimulationTest(unittest.TestCase):
                 self.assertEqual(extract.main(["--folder", folder, "--vdd", "3.3"]), 1)
 
 
-@unittest.skipUnless(shutil.which("ngspice") and shutil.which("openvaf"), "needs ngspice and openvaf")
 class ModelCardTest(unittest.TestCase):
-    """The compiled model on the bench's own decks."""
+    """The compiled model on the bench's own decks; a missing ngspice or openvaf fails them."""
 
     CARD = {**{f"gbw{index:02d}": 15e6 for index in range(21)},
             "gain_db": 100, "fp2": 40e6, "qp2": 1.2, "fz": 30e6, "slew_rise": 6e6, "slew_fall": 7e6,

@@ -48,7 +48,7 @@ The ports of the top cell are given in the table below.
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 10:41 UTC (report written at 11:24 UTC), with the input stage extracted from its layout (Magic, devices and wiring capacitance) and the other five blocks simulated from their schematics, and with EN at 1.08 V, the lowest on level, in every bench. The run ended SIGNOFF OPEN: every row was met, and one of the four planted faults was not caught (see below). The sign-off table labels these rows "met on the schematic" because five of the six blocks are schematic, but every simulation of the amplifier read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 06:53 UTC, before the power-down mode, with the same drawing. The table holds one line per row of the specification's limits.
+Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 10:41 UTC (report written at 11:24 UTC), with the input stage extracted from its layout (Magic, devices and wiring capacitance) and the other five blocks simulated from their schematics, and with EN at 1.08 V, the lowest on level, in every bench. The run ended SIGNOFF OPEN: every row was met, and one of the four planted faults was not caught (see below). The sign-off table labels these rows "met on the schematic" because five of the six blocks are schematic, but every simulation of the amplifier read the extracted input stage. `signoff run signoff/rropamp.toml` of 2026-12-25 12:43 UTC (report written at 13:11 UTC) gave every figure of the table below again, to the digits printed, and the same verdict. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 06:53 UTC, before the power-down mode, with the same drawing. The table holds one line per row of the specification's limits.
 
 | Row | Figure | Limit | Typical | Worst (where) | Worst, before the mode | Met |
 |-----|--------|-------|---------|---------------|------------------------|-----|
@@ -70,7 +70,7 @@ Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 1
 
 The mode moved no binding row by more than its last digit here, except the two mismatch rows. With the same fixed seeds, offset sigma went from 1.04 mV to 0.99 mV and the worst sample of gm_flat_mismatch from 4.12 % to 4.13 % (sample 8 to sample 7). The mismatch draws follow the order of the devices in the netlist, which the new switches changed, so these moves are a new set of samples and not an effect of the mode.
 
-The drawn input stage did not change and is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-25 06:40 UTC, which ended SIGNOFF PASS. DRC reports zero errors, LVS a match, the cell measures 12,816 um2, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.5 % at tt and 4.2 % at worst (ss_hot), against at most 20 %. The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF.
+The drawn input stage did not change and is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-25 13:11 UTC, which ended SIGNOFF PASS, as did its run of 06:40 UTC before the power-down mode. DRC reports zero errors, LVS a match, the cell measures 12,816 um2, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.5 % at tt and 4.2 % at worst (ss_hot), against at most 20 % (4.238 % at worst, against 4.232 % before the mode, as its bench is the amplifier's gm bench with EN at 1.08 V). The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF.
 
 The project adds rows of its own, listed below with the same run's figures.
 
@@ -97,7 +97,7 @@ The full datasheet, with the power-down mode at the four corners, the user figur
 
 ## 3. Tools
 
-The project needs GNU make, Python 3.11 or newer, the KLayout Python module (`klayout`, which `$PYTHON_EXE` has and `.ci/run` installs where it is missing) for the layout script, its rule check and its plot, ngspice 45 with OSDI, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `make curves` also needs matplotlib, which CI does not use. `signoff` judges every row of the specification on the transistors at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
+The project needs GNU make, Python 3.11 or newer, the KLayout Python module (`klayout`, which `$PYTHON_EXE` has and `.ci/run` installs where it is missing) for the layout script, its rule check and its plot, ngspice 45 with OSDI, OpenVAF for the model, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `make curves` also needs matplotlib, which the tests of its plot script use as well and `.ci/run` installs where it is missing. `signoff` judges every row of the specification on the transistors at every corner. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
 ## 4. Use
 
