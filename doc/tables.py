@@ -163,8 +163,9 @@ def instantiates_amplifier(path, seen=None):
     if AMPLIFIER.search(text):
         return True
     # Files of the project are followed; a path through a variable or from the root is the kit's
-    return any(instantiates_amplifier(path.parent / name.strip("'\""), seen)
-               for name in INCLUDE.findall(text) if not name.strip("'\"").startswith(("$", "/")))
+    names = [name.strip("'\"") for name in INCLUDE.findall(text)]
+    return any(instantiates_amplifier(path.parent / name, seen)
+               for name in names if not name.startswith(("$", "/")))
 
 
 def benches_without_amplifier(config, root):

@@ -142,11 +142,18 @@ def ugf(frequencies, values):
     return crossings[0], len(crossings)
 
 
+def error_pct(transistor, model, what):
+    """Unsigned difference of the model, in % of the transistors' figure."""
+    if not (transistor > 0 and math.isfinite(model)):
+        raise ExtractError(f"no {what} to compare ({transistor}, {model})")
+    return 100*abs(model - transistor)/transistor
+
+
 def ugf_error_pct(transistor_hz, model_hz):
     """Unsigned UGF difference of the model, in % of the transistors'."""
     if not (transistor_hz > 0 and model_hz > 0):
         raise ExtractError(f"no UGF to compare ({transistor_hz}, {model_hz})")
-    return 100*abs(model_hz - transistor_hz)/transistor_hz
+    return error_pct(transistor_hz, model_hz, "UGF")
 
 
 def compare_responses(transistor, model):
@@ -167,14 +174,7 @@ def worst(values):
 def gap_error_pct(transistor_v, model_v):
     if transistor_v <= 0:
         raise ExtractError(f"a transistor swing gap of {transistor_v} V cannot be compared")
-    return 100*abs(model_v - transistor_v)/transistor_v
-
-
-def error_pct(transistor, model, what):
-    """Unsigned difference of the model, in % of the transistors' figure."""
-    if not (transistor > 0 and math.isfinite(model)):
-        raise ExtractError(f"no {what} to compare ({transistor}, {model})")
-    return 100*abs(model - transistor)/transistor
+    return error_pct(transistor_v, model_v, "swing gap")
 
 
 def near(printed, names, meaning):
@@ -486,9 +486,7 @@ def fit(folder, vdd, thd=False):
         "slew_fall": need(step, "slew_fall_v_per_us"),
         "gap_low": need(swing, "low_v"),
         "gap_high": need(swing, "high_gap_v"),
-        "enable_us": enable["enable_us"],
-        "half_us": enable["half_us"],
-        "off_na": enable["off_na"],
+        **enable,
         "handover_us": handover,
     }
     for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):

@@ -188,15 +188,18 @@ class TablesTest(unittest.TestCase):
         line = [line for line in (self.root / "tables.rst").read_text().splitlines() if line.startswith("dc_gain")][0]
         self.assertTrue(line.endswith("input stage extracted"), line)
 
+    def write_benches(self, **decks):
+        """Write the amplifier's configuration with a bench of each name on the given deck."""
+        benches = "".join(f'[[bench]]\nname = "{name}"\ndeck = "{deck}"\n' for name, deck in decks.items())
+        (self.root / "signoff" / "amp.toml").write_text(CONFIG + benches)
+
     def sources_of_two_benches(self, decks):
         """Write the given bench files, run the noise and gain benches with the input stage extracted,
         and return the table line of each row by its name."""
         (self.root / "benches").mkdir()
         for name, text in decks.items():
             (self.root / "benches" / name).write_text(text)
-        config = (self.root / "signoff" / "amp.toml")
-        config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n'
-                                   '[[bench]]\nname = "openloop"\ndeck = "benches/openloop.sp"\n')
+        self.write_benches(noise="benches/noise.sp", openloop="benches/openloop.sp")
         netlists = self.root / "run" / "netlists"
         netlists.mkdir()
         (netlists / "rropamp_input.spice").write_text("* rropamp_input, extracted by Magic\n.subckt rropamp_input\n")
@@ -231,15 +234,13 @@ class TablesTest(unittest.TestCase):
     def test_missing_included_fixture_fails(self):
         (self.root / "benches").mkdir()
         (self.root / "benches" / "noise.sp").write_text("* noise\n.include gone.spice\n")
-        config = (self.root / "signoff" / "amp.toml")
-        config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
+        self.write_benches(noise="benches/noise.sp")
         self.write(GAIN_LINES)
         with self.assertRaises(OSError):
             self.main()
 
     def test_missing_deck_fails(self):
-        config = (self.root / "signoff" / "amp.toml")
-        config.write_text(CONFIG + '[[bench]]\nname = "noise"\ndeck = "benches/none.sp"\n')
+        self.write_benches(noise="benches/none.sp")
         self.write(GAIN_LINES)
         with self.assertRaises(OSError):
             self.main()
