@@ -34,8 +34,7 @@ FOLLOW_MV     = 10          # level error that shows a follower on, or its outpu
 ON_TOLERANCE  = 0.02        # supply current on after enable, share of the current before
 ENABLE_MATCH  = 0.005       # half time met to this share of the transistors'
 ENABLE_ROUNDS = 6
-EN_THRESHOLD  = 0.69        # middle of the off and on levels, 0.3 V and 1.08 V
-EN_WIDTH      = 0.02
+EN_WIDTH      = 0.2e-3      # EN transition width, far inside the receiver's hysteresis
 OFF_DELAY     = 10e-9
 G_OFF         = 1e-10       # output leakage off, to each rail
 
@@ -209,6 +208,20 @@ def enable_figures(printed):
     halves = positive(printed, ("half_low_us", "half_high_us"), "half time")
     off, = positive(printed, ("off_current_na",), "supply current off")
     return {"enable_us": worst(times), "half_us": worst(halves), "off_na": off}
+
+
+def switch_levels(printed):
+    """EN levels rising and falling of a receiver or follower ramp, in V; the rising one must lie higher."""
+    rise, fall = positive(printed, ("rise_v", "fall_v"), "EN switch level")
+    if not rise > fall:
+        raise ExtractError(f"the rising EN level {rise:.4g} V does not lie above the falling one {fall:.4g} V")
+    return {"rise_v": rise, "fall_v": fall}
+
+
+def limit_currents(printed):
+    """Currents sourced into OUT held at VSS and sunk from OUT held at VDD, in mA."""
+    source, sink = positive(printed, ("source_ma", "sink_ma"), "output current at a rail")
+    return {"source_ma": source, "sink_ma": sink}
 
 
 def handover_time(printed):
@@ -469,14 +482,19 @@ def workspace(folder, netlist):
 # Model bench
 # ============================================================================
 
-def fit(folder, vdd, thd=False):
-    """Transistor figures at this corner and the model parameters fitted from them."""
+def fit(folder, vdd, thd=False, judged=True):
+    """Transistor figures at this corner and the model parameters fitted from them.
+
+    judged adds the transistors' figures that the model is judged on and that fit nothing (the
+    handover time), and thd the follower's THD and the follower's switch levels on an EN ramp.
+    """
     middle = vdd/2
     loop = simulate(folder, "openloop.sp")
     step = simulate(folder, "step.sp")
     swing = simulate(folder, "swing.sp")
     enable = enable_figures(simulate(folder, "enable.sp"))
-    handover = handover_time(simulate(folder, "handover.sp"))
+    levels = switch_levels(simulate(folder, "receiver.sp"))
+    limits = limit_currents(simulate(folder, "short.sp"))
     figures = {
         "grid": need(loop, "grid_hz", GRID),
         "levels": need(loop, "level_v", LEVELS),
@@ -487,8 +505,11 @@ def fit(folder, vdd, thd=False):
         "gap_low": need(swing, "low_v"),
         "gap_high": need(swing, "high_gap_v"),
         **enable,
-        "handover_us": handover,
+        **levels,
+        **limits,
     }
+    if judged:
+        figures["handover_us"] = handover_time(simulate(folder, "handover.sp"))
     for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
         figures[name] = need(swing, name)
     for side in ("low", "mid", "high"):
@@ -527,11 +548,13 @@ def fit(folder, vdd, thd=False):
                       rout=rout, load_r=LOAD_R, load_c=LOAD_C,
                       idd=figures["idd_ua"]*1e-6, vdd_overlap=VDD_OVERLAP,
                       idd_off=idd_off, en_delay=figures["half_us"]*1e-6/2, off_delay=OFF_DELAY,
-                      en_threshold=EN_THRESHOLD, en_width=EN_WIDTH, g_off=G_OFF)
+                      en_rise=figures["rise_v"], en_fall=figures["fall_v"], en_width=EN_WIDTH, g_off=G_OFF,
+                      limit_source=1e-3*figures["source_ma"], limit_sink=1e-3*figures["sink_ma"])
     figures["top"] = top
     if thd:
         simulate(folder, "follower.sp")
         figures["thd"] = thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY)
+        figures["ramp"] = switch_levels(simulate(folder, "en_ramp.sp"))
     return parameters, figures
 
 
@@ -554,8 +577,8 @@ def fit_enable_delay(folder, card, parameters, target_us):
                        f"model runs (last {1e6*history[-1][1]:.4g} us)")
 
 
-def judge(folder):
-    """Model figures from the same decks."""
+def judge(folder, ramp=False):
+    """Model figures from the same decks, and the follower's switch levels on an EN ramp with ramp."""
     loop = simulate(folder, "openloop.sp")
     step = simulate(folder, "step.sp")
     swing = simulate(folder, "swing.sp")
@@ -569,8 +592,11 @@ def judge(folder):
         handover_us=handover_time(simulate(folder, "handover.sp")))
     enable = enable_figures(simulate(folder, "enable.sp"))
     figures.update(enable)
+    figures.update(limit_currents(simulate(folder, "short.sp")))
     for name in ("idd_low_ua", "iss_low_ua", "idd_high_ua", "iss_high_ua"):
         figures[name] = need(swing, name)
+    if ramp:
+        figures["ramp"] = switch_levels(simulate(folder, "en_ramp.sp"))
     return figures
 
 
@@ -613,6 +639,20 @@ def report(parameters, transistors, model):
         lines += [f"{stem}_transistor_{unit} = {transistors[name]:.6g}",
                   f"{stem}_model_{unit} = {model[name]:.6g}",
                   f"{stem}_error_pct = {error_pct(transistors[name], model[name], what):.6g}"]
+
+    # The limits are fitted on the short bench and the receiver's levels on its ramp; the
+    # follower's levels on an EN ramp are not
+    for name, what in (("source_ma", "limit_source"), ("sink_ma", "limit_sink")):
+        lines += [f"{what}_transistor_ma = {transistors[name]:.6g}",
+                  f"{what}_model_ma = {model[name]:.6g}",
+                  f"{what}_error_pct = {error_pct(transistors[name], model[name], what):.6g}"]
+    lines += [f"en_rise_receiver_v = {transistors['rise_v']:.6g}",
+              f"en_fall_receiver_v = {transistors['fall_v']:.6g}"]
+    if "ramp" in transistors and "ramp" in model:
+        for name in ("rise_v", "fall_v"):
+            stem = name.removesuffix("_v")
+            lines += [f"en_{stem}_transistor_v = {transistors['ramp'][name]:.6g}",
+                      f"en_{stem}_model_v = {model['ramp'][name]:.6g}"]
     lines.append(f"thd_dbc = {model['thd']:.6g}")
     if "thd" in transistors:
         lines += [f"thd_transistor_dbc = {transistors['thd']:.6g}",
@@ -641,7 +681,7 @@ def main(argv):
         card.write_text(model_card(parameters))
         behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
         fit_enable_delay(behaviour, card, parameters, transistors["half_us"])
-        model = judge(behaviour)
+        model = judge(behaviour, ramp="ramp" in transistors)
         lines = report(parameters, transistors, model)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)

@@ -14,7 +14,7 @@
 module rropamp(VDD, VSS, INP, INN, OUT, EN);
     inout VDD, VSS, INP, INN, OUT, EN;
     electrical VDD, VSS, INP, INN, OUT, EN;
-    electrical first, second, slope, awake;
+    electrical first, second, slope, latch, awake;
 
     // ========================================================================
     // Parameters
@@ -62,9 +62,14 @@ module rropamp(VDD, VSS, INP, INN, OUT, EN);
     parameter real idd_off      = 5e-9   from [0:inf);  // supply current off, A
     parameter real en_delay     = 0.3e-6 from (0:inf);  // EN rising to the drive half on, s
     parameter real off_delay    = 10e-9  from (0:inf);  // EN falling to the drive half off, s
-    parameter real en_threshold = 0.69   from (0:inf);  // EN switch point, V
-    parameter real en_width     = 0.02   from (0:inf);  // EN transition width, V
+    parameter real en_rise      = 0.72   from (0:inf);  // EN switch level rising, V
+    parameter real en_fall      = 0.66   from (0:inf);  // EN switch level falling, V
+    parameter real en_width     = 0.2e-3 from (0:inf);  // EN transition width, V
     parameter real g_off        = 1e-10  from [0:inf);  // output leakage off, to each rail, S
+
+    // Output current limit
+    parameter real limit_source = 3e-3   from (0:inf);  // largest current sourced into OUT, A
+    parameter real limit_sink   = 3e-3   from (0:inf);  // largest current sunk from OUT, A
 
     // Miller capacitance of the first stage, normalised
     localparam real cc = 1e-12;
@@ -72,19 +77,31 @@ module rropamp(VDD, VSS, INP, INN, OUT, EN);
     // Time constant of the first stage's reset while off
     localparam real reset_time = 10e-9;
 
+    // Time constant of the EN receiver's latch
+    localparam real latch_time = 1e-9;
+
+    // Sharpness of the output current limit
+    localparam real limit_knee = 4;
+
     real supply, middle, x, gbw, gm, r1, alive, drive_current, limit, half, knee, room, share;
-    real drive, current, sourced;
-    real asked, lag, on;
+    real drive, current, sourced, ceiling;
+    real level, asked, lag, on;
 
     analog begin
 
+        // EN receiver: the latch state L = V(latch) moves the switch level
+        // from en_rise (L = 0) to en_fall (L = 1), so EN passing slowly
+        // switches the amplifier once each way
+        level = en_rise - (en_rise - en_fall)*V(latch);
+        asked = 0.5*(1 + tanh((V(EN, VSS) - level)/en_width));
+        I(latch) <+ V(latch) - asked + latch_time*ddt(V(latch));
+
         // Enable state A = V(awake), 0 off and 1 on, a first-order lag of
-        // the level that EN asks for: tau dA/dt = asked - A. tau is each
-        // delay over ln 2, so the drive is half on en_delay after EN rises
-        // and half off off_delay after it falls.
-        asked = 0.5*(1 + tanh((V(EN, VSS) - en_threshold)/en_width));
-        lag = V(awake) < asked ? en_delay/ln(2) : off_delay/ln(2);
-        I(awake) <+ V(awake) - asked + lag*ddt(V(awake));
+        // the latch: tau dA/dt = L - A. tau is each delay over ln 2, so the
+        // drive is half on en_delay after EN rises and half off off_delay
+        // after it falls.
+        lag = V(awake) < V(latch) ? en_delay/ln(2) : off_delay/ln(2);
+        I(awake) <+ V(awake) - V(latch) + lag*ddt(V(awake));
         on = 0.5*(1 + tanh((V(awake) - 0.5)/0.02));
 
         // Common mode as a share of the supply, held inside the rails
@@ -143,6 +160,10 @@ module rropamp(VDD, VSS, INP, INN, OUT, EN);
         // load shifts it by the divider of rout and that load.
         drive = middle + V(second)*(1 + rout/load_r) + rout*load_c*ddt(V(second));
         current = (drive - V(OUT, VSS))/rout;
+
+        // Output current limit, i/(1 + |i/limit|^n)^(1/n) for each direction
+        ceiling = current >= 0 ? limit_source : limit_sink;
+        current = current/pow(1 + pow(abs(current)/ceiling, limit_knee), 1/limit_knee);
 
         // Sourced current comes from VDD and sunk current goes to VSS
         sourced = (current + sqrt(current*current + 1e-18))/2;

@@ -234,6 +234,28 @@ class PowerDownTest(unittest.TestCase):
                 extract.fit_enable_delay(Path(folder), Path(folder) / "card.spice", {"en_delay": 0.1e-6}, 0.45)
 
 
+class LevelAndLimitTest(unittest.TestCase):
+
+    def test_known_switch_levels(self):
+        levels = extract.switch_levels(extract.read_printed("rise_v = 0.74\nfall_v = 0.61\n"))
+        self.assertEqual(levels, {"rise_v": 0.74, "fall_v": 0.61})
+
+    def test_levels_missing_swapped_or_garbled_fail(self):
+        for printout in ("rise_v = 0.74\n", "rise_v = 0.61\nfall_v = 0.74\n", "rise_v = 0.74\nfall_v = x\n",
+                         "rise_v = 0.74\nfall_v = -0.1\n"):
+            with self.assertRaises(extract.ExtractError):
+                extract.switch_levels(extract.read_printed(printout))
+
+    def test_known_limit_currents(self):
+        limits = extract.limit_currents(extract.read_printed("source_ma = 3.1\nsink_ma = 2.6\n"))
+        self.assertEqual(limits, {"source_ma": 3.1, "sink_ma": 2.6})
+
+    def test_limit_currents_missing_or_of_the_wrong_sign_fail(self):
+        for printout in ("source_ma = 3.1\n", "source_ma = 3.1\nsink_ma = -2.6\n", "source_ma = nan\nsink_ma = 2.6\n"):
+            with self.assertRaises(extract.ExtractError):
+                extract.limit_currents(extract.read_printed(printout))
+
+
 class DistortionTest(unittest.TestCase):
 
     STEP = 8e-9
@@ -427,8 +449,8 @@ class ModelCardTest(unittest.TestCase):
             "gain_db": 100, "fp2": 40e6, "qp2": 1.2, "fz": 30e6, "slew_rise": 6e6, "slew_fall": 7e6,
             "gap_low": 0.003, "gap_high": 0.003, "knee_low": 3, "knee_high": 3, "rout": 360,
             "load_r": 10e3, "load_c": 10e-12, "idd": 400e-6, "vdd_overlap": 1.725,
-            "idd_off": 5e-9, "en_delay": 0.25e-6, "off_delay": 10e-9, "en_threshold": 0.69, "en_width": 0.02,
-            "g_off": 1e-10}
+            "idd_off": 5e-9, "en_delay": 0.25e-6, "off_delay": 10e-9, "en_rise": 0.75, "en_fall": 0.62,
+            "en_width": 0.2e-3, "g_off": 1e-10, "limit_source": 3.2e-3, "limit_sink": 2.4e-3}
 
     def run_deck(self, deck, vdd, **changes):
         with tempfile.TemporaryDirectory() as folder:
@@ -469,6 +491,25 @@ class ModelCardTest(unittest.TestCase):
         earlier = extract.enable_figures(self.run_deck("enable.sp", 3.3, en_delay=0.5e-6)[0])["enable_us"]
         later = extract.enable_figures(self.run_deck("enable.sp", 3.3, en_delay=1e-6)[0])["enable_us"]
         self.assertAlmostEqual((later - earlier)/0.5, 1, delta=0.25)
+
+    def test_output_current_limits(self):
+        # Each direction stops at its own limit, drawn from the supply on top of idd
+        printed, _ = self.run_deck("short.sp", 3.3)
+        limits = extract.limit_currents(printed)
+        self.assertAlmostEqual(limits["source_ma"], 3.2, delta=0.03)
+        self.assertAlmostEqual(limits["sink_ma"], 2.4, delta=0.03)
+        self.assertAlmostEqual(extract.need(printed, "idd_source_ma"), 3.2 + 0.4, delta=0.03)
+        self.assertAlmostEqual(extract.need(printed, "idd_sink_ma"), 0.4, delta=0.01)
+
+    def test_switch_levels_on_a_slow_ramp(self):
+        # 1.2 V over 0.5 ms moves EN 0.6 mV during the 0.25 us delay
+        printed, _ = self.run_deck("en_ramp.sp", 3.3)
+        levels = extract.switch_levels(printed)
+        self.assertAlmostEqual(levels["rise_v"], 0.75, delta=0.005)
+        self.assertAlmostEqual(levels["fall_v"], 0.62, delta=0.005)
+        printed, _ = self.run_deck("en_ramp.sp", 3.3, en_rise=0.9, en_fall=0.5)
+        self.assertAlmostEqual(extract.need(printed, "rise_v"), 0.9, delta=0.005)
+        self.assertAlmostEqual(extract.need(printed, "fall_v"), 0.5, delta=0.005)
 
     def test_output_off_drives_nothing(self):
         # Each follower holds the shared node alone in its turn
