@@ -482,11 +482,11 @@ def workspace(folder, netlist):
 # Model bench
 # ============================================================================
 
-def fit(folder, vdd, thd=False, judged=True):
+def fit(folder, vdd, ramp=False, judged=True):
     """Transistor figures at this corner and the model parameters fitted from them.
 
     judged adds the transistors' figures that the model is judged on and that fit nothing (the
-    handover time), and thd the follower's THD and the follower's switch levels on an EN ramp.
+    handover time), and ramp the follower's switch levels on an EN ramp.
     """
     middle = vdd/2
     loop = simulate(folder, "openloop.sp")
@@ -551,9 +551,7 @@ def fit(folder, vdd, thd=False, judged=True):
                       en_rise=figures["rise_v"], en_fall=figures["fall_v"], en_width=EN_WIDTH, g_off=G_OFF,
                       limit_source=1e-3*figures["source_ma"], limit_sink=1e-3*figures["sink_ma"])
     figures["top"] = top
-    if thd:
-        simulate(folder, "follower.sp")
-        figures["thd"] = thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY)
+    if ramp:
         figures["ramp"] = switch_levels(simulate(folder, "en_ramp.sp"))
     return parameters, figures
 
@@ -654,9 +652,6 @@ def report(parameters, transistors, model):
             lines += [f"en_{stem}_transistor_v = {transistors['ramp'][name]:.6g}",
                       f"en_{stem}_model_v = {model['ramp'][name]:.6g}"]
     lines.append(f"thd_dbc = {model['thd']:.6g}")
-    if "thd" in transistors:
-        lines += [f"thd_transistor_dbc = {transistors['thd']:.6g}",
-                  f"thd_difference_db = {model['thd'] - transistors['thd']:.6g}"]
     return lines
 
 
@@ -676,7 +671,7 @@ def main(argv):
         if not header or not netlist:
             raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
         circuit = workspace(folder / "transistors", transistor_netlist(header, netlist))
-        parameters, transistors = fit(circuit, options.vdd, thd=options.corner == "tt")
+        parameters, transistors = fit(circuit, options.vdd, ramp=options.corner == "tt")
         card = folder / "rropamp_fit.spice"
         card.write_text(model_card(parameters))
         behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
