@@ -18,12 +18,12 @@ RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
 .control
-save v(src) v(out) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(src) v(out) v(xdut.xbias.nr)
 dc vsrc 0 $&supply $&step
 
 let error_mv = 1000*(v(out) - v(src))
 let size     = abs(error_mv)
-let loop_ua  = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_mv  = 1000*v(xdut.xbias.nr)
 let top      = supply - 0.15
 let middle   = supply/2
 
@@ -32,8 +32,8 @@ meas dc error_mid_mv  find error_mv at=$&middle
 meas dc error_low_mv  find error_mv at=0.15
 meas dc error_high_mv find error_mv at=$&top
 meas dc worst_mv      max size from=0.15 to=$&top
-meas dc loop_min_ua   min loop_ua
-meas dc loop_max_ua   max loop_ua
+meas dc loop_min_mv   min loop_mv
+meas dc loop_max_mv   max loop_mv
 
 * Curve file
 let input_v = v(src)

@@ -32,8 +32,7 @@ RLOADH  OUTH  MID   10k
 CLOADH  OUTH  0     10p
 
 .control
-save v(outl) v(outh) v(srcl) v(srch) v(mid) v(vdd)
-+ @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids] @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(outl) v(outh) v(srcl) v(srch) v(mid) v(vdd) v(xlow.xbias.nr) v(xhigh.xbias.nr)
 tran 5n 85u 0 20n
 
 * Off before the step at the load's mid-supply, following the inputs at the end
@@ -66,11 +65,10 @@ let time_high_us = ok_high*1e6*(last_high - 45u) + (1 - ok_high)*40
 let time_us      = (time_low_us + time_high_us + abs(time_low_us - time_high_us))/2
 
 * Both bias loops run after the step
-let loop_now = 1e6*abs(@n.xlow.xbias.xmp1.nsg13_hv_pmos[ids])
-+            + 1e6*abs(@n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_now = 1000*(v(xlow.xbias.nr) + v(xhigh.xbias.nr))
 meas tran loop_sum avg loop_now from=80u to=85u
-let loop_ua  = loop_sum/2
+let loop_mv  = loop_sum/2
 
-print off_low_mv off_high_mv track_low_mv track_high_mv time_low_us time_high_us time_us loop_ua
+print off_low_mv off_high_mv track_low_mv track_high_mv time_low_us time_high_us time_us loop_mv
 .endc
 .end

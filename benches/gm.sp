@@ -8,8 +8,10 @@
 
 .control
 * gm/(2 pi Cc) is read as |A| f at 1 MHz, at every step of common mode.
-* The ac analysis finds its own operating point, so no op runs in the loop,
-* and each plot is destroyed once read, or the extracted run grows to gigabytes.
+* The ac plot holds no DC node voltage, so an op before each ac reads the
+* loop voltage across XR1. The ac then solves the same operating point
+* again from the start, so the op does not move gm.
+* Each plot is destroyed once read, or the extracted run grows to gigabytes.
 let points   = floor(supply/step + 1.5)
 let level    = vector(points)*step
 let gm_mhz   = vector(points)
@@ -24,9 +26,10 @@ while index < points
   let offset = supply/2 - common
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
+  op
+  let loop_now[index] = 1000*v(xdut.xbias.nr)
   ac lin 1 1meg 1meg
   let gm_mhz[index] = abs(v(out))
-  let loop_now[index] = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
   destroy all
   let index = index + 1
 end
@@ -46,10 +49,10 @@ let fold[1] = v(vdd) - (v(xdut.pfold1) + v(xdut.pfold2) - abs(v(xdut.pfold1) - v
 let gm_max_mhz    = maximum(gm_mhz)
 let gm_min_mhz    = minimum(gm_mhz)
 let deviation_pct = 100*(gm_max_mhz - gm_min_mhz)/(gm_max_mhz + gm_min_mhz)
-let loop_min_ua   = minimum(loop_now)
-let loop_max_ua   = maximum(loop_now)
+let loop_min_mv   = minimum(loop_now)
+let loop_max_mv   = maximum(loop_now)
 let nfold_v       = fold[0]
 let pfold_gap_v   = fold[1]
-print gm_max_mhz gm_min_mhz deviation_pct loop_min_ua loop_max_ua nfold_v pfold_gap_v
+print gm_max_mhz gm_min_mhz deviation_pct loop_min_mv loop_max_mv nfold_v pfold_gap_v
 .endc
 .end

@@ -7,7 +7,8 @@
 .include openloop_fixture.spice
 
 .control
-* gm/(2 pi Cc) is read as |A| f at 1 MHz at every common mode
+* gm/(2 pi Cc) is read as |A| f at 1 MHz at every common mode. An op before
+* each ac reads the loop voltage across XR1, which the ac plot lacks.
 let points  = floor(supply/step + 1.5)
 let level   = vector(points)*step
 let gm      = vector(points)
@@ -21,12 +22,14 @@ while index < points
   let offset = supply/2 - common
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
+  op
+  let loop[index] = 1000*v(xdut.xbias.nr)
   ac lin 1 1meg 1meg
   let gm[index] = abs(v(out))
-  let loop[index] = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
   let index = index + 1
-  * Each ac plot holds every vector of the extracted netlist, about 25 MB.
-  * It is dropped after each point, and the curve stays in the constants.
+  * Each op and ac plot holds every vector of the extracted netlist, about
+  * 25 MB. Both are dropped after each point, and the curve stays in the
+  * constants.
   destroy all
 end
 
@@ -34,18 +37,18 @@ end
 setplot new
 let cm_v    = level
 let gm_mhz  = gm
-let loop_ua = loop
+let loop_mv = loop
 setscale cm_v
 set wr_singlescale
 set wr_vecnames
-wrdata gm_curve.txt gm_mhz loop_ua
+wrdata gm_curve.txt gm_mhz loop_mv
 
 * Summary
 let gm_max_mhz    = maximum(gm_mhz)
 let gm_min_mhz    = minimum(gm_mhz)
 let deviation_pct = 100*(gm_max_mhz - gm_min_mhz)/(gm_max_mhz + gm_min_mhz)
-let loop_min_ua   = minimum(loop_ua)
-let loop_max_ua   = maximum(loop_ua)
-print points gm_max_mhz gm_min_mhz deviation_pct loop_min_ua loop_max_ua
+let loop_min_mv   = minimum(loop_mv)
+let loop_max_mv   = maximum(loop_mv)
+print points gm_max_mhz gm_min_mhz deviation_pct loop_min_mv loop_max_mv
 .endc
 .end

@@ -26,7 +26,7 @@ RLOAD   NODE  MID   10k
 CLOAD   NODE  0     10p
 
 .control
-save v(node) v(srca) v(srcb) @n.xa.xbias.xmp1.nsg13_hv_pmos[ids] @n.xb.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(node) v(srca) v(srcb) v(xa.xbias.nr) v(xb.xbias.nr)
 tran 5n 80u 0 20n
 
 * A's reading before the first edge, B's at the end of its turn, each
@@ -57,11 +57,11 @@ let down_us = ok_down*1e6*(last_down - 50u) + (1 - ok_down)*30
 let time_us = (up_us + down_us + abs(up_us - down_us))/2
 
 * Each bias loop runs in its turn: A before the first edge, B before the second
-meas tran loop_a find @n.xa.xbias.xmp1.nsg13_hv_pmos[ids] at=20u
-meas tran loop_b find @n.xb.xbias.xmp1.nsg13_hv_pmos[ids] at=50u
-let loop_a_ua = 1e6*abs(loop_a)
-let loop_b_ua = 1e6*abs(loop_b)
-print track_a_mv track_b_mv track_a_again_mv up_us down_us time_us loop_a_ua loop_b_ua
+meas tran loop_a find v(xa.xbias.nr) at=20u
+meas tran loop_b find v(xb.xbias.nr) at=50u
+let loop_a_mv = 1000*loop_a
+let loop_b_mv = 1000*loop_b
+print track_a_mv track_b_mv track_a_again_mv up_us down_us time_us loop_a_mv loop_b_mv
 wrdata handover.txt v(node)
 .endc
 .end

@@ -24,8 +24,8 @@ let middle  = supply/2
 let down    = -step
 
 op
-let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-print loop_ua
+let loop_mv = 1000*v(xdut.xbias.nr)
+print loop_mv
 
 * Rising input
 * Reversal is the largest fall of the output below its highest value so far,

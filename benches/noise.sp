@@ -6,8 +6,8 @@
 
 .control
 op
-let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-print loop_ua
+let loop_mv = 1000*v(xdut.xbias.nr)
+print loop_mv
 
 * The 1 kOhm source is inside the input-referred figure
 noise v(out) vsrc lin 1 1meg 1meg

@@ -6,9 +6,9 @@
 
 .control
 op
-let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_mv = 1000*v(xdut.xbias.nr)
 let out_v   = v(out)
 let vos_mv  = 1000*(v(inn) - v(inp))
-print loop_ua out_v vos_mv
+print loop_mv out_v vos_mv
 .endc
 .end

@@ -6,13 +6,11 @@
 
 .control
 op
-let loop_ua     = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-let mpo_ua      = 1e6*abs(@n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids])
-let mno_ua      = 1e6*abs(@n.xdut.xoutput.xmno.nsg13_hv_nmos[ids])
+let loop_mv     = 1000*v(xdut.xbias.nr)
 let nfold_v     = (v(xdut.nfold1) + v(xdut.nfold2) + abs(v(xdut.nfold1) - v(xdut.nfold2)))/2
 let pfold_gap_v = v(vdd) - (v(xdut.pfold1) + v(xdut.pfold2) - abs(v(xdut.pfold1) - v(xdut.pfold2)))/2
 let out_v       = v(out)
-print loop_ua mpo_ua mno_ua nfold_v pfold_gap_v out_v
+print loop_mv nfold_v pfold_gap_v out_v
 
 ac dec 20 0.1 1G
 meas ac gain_db find vdb(out) at=1

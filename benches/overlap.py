@@ -25,7 +25,7 @@ START_MV   = 3000
 COARSE_MV  = 200
 FINE_MV    = 25
 FLOOR_MV   = 1200
-FIGURES    = ("gm_max_mhz", "gm_min_mhz", "deviation_pct", "loop_min_ua")
+FIGURES    = ("gm_max_mhz", "gm_min_mhz", "deviation_pct", "loop_min_mv")
 
 
 class OverlapError(Exception):

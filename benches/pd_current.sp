@@ -3,9 +3,8 @@
 * ---------------------------------------------------------------------------
 * The follower runs at mid-supply, then EN falls to the highest off level.
 * The current is averaged over the last 10 us of 55 us off, once the held
-* lines and the bias have settled. Each VDD path is read from its devices;
-* what the devices do not show (the drawn input stage, every other device
-* and the junctions) is the total less their sum.
+* lines and the bias have settled. The split by path is the pd_paths
+* bench's, on the schematic.
 .include ../cells/rropamp.spice
 
 .param vdd=3.3
@@ -21,45 +20,19 @@ RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
 .control
-save i(vsup) i(ven) v(xdut.pd)
-+ @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
-+ @n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids]
-+ @n.xdut.xenable.xml.nsg13_hv_pmos[ids]  @n.xdut.xenable.xmp1.nsg13_hv_pmos[ids]
-+ @n.xdut.xenable.xmp2.nsg13_hv_pmos[ids]
-+ @n.xdut.xbias.xsbp.nsg13_hv_pmos[ids]   @n.xdut.xbias.xsbpc.nsg13_hv_pmos[ids]
-+ @n.xdut.xbias.xsd.nsg13_hv_pmos[ids]    @n.xdut.xclassab.xsap.nsg13_hv_pmos[ids]
-+ @n.xdut.xoutput.xsgp.nsg13_hv_pmos[ids]
-+ @n.xdut.xbias.xmpu.nsg13_hv_pmos[ids]
+save i(vsup) i(ven) v(xdut.pd) v(xdut.xbias.nr)
 tran 20n 60u 0 200n
 
 * The bias ran before EN fell
-let loop_on = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-meas tran loop_ua avg loop_on from=3u to=5u
+let loop_now = 1000*v(xdut.xbias.nr)
+meas tran loop_mv avg loop_now from=3u to=5u
 meas tran pd_v find v(xdut.pd) at=60u
 
-* Supply current off, and EN's own current, from the EN source
+* Supply current off, and EN's own current, from the sources
 meas tran idd avg i(vsup) from=50u to=60u
 meas tran ien avg i(ven) from=50u to=60u
 let idd_na = -1e9*idd
 let en_na  = -1e9*ien
-
-* VDD current by path, each from the devices on VDD
-let pair_now = abs(@n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids])
-let rx_now   = abs(@n.xdut.xenable.xml.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmp1.nsg13_hv_pmos[ids])
-+            + abs(@n.xdut.xenable.xmp2.nsg13_hv_pmos[ids])
-let sw_now   = abs(@n.xdut.xbias.xsbp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xsbpc.nsg13_hv_pmos[ids])
-+            + abs(@n.xdut.xbias.xsd.nsg13_hv_pmos[ids]) + abs(@n.xdut.xclassab.xsap.nsg13_hv_pmos[ids])
-+            + abs(@n.xdut.xoutput.xsgp.nsg13_hv_pmos[ids])
-let su_now   = abs(@n.xdut.xbias.xmpu.nsg13_hv_pmos[ids])
-meas tran pair avg pair_now from=50u to=60u
-meas tran rx avg rx_now from=50u to=60u
-meas tran sw avg sw_now from=50u to=60u
-meas tran su avg su_now from=50u to=60u
-let output_pair_na = 1e9*pair
-let receiver_na    = 1e9*rx
-let switches_na    = 1e9*sw
-let startup_na     = 1e9*su
-let other_na       = idd_na - output_pair_na - receiver_na - switches_na - startup_na
-print idd_na output_pair_na receiver_na switches_na startup_na other_na en_na
+print idd_na en_na
 .endc
 .end

@@ -26,15 +26,13 @@ XHIGH   VDD   0     INPH  OUTH  OUTH  EN  rropamp
 VOUTH   OUTH  0     {vdd-0.1}
 
 .control
-save i(voutl) i(vouth) v(xlow.pd) v(xhigh.pd)
-+ @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids] @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]
+save i(voutl) i(vouth) v(xlow.pd) v(xhigh.pd) v(xlow.xbias.nr) v(xhigh.xbias.nr)
 tran 20n 60u 0 200n
 
 * Both bias loops ran before EN fell
-let loop_now = 1e6*abs(@n.xlow.xbias.xmp1.nsg13_hv_pmos[ids])
-+            + 1e6*abs(@n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_now = 1000*(v(xlow.xbias.nr) + v(xhigh.xbias.nr))
 meas tran loop_sum avg loop_now from=3u to=5u
-let loop_ua = loop_sum/2
+let loop_mv = loop_sum/2
 meas tran pd_low_v find v(xlow.pd) at=60u
 meas tran pd_high_v find v(xhigh.pd) at=60u
 
@@ -43,6 +41,6 @@ meas tran out_high avg i(vouth) from=50u to=60u
 let leak_low_na  = 1e9*abs(out_low)
 let leak_high_na = 1e9*abs(out_high)
 let leakage_na   = (leak_low_na + leak_high_na + abs(leak_low_na - leak_high_na))/2
-print loop_ua leak_low_na leak_high_na leakage_na
+print loop_mv leak_low_na leak_high_na leakage_na
 .endc
 .end

@@ -45,9 +45,9 @@ CLOADS   OUTS   0      10p
 
 .control
 op
-let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_mv = 1000*v(xdut.xbias.nr)
 let out_v   = v(out)
-print loop_ua out_v
+print loop_mv out_v
 
 ac dec 10 1 10meg
 let cmrr = db(v(out)/v(outc))

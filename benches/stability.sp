@@ -21,9 +21,9 @@ VINJ    INN  OUT  DC 0 AC 1
 
 .control
 op
-let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_mv = 1000*v(xdut.xbias.nr)
 let out_v   = v(out)
-print loop_ua out_v
+print loop_mv out_v
 
 ac dec 40 1k 1G
 let loop     = -v(out)/v(inn)

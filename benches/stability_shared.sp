@@ -1,10 +1,10 @@
 * ---------------------------------------------------------------------------
-* stability_shared.sp  Follower loop gain with a disabled twin on its output
+* stability_shared.sp  Follower loop gain with two disabled twins on OUT
 * ---------------------------------------------------------------------------
-* On a shared ADC input the buffers not being read sit on the node, off,
-* with their Miller halves and drain junctions. The twin reads 0.3 VDD and
-* is held off with EN at 0 V; the loop gain is taken as in the stability
-* bench.
+* At most three buffers share one ADC input, so the follower being read
+* carries two twins held off with EN at 0 V, each with its Miller halves
+* and drain junctions. The twins read 0.3 VDD and 0.7 VDD. The loop gain
+* is taken as in the stability bench.
 .include ../cells/rropamp.spice
 
 .param vdd=3.3 cm_side=0
@@ -21,20 +21,25 @@ XDUT    VDD   0     INP   INN   OUT   EN     rropamp
 RLOAD   OUT   MID   10k
 CLOAD   OUT   0     10p
 
-* Disabled twin, a follower on the same output
-VSRCT   SRCT  0     DC {0.3*vdd}
-RSRCT   SRCT  INPT  1k
-XTWIN   VDD   0     INPT  OUT   OUT   ENOFF  rropamp
+* Disabled twins, followers on the same output
+VSRCA   SRCA  0     DC {0.3*vdd}
+RSRCA   SRCA  INPA  1k
+XTWINA  VDD   0     INPA  OUT   OUT   ENOFF  rropamp
+VSRCB   SRCB  0     DC {0.7*vdd}
+RSRCB   SRCB  INPB  1k
+XTWINB  VDD   0     INPB  OUT   OUT   ENOFF  rropamp
 
 * Voltage injection between the low-impedance output and the gate of INN
 VINJ    INN   OUT   DC 0 AC 1
 
 .control
 op
-let loop_ua = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-let twin_ua = 1e6*abs(@n.xtwin.xbias.xmp1.nsg13_hv_pmos[ids])
+let loop_mv = 1000*v(xdut.xbias.nr)
+let twin_a  = 1000*v(xtwina.xbias.nr)
+let twin_b  = 1000*v(xtwinb.xbias.nr)
+let twin_mv = (twin_a + twin_b + abs(twin_a - twin_b))/2
 let out_v   = v(out)
-print loop_ua twin_ua out_v
+print loop_mv twin_mv out_v
 
 ac dec 40 1k 1G
 let loop     = -v(out)/v(inn)

@@ -1,63 +1,123 @@
 * ---------------------------------------------------------------------------
-* startup.sp  Bias start-up on a 1 ms supply ramp
+* startup.sp  Bias start-up on a 1 ms supply ramp, EN on and EN after it
 * ---------------------------------------------------------------------------
+* Two pairs of followers share the ramp. One pair has EN on throughout.
+* The other has EN at 0 V through the ramp and raised at 1.1 ms, the
+* order of a real power-up, where every node starts from rest and only the
+* injector can start the loop. Each pair is read 200 us after its last
+* event, and the figures are the worse of the two.
 .include ../cells/rropamp.spice
 
 .param vdd=3.3
 
-
 * Supply, inputs and load reference all ramp together from 0 V
 VSUP    VDD   0     DC {vdd}     PWL(0 0 1m {vdd})
-* EN at the lowest on level, 1.2 V core logic less 10 %
-VEN     EN    0     1.08
 VMID    MID   0     DC {vdd/2}   PWL(0 0 1m {vdd/2})
 VLOW    SRCL  0     DC {0.3*vdd} PWL(0 0 1m {0.3*vdd})
 VHIGH   SRCH  0     DC {0.7*vdd} PWL(0 0 1m {0.7*vdd})
 
-* Follower at 0.3 VDD
+* EN at the lowest on level, 1.2 V core logic less 10 %
+VEN     EN    0     1.08
+* EN raised in 1 ns after the ramp; its DC value serves the operating point
+VLATE   ENL   0     DC 1.08      PWL(0 0 1.1m 0 1.100001m 1.08)
+
+* ===========================================================================
+* EN on through the ramp
+* ===========================================================================
 RSRCL   SRCL  INPL  1k
-XLOW    VDD   0     INPL  OUTL  OUTL  EN  rropamp
+XLOW    VDD   0     INPL  OUTL  OUTL  EN   rropamp
 RLOADL  OUTL  MID   10k
 CLOADL  OUTL  0     10p
 
-* Follower at 0.7 VDD
 RSRCH   SRCH  INPH  1k
-XHIGH   VDD   0     INPH  OUTH  OUTH  EN  rropamp
+XHIGH   VDD   0     INPH  OUTH  OUTH  EN   rropamp
 RLOADH  OUTH  MID   10k
 CLOADH  OUTH  0     10p
 
+* ===========================================================================
+* EN raised after the ramp
+* ===========================================================================
+RSRCLL  SRCL  INPLL 1k
+XLATEL  VDD   0     INPLL OUTLL OUTLL ENL  rropamp
+RLOADLL OUTLL MID   10k
+CLOADLL OUTLL 0     10p
+
+RSRCLH  SRCH  INPLH 1k
+XLATEH  VDD   0     INPLH OUTLH OUTLH ENL  rropamp
+RLOADLH OUTLH MID   10k
+CLOADLH OUTLH 0     10p
+
 .control
-* Operating point at full supply, the reference for the ramped run
-let loop_op = vector(2)
+* Loop voltage across XR1 at full supply, each follower's reference. The
+* vector is made before op, so it outlives the op plot.
+let nr_op = vector(4)
 op
-let loop_op[0] = abs(@n.xlow.xbias.xmp1.nsg13_hv_pmos[ids])
-let loop_op[1] = abs(@n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids])
+let nr_op[0] = v(xlow.xbias.nr)
+let nr_op[1] = v(xhigh.xbias.nr)
+let nr_op[2] = v(xlatel.xbias.nr)
+let nr_op[3] = v(xlateh.xbias.nr)
+let loop_op_mv = 1000*minimum(nr_op)
+print loop_op_mv
 
-save v(outl) v(outh) v(srcl) v(srch)
-+ @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids]   @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]
-+ @n.xlow.xbias.xmsu.nsg13_hv_nmos[ids]  @n.xhigh.xbias.xmsu.nsg13_hv_nmos[ids]
-tran 0.25u 1.2m 0 0.25u
+save v(outl) v(outh) v(outll) v(outlh) v(srcl) v(srch)
++ v(xlow.xbias.nr)   v(xlow.xbias.ng)   v(xlow.xbias.su)
++ v(xhigh.xbias.nr)  v(xhigh.xbias.ng)  v(xhigh.xbias.su)
++ v(xlatel.xbias.nr) v(xlatel.xbias.ng) v(xlatel.xbias.su)
++ v(xlateh.xbias.nr) v(xlateh.xbias.ng) v(xlateh.xbias.su)
+tran 0.25u 1.3m 0 0.25u
 
-* Every figure is taken 200 us after the end of the ramp
-meas tran out_low     find v(outl) at=1.2m
-meas tran out_high    find v(outh) at=1.2m
-meas tran src_low     find v(srcl) at=1.2m
-meas tran src_high    find v(srch) at=1.2m
-meas tran loop_low    find @n.xlow.xbias.xmp1.nsg13_hv_pmos[ids]   at=1.2m
-meas tran loop_high   find @n.xhigh.xbias.xmp1.nsg13_hv_pmos[ids]  at=1.2m
-meas tran start_low   find @n.xlow.xbias.xmsu.nsg13_hv_nmos[ids]  at=1.2m
-meas tran start_high  find @n.xhigh.xbias.xmsu.nsg13_hv_nmos[ids] at=1.2m
+* Injector gate below its source, so positive while it is off
+let gap_low   = v(xlow.xbias.ng)   - v(xlow.xbias.su)
+let gap_high  = v(xhigh.xbias.ng)  - v(xhigh.xbias.su)
+let gap_lowl  = v(xlatel.xbias.ng) - v(xlatel.xbias.su)
+let gap_highl = v(xlateh.xbias.ng) - v(xlateh.xbias.su)
 
-let error_low         = 1000*abs(out_low - src_low)
-let error_high        = 1000*abs(out_high - src_high)
-let error_mv          = (error_low + error_high + abs(error_low - error_high))/2
-let loop_error_low    = 100*abs(abs(loop_low)/loop_op[0] - 1)
-let loop_error_high   = 100*abs(abs(loop_high)/loop_op[1] - 1)
-let loop_error_pct    = (loop_error_low + loop_error_high + abs(loop_error_low - loop_error_high))/2
-let share_low         = 100*abs(start_low/loop_low)
-let share_high        = 100*abs(start_high/loop_high)
-let branch_share_pct  = (share_low + share_high + abs(share_low - share_high))/2
-let loop_ua           = 1e6*abs(loop_low)
-print error_low error_high error_mv loop_error_pct branch_share_pct loop_ua
+* EN on: 200 us after the end of the ramp
+meas tran src_low       find v(srcl)             at=1.2m
+meas tran src_high      find v(srch)             at=1.2m
+meas tran out_low       find v(outl)             at=1.2m
+meas tran out_high      find v(outh)             at=1.2m
+meas tran nr_low        find v(xlow.xbias.nr)    at=1.2m
+meas tran nr_high       find v(xhigh.xbias.nr)   at=1.2m
+meas tran injector_low  find gap_low             at=1.2m
+meas tran injector_high find gap_high            at=1.2m
+
+* EN after the ramp: 200 us after EN rises
+meas tran late_src_low       find v(srcl)              at=1.3m
+meas tran late_src_high      find v(srch)              at=1.3m
+meas tran late_out_low       find v(outll)             at=1.3m
+meas tran late_out_high      find v(outlh)             at=1.3m
+meas tran late_nr_low        find v(xlatel.xbias.nr)   at=1.3m
+meas tran late_nr_high       find v(xlateh.xbias.nr)   at=1.3m
+meas tran late_injector_low  find gap_lowl             at=1.3m
+meas tran late_injector_high find gap_highl            at=1.3m
+
+* Worst of each case
+let error_low             = 1000*abs(out_low - src_low)
+let error_high            = 1000*abs(out_high - src_high)
+let ramp_error_mv         = (error_low + error_high + abs(error_low - error_high))/2
+let loop_error_low        = 100*abs(nr_low/nr_op[0] - 1)
+let loop_error_high       = 100*abs(nr_high/nr_op[1] - 1)
+let ramp_loop_error_pct   = (loop_error_low + loop_error_high + abs(loop_error_low - loop_error_high))/2
+let ramp_injector_off_v   = (injector_low + injector_high - abs(injector_low - injector_high))/2
+
+let late_error_low        = 1000*abs(late_out_low - late_src_low)
+let late_error_high       = 1000*abs(late_out_high - late_src_high)
+let late_error_mv         = (late_error_low + late_error_high + abs(late_error_low - late_error_high))/2
+let late_loop_error_low   = 100*abs(late_nr_low/nr_op[2] - 1)
+let late_loop_error_high  = 100*abs(late_nr_high/nr_op[3] - 1)
+let late_loop_error_pct   = (late_loop_error_low + late_loop_error_high
++                           + abs(late_loop_error_low - late_loop_error_high))/2
+let late_injector_off_v   = (late_injector_low + late_injector_high - abs(late_injector_low - late_injector_high))/2
+print ramp_error_mv ramp_loop_error_pct ramp_injector_off_v late_error_mv late_loop_error_pct late_injector_off_v
+
+* Worse case
+let error_mv        = (ramp_error_mv + late_error_mv + abs(ramp_error_mv - late_error_mv))/2
+let loop_error_pct  = (ramp_loop_error_pct + late_loop_error_pct + abs(ramp_loop_error_pct - late_loop_error_pct))/2
+let injector_off_v  = (ramp_injector_off_v + late_injector_off_v - abs(ramp_injector_off_v - late_injector_off_v))/2
+let ramp_loop_mv    = 1000*(nr_low + nr_high - abs(nr_low - nr_high))/2
+let late_loop_mv    = 1000*(late_nr_low + late_nr_high - abs(late_nr_low - late_nr_high))/2
+let loop_mv         = (ramp_loop_mv + late_loop_mv - abs(ramp_loop_mv - late_loop_mv))/2
+print error_mv loop_error_pct injector_off_v loop_mv
 .endc
 .end

@@ -22,7 +22,7 @@ RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
 .control
-save v(src) v(out) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(src) v(out) v(xdut.xbias.nr)
 tran 1n 52u 0 2n
 
 * Slew, 10 % to 90 % of the large step
@@ -50,8 +50,8 @@ let settle_fall_ns = 1e9*(fall_settled_s - 42u)
 let settling_ns    = (settle_rise_ns + settle_fall_ns + abs(settle_rise_ns - settle_fall_ns))/2
 print settle_rise_ns settle_fall_ns settling_ns
 
-let loop_now = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-meas tran loop_ua avg loop_now from=1u to=2u
+let loop_now = 1000*v(xdut.xbias.nr)
+meas tran loop_mv avg loop_now from=1u to=2u
 
 * Waveform for the step plot, columns time, v(src) and v(out) under a header line
 set wr_singlescale

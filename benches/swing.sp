@@ -16,13 +16,13 @@ RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
 .control
-save v(out) v(vdd) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(out) v(vdd) v(xdut.xbias.nr)
 tran 20n 55u 0 50n
 meas tran low_v find v(out) at=29u
 meas tran out_high_v find v(out) at=54u
 let high_gap_v = v(vdd)[0] - out_high_v
 print high_gap_v
-let loop_now = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-meas tran loop_ua find loop_now at=4u
+let loop_now = 1000*v(xdut.xbias.nr)
+meas tran loop_mv find loop_now at=4u
 .endc
 .end

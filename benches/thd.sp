@@ -16,12 +16,12 @@ RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
 .control
-save v(out) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(out) v(xdut.xbias.nr)
 tran 8n 1.1m 0 8n
 
 * One period to settle, ten analysed by the post script for THD+N on an 8 ns grid
-let loop_now = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-meas tran loop_ua avg loop_now from=100u to=1.1m
+let loop_now = 1000*v(xdut.xbias.nr)
+meas tran loop_mv avg loop_now from=100u to=1.1m
 linearize v(out)
 wrdata follower.txt v(out)
 .endc

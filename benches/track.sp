@@ -16,13 +16,13 @@ RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 
 .control
-save v(src) v(out) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
+save v(src) v(out) v(xdut.xbias.nr)
 tran 10n 30u 0 10n
 
 * Third period, after the start-up transient has died away
 let error = 1000*abs(v(out) - v(src))
 meas tran error_mv max error from=20u to=30u
-let loop_now = 1e6*abs(@n.xdut.xbias.xmp1.nsg13_hv_pmos[ids])
-meas tran loop_ua avg loop_now from=20u to=30u
+let loop_now = 1000*v(xdut.xbias.nr)
+meas tran loop_mv avg loop_now from=20u to=30u
 .endc
 .end

@@ -80,7 +80,7 @@ def read_table(path, columns, named=True):
 
 def read_gm(build, corner):
     path = run_file(build, "gm_curve", corner, "gm_curve.txt")
-    data = read_table(path, ("cm_v", "gm_mhz", "loop_ua"))
+    data = read_table(path, ("cm_v", "gm_mhz", "loop_mv"))
     if min(data["gm_mhz"]) <= 0:
         raise CurveError(f"{path}: gm is not positive everywhere")
     return data

@@ -16,6 +16,10 @@ import gmid  # noqa: E402
 from tests.ngspice import SpiceError, run  # noqa: E402
 
 STANDIN = ROOT / "tests" / "cases" / "standin_rropamp.spice"
+BIAS    = "XBIAS   VDD   VSS   OFF   INP   LEVEL standin_bias\n"
+
+# Loop voltage across XR1 of the stand-in, vnr, in mV
+LOOP_MV = 80
 
 
 def spice_options():
@@ -52,6 +56,8 @@ class GmBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["gm_min_mhz"], 10 / math.sqrt(1.01), delta=0.1)
         self.assertAlmostEqual(values["nfold_v"], 0.31, delta=1e-6)
         self.assertAlmostEqual(values["pfold_gap_v"], 0.33, delta=1e-6)
+        self.assertAlmostEqual(values["loop_min_mv"], LOOP_MV, delta=0.01)
+        self.assertAlmostEqual(values["loop_max_mv"], LOOP_MV, delta=0.01)
 
     def test_deviation_with_gm_falling(self):
         values = run_bench("gm", [("slope", -0.1)])
@@ -75,7 +81,23 @@ class OpenloopBenchTest(unittest.TestCase):
         values = run_bench("openloop")
         self.assertAlmostEqual(values["gain_db"], 20 * math.log10(628.3185e-6 * 1e9), delta=0.1)
         self.assertAlmostEqual(values["ugf_mhz"], 10 * math.sqrt((math.sqrt(5) - 1) / 2), delta=0.05)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
+
+
+class OutputPairBenchTest(unittest.TestCase):
+
+    def test_pair_currents(self):
+        # The stand-in's pair carries 200 uA in MPO and 190 uA in MNO at 3.3 V
+        values = run_bench("output_pair")
+        self.assertAlmostEqual(values["mpo_ua"], 200, delta=0.01)
+        self.assertAlmostEqual(values["mno_ua"], 190, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
+
+    def test_missing_output_stage_fails(self):
+        line = "XOUTPUT VDD   VSS   OFF   standin_output\n"
+        self.assertIn(line, STANDIN.read_text())
+        with self.assertRaises(SpiceError):
+            run_bench("output_pair", standin=STANDIN.read_text().replace(line, ""))
 
 
 class TrackBenchTest(unittest.TestCase):
@@ -95,7 +117,8 @@ class DcErrorBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["error_mid_mv"], 2.65, delta=0.01)
         self.assertAlmostEqual(values["error_high_mv"], 4.15, delta=0.01)
         self.assertAlmostEqual(values["worst_mv"], 4.15, delta=0.01)
-        self.assertAlmostEqual(values["loop_min_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_min_mv"], LOOP_MV, delta=0.01)
+        self.assertAlmostEqual(values["loop_max_mv"], LOOP_MV, delta=0.01)
 
     def test_error_falling_with_input(self):
         # Offset 3 mV less 1 mV per volt: 2.85 mV at 0.15 V, -0.15 mV at VDD - 0.15 V
@@ -105,30 +128,81 @@ class DcErrorBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["worst_mv"], 2.85, delta=0.01)
 
     def test_missing_bias_fails(self):
-        line = "XBIAS   VDD   VSS   OFF   standin_bias\n"
-        self.assertIn(line, STANDIN.read_text())
+        self.assertIn(BIAS, STANDIN.read_text())
         with self.assertRaises(SpiceError):
-            run_bench("dc_error", standin=STANDIN.read_text().replace(line, ""))
+            run_bench("dc_error", standin=STANDIN.read_text().replace(BIAS, ""))
 
 
 class StartupBenchTest(unittest.TestCase):
 
     def test_worst_follower_high(self):
-        # Offset 1 mV per volt of input: 0.99 mV at 0.3 VDD, 2.31 mV at 0.7 VDD
+        # Offset 1 mV per volt of input: 0.99 mV at 0.3 VDD, 2.31 mV at 0.7 VDD, in both cases
         values = run_bench("startup", [("osb", 1e-3)])
         self.assertAlmostEqual(values["error_mv"], 2.31, delta=0.02)
-        self.assertAlmostEqual(values["branch_share_pct"], 1.0, delta=0.01)
+        self.assertAlmostEqual(values["ramp_error_mv"], 2.31, delta=0.02)
+        self.assertAlmostEqual(values["late_error_mv"], 2.31, delta=0.02)
         self.assertLess(values["loop_error_pct"], 0.01)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
+        self.assertAlmostEqual(values["loop_op_mv"], LOOP_MV, delta=0.01)
+        # NG at 0.6 V over SU at 50 mV
+        self.assertAlmostEqual(values["injector_off_v"], 0.55, delta=1e-3)
 
     def test_worst_follower_low(self):
         # Offset 3 mV less 1 mV per volt: 2.01 mV at 0.3 VDD, 0.69 mV at 0.7 VDD
         values = run_bench("startup", [("osa", 3e-3), ("osb", -1e-3)])
         self.assertAlmostEqual(values["error_mv"], 2.01, delta=0.02)
 
+    def test_late_enable_worse(self):
+        # The loop lags EN by 100 us. EN on through the ramp: 0.1 (1 - e^-10) e^-2 of the loop is
+        # missing 200 us after the ramp. EN raised at 1.1 ms, on 1 us later: e^-1.99 at 1.3 ms.
+        values = run_bench("startup", [("tloop", "100u"), ("oloop", "100m")])
+        ramp = 0.1 * (1 - math.exp(-10)) * math.exp(-2)
+        late = math.exp(-1.99)
+        self.assertAlmostEqual(values["ramp_loop_error_pct"], 100 * ramp, delta=0.01)
+        self.assertAlmostEqual(values["late_loop_error_pct"], 100 * late, delta=0.05)
+        self.assertEqual(values["loop_error_pct"], values["late_loop_error_pct"])
+        # A missing share of the loop adds 100 mV times that share to the offset
+        self.assertAlmostEqual(values["ramp_error_mv"], 100 * ramp, delta=0.02)
+        self.assertAlmostEqual(values["late_error_mv"], 100 * late, delta=0.05)
+        self.assertEqual(values["error_mv"], values["late_error_mv"])
+        # NG follows the loop
+        self.assertAlmostEqual(values["late_injector_off_v"], 0.6 * (1 - late) - 0.05, delta=2e-3)
+        self.assertEqual(values["injector_off_v"], values["late_injector_off_v"])
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV * (1 - late), delta=0.1)
+
+    def test_ramp_worse(self):
+        # The loop lags the supply by 100 us, with EN on at once: the EN-on pair is read 200 us after
+        # the ramp and the late pair 300 us after it
+        values = run_bench("startup", [("tsupply", "100u"), ("oloop", "100m")])
+        ramp = 0.1 * (1 - math.exp(-10)) * math.exp(-2)
+        late = 0.1 * (1 - math.exp(-10)) * math.exp(-3)
+        self.assertAlmostEqual(values["ramp_loop_error_pct"], 100 * ramp, delta=0.01)
+        self.assertAlmostEqual(values["late_loop_error_pct"], 100 * late, delta=0.01)
+        self.assertEqual(values["loop_error_pct"], values["ramp_loop_error_pct"])
+        self.assertAlmostEqual(values["ramp_error_mv"], 100 * ramp, delta=0.02)
+        self.assertAlmostEqual(values["late_error_mv"], 100 * late, delta=0.02)
+        self.assertEqual(values["error_mv"], values["ramp_error_mv"])
+        self.assertEqual(values["injector_off_v"], values["ramp_injector_off_v"])
+
+    def test_injector_smaller_follower(self):
+        # SU rises 20 mV per volt of input: 0.5038 V left at 0.7 VDD, 0.5302 V at 0.3 VDD
+        values = run_bench("startup", [("suslope", 0.02)])
+        self.assertAlmostEqual(values["injector_off_v"], 0.55 - 0.02 * 2.31, delta=1e-3)
+        self.assertAlmostEqual(values["injector_low"], 0.55 - 0.02 * 0.99, delta=1e-3)
+        self.assertAlmostEqual(values["late_injector_off_v"], 0.55 - 0.02 * 2.31, delta=1e-3)
+
+        values = run_bench("startup", [("suslope", -0.02)])
+        self.assertAlmostEqual(values["injector_off_v"], 0.55 + 0.02 * 0.99, delta=1e-3)
+        self.assertAlmostEqual(values["injector_high"], 0.55 + 0.02 * 2.31, delta=1e-3)
+
+    def test_injector_on_is_negative(self):
+        # SU above NG, as when the injector still conducts
+        values = run_bench("startup", [("vsu", 0.9)])
+        self.assertAlmostEqual(values["injector_off_v"], -0.3, delta=1e-3)
+
     def test_missing_bias_fails(self):
-        standin = STANDIN.read_text().replace("XBIAS   VDD   VSS   OFF   standin_bias\n", "")
         with self.assertRaises(SpiceError):
-            run_bench("startup", standin=standin)
+            run_bench("startup", standin=STANDIN.read_text().replace(BIAS, ""))
 
 
 if __name__ == "__main__":

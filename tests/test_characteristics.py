@@ -45,7 +45,7 @@ def write_log(folder, figures):
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
     for index, (name, value) in enumerate(figures.items()):
         lines.append(f"{name:<20}=  {value:e}" if index % 2 else f"{name} = {value:.10e}")
-    lines.append("loop_ua             =  1.000259e+01 from=  1.000000e-06 to=  2.000054e-06")
+    lines.append("loop_mv             =  8.324112e+01 from=  1.000000e-06 to=  2.000054e-06")
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     (folder / "cells.spice").write_text("* The cells of bench\n* rropamp_input, extracted by Magic\n")
 

@@ -30,7 +30,7 @@ class InputRangeBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["top_gap_v"], 0.08, delta=1e-4)
         self.assertLess(values["reversal_high_mv"], 0.01)
         self.assertLess(values["reversal_low_mv"], 0.01)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], test_benches.LOOP_MV, delta=0.01)
 
     def test_reversal_at_each_rail(self):
         # Input 0.3 V past each rail: 0.2 V beyond the turn, so 2 V/V gives 400 mV

@@ -13,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import overlap  # noqa: E402
 from overlap import OverlapError  # noqa: E402
 
-PRINTED = ("gm tt vdd=2.6: gm_max_mhz=13.933, gm_min_mhz=12.966, deviation_pct=3.5912, loop_min_ua=9.7732, "
-           "loop_max_ua=9.7732, nfold_v=0.27293, pfold_gap_v=0.26791\n"
+PRINTED = ("gm tt vdd=2.6: gm_max_mhz=13.933, gm_min_mhz=12.966, deviation_pct=3.5912, loop_min_mv=81.562, "
+           "loop_max_mv=81.562, nfold_v=0.27293, pfold_gap_v=0.26791\n"
            "row gm_flat, met on the schematic: 3.591235 % (at most 20) at tt vdd=2.6\n"
            "Not a sign-off. Schematic of rropamp_bias; runs in build/overlap/vdd_2.600/spec\n")
 
@@ -36,7 +36,7 @@ def fake_signoff(folder, body):
 
 GOOD = """\
     deviation = 4.0 if vdd >= 1.8 else 20 + 100 * (1.7125 - vdd)
-    print(f"gm tt vdd={vdd}: gm_max_mhz=14, gm_min_mhz=12, deviation_pct={deviation:.5g}, loop_min_ua=9.5")
+    print(f"gm tt vdd={vdd}: gm_max_mhz=14, gm_min_mhz=12, deviation_pct={deviation:.5g}, loop_min_mv=79.5")
     within = deviation <= 20
     print(f"row gm_flat, {'met' if within else 'missed'} on the schematic: {deviation} %")
     sys.exit(0 if within else 1)
@@ -76,7 +76,7 @@ class PrintedTest(unittest.TestCase):
         self.assertEqual(figures["deviation_pct"], 3.5912)
         self.assertEqual(figures["gm_min_mhz"], 12.966)
         missed = "gm tt step=0.05 vdd=1.4: gm_max_mhz=8.9573, gm_min_mhz=1.8847, deviation_pct=65.233, " \
-                 "loop_min_ua=9.3173\nrow gm_flat, missed on the schematic: 65.23321 %\n"
+                 "loop_min_mv=77.75\nrow gm_flat, missed on the schematic: 65.23321 %\n"
         self.assertEqual(overlap.read_printed(missed, 1, 1400)["deviation_pct"], 65.233)
         # signoff prints 3 V as 3.0
         self.assertEqual(overlap.read_printed(PRINTED.replace("vdd=2.6", "vdd=3.0"), 0, 3000)["gm_max_mhz"], 13.933)
@@ -89,6 +89,7 @@ class PrintedTest(unittest.TestCase):
             ("", 0, 2600),
             (PRINTED + PRINTED, 0, 2600),
             (PRINTED.replace("deviation_pct=3.5912, ", ""), 0, 2600),
+            (PRINTED.replace("loop_min_mv", "loop_min_ua"), 0, 2600),
             (PRINTED.replace("3.5912", "nan"), 0, 2600),
             (PRINTED.replace("3.5912", "3.59.1"), 0, 2600),
             (PRINTED.replace("3.5912", "-3.5912"), 0, 2600),
@@ -120,10 +121,10 @@ class MainTest(unittest.TestCase):
         self.assertIn("minimum_vdd_v 1.725\n", files["overlap.txt"])
         self.assertRegex(files["overlap.txt"], r"run +\d{4}-\d\d-\d\d \d\d:\d\d UTC\n")
         lines = files["overlap.csv"].splitlines()
-        self.assertEqual(lines[0], "vdd_v,gm_max_mhz,gm_min_mhz,deviation_pct,loop_min_ua,within_limit")
-        self.assertEqual(lines[1], "3.000,14,12,4,9.5,yes")
-        self.assertIn("1.725,14,12,18.75,9.5,yes", lines)
-        self.assertIn("1.700,14,12,21.25,9.5,no", lines)
+        self.assertEqual(lines[0], "vdd_v,gm_max_mhz,gm_min_mhz,deviation_pct,loop_min_mv,within_limit")
+        self.assertEqual(lines[1], "3.000,14,12,4,79.5,yes")
+        self.assertIn("1.725,14,12,18.75,79.5,yes", lines)
+        self.assertIn("1.700,14,12,21.25,79.5,no", lines)
         self.assertIn("1.725 V", printed)
 
     def test_crash_fails_and_leaves_no_result(self):

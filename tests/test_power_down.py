@@ -10,6 +10,7 @@ from tests.test_step import second_order_step
 from tests.ngspice import SpiceError
 
 STANDIN = test_benches.STANDIN.read_text()
+LOOP_MV = test_benches.LOOP_MV
 
 VDD      = 3.3
 MID      = VDD / 2
@@ -70,50 +71,84 @@ def without(line):
 # Supply current off
 # ===========================================================================
 
+def off_pin(currents):
+    """Off, the pin floats to its own balance of the load and the leakage."""
+    gsink = currents.get("gsink", GSINK)
+    gsource = currents.get("gsource", GSOURCE)
+    return (MID / RLOAD + gsource * VDD) / (1 / RLOAD + gsink + gsource)
+
+
+def other_current(currents):
+    """VDD current of the stand-in off that no probed device carries."""
+    return VDD / 2e6 + currents["irest"] + currents.get("gsource", GSOURCE) * (VDD - off_pin(currents))
+
+
+# Every device off current differs, so a path that loses or repeats a device is off by 1 nA or more
+CURRENTS = {"ipair": 25e-9, "iload": 10e-9, "iinv1": 20e-9, "iinv2": 40e-9, "isbp": 1e-9, "isbpc": 2e-9,
+            "isd": 4e-9, "isap": 8e-9, "isgp": 16e-9, "ipu": 12e-9, "irest": 50e-9}
+OTHER_CURRENTS = {"ipair": 3e-9, "iload": 7e-9, "iinv1": 0.5e-9, "iinv2": 2e-9, "isbp": 30e-9, "isbpc": 11e-9,
+                  "isd": 0, "isap": 1.5e-9, "isgp": 6e-9, "ipu": 90e-9, "irest": 0, "gsource": 20e-9}
+
+
+def total_current(currents):
+    receiver = currents["iload"] + currents["iinv1"] + currents["iinv2"]
+    switches = currents["isbp"] + currents["isbpc"] + currents["isd"] + currents["isap"] + currents["isgp"]
+    return currents["ipair"] + receiver + switches + currents["ipu"] + other_current(currents)
+
+
 class SupplyCurrentBenchTest(unittest.TestCase):
 
+    def check_total(self, parameters, currents):
+        values = test_benches.run_bench("pd_current", parameters)
+        self.assertAlmostEqual(values["idd_na"], 1e9 * total_current(currents), delta=0.5)
+        self.assertAlmostEqual(values["en_na"], 0.3 / 30e6 * 1e9, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
+        self.assertAlmostEqual(values["pd_v"], VDD, delta=1e-3)
+
+    def test_total(self):
+        self.check_total([], CURRENTS)
+
+    def test_total_other_parameters(self):
+        self.check_total(list(OTHER_CURRENTS.items()), OTHER_CURRENTS)
+
+    def test_missing_bias_fails(self):
+        with self.assertRaises(SpiceError):
+            test_benches.run_bench("pd_current", standin=without(test_benches.BIAS))
+
+
+class SupplyPathsBenchTest(unittest.TestCase):
+
     def check_paths(self, parameters, currents):
-        # Off, the pin floats to its own balance of the load and the leakage
-        gsink = currents.get("gsink", GSINK)
-        gsource = currents.get("gsource", GSOURCE)
-        pin = (MID / RLOAD + gsource * VDD) / (1 / RLOAD + gsink + gsource)
         pair = currents["ipair"]
         receiver = currents["iload"] + currents["iinv1"] + currents["iinv2"]
         switches = currents["isbp"] + currents["isbpc"] + currents["isd"] + currents["isap"] + currents["isgp"]
         startup = currents["ipu"]
-        other = VDD / 2e6 + currents["irest"] + gsource * (VDD - pin)
 
-        values = test_benches.run_bench("pd_current", parameters)
+        values = test_benches.run_bench("pd_paths", parameters)
         self.assertAlmostEqual(values["output_pair_na"], 1e9 * pair, delta=0.1)
         self.assertAlmostEqual(values["receiver_na"], 1e9 * receiver, delta=0.1)
         self.assertAlmostEqual(values["switches_na"], 1e9 * switches, delta=0.1)
         self.assertAlmostEqual(values["startup_na"], 1e9 * startup, delta=0.1)
-        self.assertAlmostEqual(values["other_na"], 1e9 * other, delta=0.5)
-        self.assertAlmostEqual(values["idd_na"], 1e9 * (pair + receiver + switches + startup + other), delta=0.5)
-        self.assertAlmostEqual(values["en_na"], 0.3 / 30e6 * 1e9, delta=0.01)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["other_na"], 1e9 * other_current(currents), delta=0.5)
+        self.assertAlmostEqual(values["idd_na"], 1e9 * total_current(currents), delta=0.5)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
         self.assertAlmostEqual(values["pd_v"], VDD, delta=1e-3)
 
     def test_each_path(self):
-        # Every device off current differs, so a path that loses or repeats a device is off by 1 nA or more
-        currents = {"ipair": 25e-9, "iload": 10e-9, "iinv1": 20e-9, "iinv2": 40e-9, "isbp": 1e-9, "isbpc": 2e-9,
-                    "isd": 4e-9, "isap": 8e-9, "isgp": 16e-9, "ipu": 12e-9, "irest": 50e-9}
-        self.check_paths([], currents)
+        self.check_paths([], CURRENTS)
 
     def test_other_parameters(self):
-        currents = {"ipair": 3e-9, "iload": 7e-9, "iinv1": 0.5e-9, "iinv2": 2e-9, "isbp": 30e-9, "isbpc": 11e-9,
-                    "isd": 0, "isap": 1.5e-9, "isgp": 6e-9, "ipu": 90e-9, "irest": 0, "gsource": 20e-9}
-        self.check_paths(list(currents.items()), currents)
+        self.check_paths(list(OTHER_CURRENTS.items()), OTHER_CURRENTS)
 
     def test_missing_switch_fails(self):
         standin = without("XSD     DSD   DSD   VDD  VDD  sg13_hv_pmos w=1u  l=1u\n")
         with self.assertRaises(SpiceError):
-            test_benches.run_bench("pd_current", standin=standin)
+            test_benches.run_bench("pd_paths", standin=standin)
 
     def test_missing_receiver_fails(self):
         standin = without("XENABLE VDD   VSS   OFF   standin_enable\n")
         with self.assertRaises(SpiceError):
-            test_benches.run_bench("pd_current", standin=standin)
+            test_benches.run_bench("pd_paths", standin=standin)
 
 
 # ===========================================================================
@@ -128,7 +163,7 @@ class OutputLeakageBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["leak_low_na"], 3.0, delta=0.02)
         self.assertAlmostEqual(values["leak_high_na"], 6.3, delta=0.02)
         self.assertEqual(values["leakage_na"], values["leak_high_na"])
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
         self.assertAlmostEqual(values["pd_low_v"], VDD, delta=1e-3)
         self.assertAlmostEqual(values["pd_high_v"], VDD, delta=1e-3)
 
@@ -140,7 +175,7 @@ class OutputLeakageBenchTest(unittest.TestCase):
         self.assertEqual(values["leakage_na"], values["leak_low_na"])
 
     def test_missing_bias_fails(self):
-        standin = without("XBIAS   VDD   VSS   OFF   standin_bias\n")
+        standin = without(test_benches.BIAS)
         with self.assertRaises(SpiceError):
             test_benches.run_bench("pd_leakage", standin=standin)
 
@@ -157,7 +192,7 @@ class EnableTimeBenchTest(unittest.TestCase):
         values = test_benches.run_bench("enable_time", SLOW)
         self.assertAlmostEqual(values["time_low_us"], expected, delta=0.02)
         self.assertAlmostEqual(values["time_high_us"], expected, delta=0.02)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
 
     def test_worse_follower_each_way(self):
         # The delay grows 20 % per volt of input, then shrinks 20 % per volt
@@ -184,7 +219,7 @@ class EnableTimeBenchTest(unittest.TestCase):
         self.assertEqual(values["time_us"], 40)
 
     def test_missing_bias_fails(self):
-        standin = without("XBIAS   VDD   VSS   OFF   standin_bias\n")
+        standin = without(test_benches.BIAS)
         with self.assertRaises(SpiceError):
             test_benches.run_bench("enable_time", SLOW, standin=standin)
 
@@ -201,8 +236,8 @@ class HandoverBenchTest(unittest.TestCase):
         values = test_benches.run_bench("handover", SLOW)
         self.assertAlmostEqual(values["up_us"], expected, delta=0.02)
         self.assertAlmostEqual(values["down_us"], expected, delta=0.02)
-        self.assertAlmostEqual(values["loop_a_ua"], 10, delta=0.01)
-        self.assertAlmostEqual(values["loop_b_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_a_mv"], LOOP_MV, delta=0.01)
+        self.assertAlmostEqual(values["loop_b_mv"], LOOP_MV, delta=0.01)
 
     def test_worse_edge_each_way(self):
         # B at 0.7 VDD takes over on the first edge, A at 0.3 VDD on the second
@@ -228,7 +263,7 @@ class HandoverBenchTest(unittest.TestCase):
         self.assertEqual(values["time_us"], 30)
 
     def test_missing_bias_fails(self):
-        standin = without("XBIAS   VDD   VSS   OFF   standin_bias\n")
+        standin = without(test_benches.BIAS)
         with self.assertRaises(SpiceError):
             test_benches.run_bench("handover", SLOW, standin=standin)
 
@@ -239,15 +274,19 @@ class HandoverBenchTest(unittest.TestCase):
 
 class SharedStabilityBenchTest(unittest.TestCase):
 
-    def test_margin_with_twin(self):
-        # A 1 kOhm output switch turns the pin capacitances into a pole; the twin adds its own
-        # 5 pF and its leakage
-        crossing, phase_margin = margin(1e3, CLOAD + 2 * CPIN, GSINK + GSOURCE)
+    def test_margin_with_twins(self):
+        # A 1 kOhm output switch turns the pin capacitances into a pole; each of the two twins adds
+        # its own 5 pF and its leakage
+        crossing, phase_margin = margin(1e3, CLOAD + 3 * CPIN, 2 * (GSINK + GSOURCE))
         values = test_benches.run_bench("stability_shared", [("rout", "1k")])
         self.assertAlmostEqual(values["loop_ugf_mhz"], crossing, delta=0.05)
         self.assertAlmostEqual(values["pm_deg"], phase_margin, delta=0.3)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
-        self.assertLess(values["twin_ua"], 1e-3)
+        self.assertAlmostEqual(values["loop_mv"], LOOP_MV, delta=0.01)
+        self.assertLess(values["twin_mv"], 1e-3)
+
+        alone = test_benches.run_bench("stability", [("rout", "1k")])
+        self.assertAlmostEqual(alone["pm_deg"], margin(1e3, CLOAD + CPIN)[1], delta=0.3)
+        self.assertGreater(alone["pm_deg"], values["pm_deg"] + 3)
 
         alone = test_benches.run_bench("stability", [("rout", "1k")])
         self.assertAlmostEqual(alone["pm_deg"], margin(1e3, CLOAD + CPIN)[1], delta=0.3)
@@ -260,7 +299,7 @@ class SharedStabilityBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["pm_deg"], 90 - math.degrees(math.atan(crossing / 10)), delta=0.3)
 
     def test_missing_bias_fails(self):
-        standin = without("XBIAS   VDD   VSS   OFF   standin_bias\n")
+        standin = without(test_benches.BIAS)
         with self.assertRaises(SpiceError):
             test_benches.run_bench("stability_shared", standin=standin)
 

@@ -16,13 +16,16 @@ import power_down  # noqa: E402
 PRINTED = {
     "enable_levels": {"switch_v": 0.6976, "on_margin_v": 0.3825, "off_margin_v": 0.3975, "en_on_ua": 0.594,
                       "en_current_ua": 0.782},
-    "pd_current": {"idd_na": 3.27, "output_pair_na": 0.0034, "receiver_na": 0.0616, "switches_na": 0.111,
-                   "startup_na": 5.6e-8, "other_na": 3.09},
+    "pd_current": {"idd_na": 3.27},
     "pd_leakage": {"leak_low_na": 0.0074, "leak_high_na": 0.174},
     "enable_time": {"time_low_us": 0.407, "time_high_us": 0.380},
     "handover": {"up_us": 0.530, "down_us": -0.531},
     "stability_shared": {"pm_deg": 72.7, "loop_ugf_mhz": 13.79},
 }
+
+# The path bench's own run, on the schematic
+PATHS = {"idd_na": 3.25, "output_pair_na": 0.0034, "receiver_na": 0.0616, "switches_na": 0.111,
+         "startup_na": 5.6e-8, "other_na": 3.07}
 
 
 def write_log(folder, figures, extracted=True):
@@ -37,16 +40,21 @@ def write_log(folder, figures, extracted=True):
 
 
 def build_run(root, total=None, extracted=True):
-    """A sign-off run folder, tt as PRINTED and corner k shifted by k; total sets idd_na by corner."""
+    """A sign-off run folder and a path run on the schematic, tt as PRINTED and PATHS and corner k shifted
+    by k; total sets the path run's idd_na by corner."""
     run = Path(root) / "build" / "signoff" / "rropamp"
     run.mkdir(parents=True)
     (run / "report.json").write_text(json.dumps({"verdict": "PASS"}))
     for bench, figures in PRINTED.items():
         for shift, corner in enumerate(power_down.CORNERS):
             values = {name: value + shift for name, value in figures.items()}
-            if bench == "pd_current" and total:
-                values["idd_na"] = total[corner]
             write_log(power_down.bench_folder(run, bench, corner), values, extracted)
+    paths = Path(root) / power_down.PATHS
+    for shift, corner in enumerate(power_down.CORNERS):
+        values = {name: value + shift for name, value in PATHS.items()}
+        if total:
+            values["idd_na"] = total[corner]
+        write_log(power_down.bench_folder(paths, "pd_paths", corner), values, extracted=False)
     return run
 
 
@@ -87,15 +95,18 @@ class PowerDownTableTest(unittest.TestCase):
                          ["-0.53", "0.47", "1.47", "2.47", "us"])
         self.assertEqual(row(text, "Phase", "margin,")[-5:], ["72.7", "73.7", "74.7", "75.7", "deg"])
         self.assertEqual(row(text, "Receiver", "and", "its", "load")[-4:], ["0.062", "1.062", "2.062", "3.062"])
+        self.assertEqual(row(text, "Total")[-4:], ["3.250", "4.250", "5.250", "6.250"])
+        self.assertEqual(row(text, "Supply", "current", "off")[-5:], ["3.27", "4.27", "5.27", "6.27", "nA"])
         self.assertIn("ended SIGNOFF PASS. Its benches of the amplifier ran with the input stage extracted", text)
+        self.assertIn("It ran with the schematic of every block", text)
 
     def test_highest_total_either_way(self):
         build_run(self.root, {"tt": 9.0, "ss_cold": 2.0, "ss_hot": 3.0, "ff_hot": 4.0})
-        self.assertIn("The total is highest at tt.", make(self.root)[1])
+        self.assertIn("is highest at tt.", make(self.root)[1])
 
     def test_highest_total_other_way(self):
         build_run(self.root, {"tt": 2.0, "ss_cold": 3.0, "ss_hot": 4.0, "ff_hot": 9.0})
-        self.assertIn("The total is highest at ff_hot.", make(self.root)[1])
+        self.assertIn("is highest at ff_hot.", make(self.root)[1])
 
     def test_schematic_run_is_named(self):
         build_run(self.root, extracted=False)
@@ -132,6 +143,26 @@ class PowerDownTableTest(unittest.TestCase):
         for cells in run.glob("spec/*/*/cells.spice"):
             cells.write_text("* The cells of bench\n* rropamp_enable\n")
         self.fails("no bench holds the input stage")
+
+    def test_missing_path_log(self):
+        build_run(self.root)
+        (power_down.bench_folder(self.root / power_down.PATHS, "pd_paths", "ff_hot") / "run.log").unlink()
+        self.fails("run.log is missing")
+
+    def test_missing_path_figure(self):
+        build_run(self.root)
+        folder = power_down.bench_folder(self.root / power_down.PATHS, "pd_paths", "tt")
+        write_log(folder, {name: value for name, value in PATHS.items() if name != "switches_na"}, extracted=False)
+        self.fails("no switches_na")
+
+    def test_paths_no_longer_read_from_the_supply_bench(self):
+        # A run whose supply bench still prints the paths, with no path run beside it, fails
+        run = build_run(self.root)
+        for shift, corner in enumerate(power_down.CORNERS):
+            write_log(power_down.bench_folder(run, "pd_current", corner), {**PATHS, "idd_na": 3.27 + shift})
+        for folder in (self.root / power_down.PATHS).glob("spec/pd_paths/*"):
+            (folder / "run.log").unlink()
+        self.fails("run.log is missing")
 
     def test_missing_shared_stability_folder(self):
         run = build_run(self.root)

@@ -33,7 +33,7 @@ class RejectionBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["psrr_100hz_db"], decibels(gain(100) / 0.5), delta=0.05)
         self.assertAlmostEqual(values["cmrr_1mhz_db"], 80, delta=0.05)
         self.assertAlmostEqual(values["psrr_1mhz_db"], decibels(gain(1e6) / 0.5), delta=0.05)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], test_benches.LOOP_MV, delta=0.01)
 
     def test_other_supply_share_and_offset_sign(self):
         # Internal mid-point at VDD/4 halves the supply gain; 0.3 mV/V of either sign is 70.46 dB
@@ -43,7 +43,8 @@ class RejectionBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["psrr_db"], decibels(gain(1) / 0.25), delta=0.05)
 
     def test_missing_bias_fails(self):
-        standin = STANDIN.replace("XBIAS   VDD   VSS   OFF   standin_bias\n", "")
+        standin = STANDIN.replace(test_benches.BIAS, "")
+        self.assertNotEqual(standin, STANDIN)
         with self.assertRaises(SpiceError):
             test_benches.run_bench("rejection", [("osb", 1e-4)], standin=standin)
 

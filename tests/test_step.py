@@ -8,13 +8,16 @@ from tests import test_benches
 from tests.ngspice import SpiceError
 
 STANDIN = test_benches.STANDIN.read_text()
-GM_LINE = "BGM     MID   X     I = {gm0}*(1 + {slope}*v(INP))*(v(INP) - v(INN) + {osa} + {osb}*v(INP))"
+GM_LINE = ("BGM     MID   X     I = {gm0}*(1 + {slope}*v(INP))*(v(INP) - v(INN) + {osa} + {osb}*v(INP)"
+           " + {oloop}*(1 - v(LEVEL)))")
 
 
 def slew_limited(rising_ua, falling_ua):
     """Stand-in whose integrator current saturates, so the output slews at I/10 pF each way."""
     limited = (f"BGM     MID   X     I = v(INP, INN) > 0 ? {rising_ua}u*tanh({{gm0}}*v(INP, INN)/{rising_ua}u)"
                f" : {falling_ua}u*tanh({{gm0}}*v(INP, INN)/{falling_ua}u)")
+    if GM_LINE not in STANDIN:
+        raise AssertionError("stand-in has no transconductance line to replace")
     return STANDIN.replace(GM_LINE, limited)
 
 
@@ -40,7 +43,7 @@ class StepBenchTest(unittest.TestCase):
         # The input edge takes 1 ns, so the output lags the ideal step by half of it
         self.assertAlmostEqual(values["settle_rise_ns"], 1e9 * settled + 0.5, delta=2)
         self.assertAlmostEqual(values["settle_fall_ns"], 1e9 * settled + 0.5, delta=2)
-        self.assertAlmostEqual(values["loop_ua"], 10, delta=0.01)
+        self.assertAlmostEqual(values["loop_mv"], test_benches.LOOP_MV, delta=0.01)
 
     def test_slew_each_way_and_worst_settling(self):
         values = test_benches.run_bench("step", standin=slew_limited(20, 40))

@@ -13,8 +13,13 @@
 * tdelay (1 + dslope v(INP)). Off, the integrator is clamped to MID, the pin
 * keeps only cpin and the leakage conductances, and each probed device
 * carries its own off current.
+*
+* The bias block's nets NR, NG and SU follow a loop level LEVEL, which is
+* 1 at full supply and lags the supply by tsupply and the enable by tloop.
+* A loop below its level adds oloop to the input offset.
 .param gm0=628.3185u slope=0 cint=10p rint=1G rpole=1k cpole=15.91549p
-.param osa=0 osb=0 iloop=10u istart=0.1u
+.param osa=0 osb=0 oloop=0
+.param vnr=80m   vng=0.6   vsu=50m     suslope=0 tloop=1n tsupply=1n
 .param rout=10m   cpin=5p     ghold=10
 .param tdelay=1u  dslope=0    cdelay=10p  rpull=30Meg vthreshold=0.54 vwidth=0.2m
 .param gsink=2n   gsource=1n  irest=50n
@@ -26,7 +31,7 @@
 * Amplifier
 RMID1   VDD   MID   1Meg
 RMID2   MID   VSS   1Meg
-BGM     MID   X     I = {gm0}*(1 + {slope}*v(INP))*(v(INP) - v(INN) + {osa} + {osb}*v(INP))
+BGM     MID   X     I = {gm0}*(1 + {slope}*v(INP))*(v(INP) - v(INN) + {osa} + {osb}*v(INP) + {oloop}*(1 - v(LEVEL)))
 RINT    X     MID   {rint}
 CINT    X     MID   {cint}
 EPOLE   P     MID   X    MID  1
@@ -60,7 +65,7 @@ VPF2    VDD   PFOLD2 0.33
 
 * Probed devices, their on currents scaled with the supply
 XENABLE VDD   VSS   OFF   standin_enable
-XBIAS   VDD   VSS   OFF   standin_bias
+XBIAS   VDD   VSS   OFF   INP   LEVEL standin_bias
 XCLASSAB VDD  VSS   OFF   standin_classab
 XOUTPUT VDD   VSS   OFF   standin_output
 .ends rropamp
@@ -74,11 +79,14 @@ XMP2    DP2   DP2   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BMP2    DP2   VSS   I = v(OFF, VSS)*{iinv2}
 .ends standin_enable
 
-.subckt standin_bias VDD VSS OFF
-XMP1    LD    LD    VDD  VDD  sg13_hv_pmos w=12u l=2u
-BMP1    LD    VSS   I = (1 - v(OFF, VSS))*{iloop}*v(VDD, VSS)/3.3
-XMSU    SD    SD    VSS  VSS  sg13_hv_nmos w=4u  l=2u
-BMSU    VDD   SD    I = (1 - v(OFF, VSS))*{istart}*v(VDD, VSS)/3.3
+.subckt standin_bias VDD VSS OFF INP LEVEL
+BSUP    VSS   VF    I = 1u*v(VDD, VF)
+CSUP    VF    VSS   {1u*tsupply}
+BLEVEL  VSS   LEVEL I = 1u*((1 - v(OFF, VSS))*v(VF, VSS)/3.3 - v(LEVEL, VSS))
+CLEVEL  LEVEL VSS   {1u*tloop}
+BNR     NR    VSS   V = {vnr}*v(LEVEL, VSS)
+BNG     NG    VSS   V = {vng}*v(LEVEL, VSS)
+BSU     SU    VSS   V = (1 - v(OFF, VSS))*({vsu} + {suslope}*v(INP, VSS))
 XSBP    DBP   DBP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BSBP    DBP   VSS   I = v(OFF, VSS)*{isbp}
 XSBPC   DBPC  DBPC  VDD  VDD  sg13_hv_pmos w=1u  l=1u
