@@ -8,10 +8,11 @@
 
 .control
 * gm/(2 pi Cc) is read as |A| f at 1 MHz, at every step of common mode.
-* The ac plot holds no DC node voltage, so an op before each ac reads the
-* loop voltage across XR1. The ac then solves the same operating point
-* again from the start, so the op does not move gm.
-* Each plot is destroyed once read, or the extracted run grows to gigabytes.
+* The ac analysis finds its own operating point, so no op runs in the loop.
+* keepopinfo has the ac write that point as a plot of its own just before
+* the ac plot, and the loop voltage across XR1 is read there. Each plot is
+* destroyed once read, or the extracted run grows to gigabytes.
+option keepopinfo
 let points   = floor(supply/step + 1.5)
 let level    = vector(points)*step
 let gm_mhz   = vector(points)
@@ -26,10 +27,10 @@ while index < points
   let offset = supply/2 - common
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
-  op
-  let loop_now[index] = 1000*v(xdut.xbias.nr)
   ac lin 1 1meg 1meg
   let gm_mhz[index] = abs(v(out))
+  setplot previous
+  let loop_now[index] = 1000*v(xdut.xbias.nr)
   destroy all
   let index = index + 1
 end

@@ -7,8 +7,10 @@
 .include openloop_fixture.spice
 
 .control
-* gm/(2 pi Cc) is read as |A| f at 1 MHz at every common mode. An op before
-* each ac reads the loop voltage across XR1, which the ac plot lacks.
+* gm/(2 pi Cc) is read as |A| f at 1 MHz at every common mode. keepopinfo
+* has each ac write its operating point as a plot just before its own, and
+* the loop voltage across XR1 is read there.
+option keepopinfo
 let points  = floor(supply/step + 1.5)
 let level   = vector(points)*step
 let gm      = vector(points)
@@ -22,14 +24,13 @@ while index < points
   let offset = supply/2 - common
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
-  op
-  let loop[index] = 1000*v(xdut.xbias.nr)
   ac lin 1 1meg 1meg
   let gm[index] = abs(v(out))
+  setplot previous
+  let loop[index] = 1000*v(xdut.xbias.nr)
   let index = index + 1
-  * Each op and ac plot holds every vector of the extracted netlist, about
-  * 25 MB. Both are dropped after each point, and the curve stays in the
-  * constants.
+  * Each ac plot holds every vector of the extracted netlist, about 25 MB.
+  * It is dropped after each point, and the curve stays in the constants.
   destroy all
 end
 
