@@ -1,11 +1,11 @@
 * ---------------------------------------------------------------------------
-* startup.sp  Bias start-up on a 1 ms supply ramp, EN on and EN after it
+* startup.sp  Bias start-up after a supply ramp, in two EN orders
 * ---------------------------------------------------------------------------
 * Two pairs of followers share the ramp. One pair has EN on throughout.
 * The other has EN at 0 V through the ramp and raised at 1.1 ms, the
-* order of a real power-up, where every node starts from rest and only the
-* injector can start the loop. Each pair is read 200 us after its last
-* event, and the figures are the worse of the two.
+* order of a real power-up, in which the bias starts from rest. Each pair
+* is read 200 us after its last event, and the figures are the worse of
+* the two.
 .include ../cells/rropamp.spice
 
 .param vdd=3.3
@@ -92,7 +92,7 @@ meas tran late_nr_high       find v(xlateh.xbias.nr)   at=1.3m
 meas tran late_injector_low  find gap_lowl             at=1.3m
 meas tran late_injector_high find gap_highl            at=1.3m
 
-* Worst of each case
+* Worse follower of each case
 let error_low             = 1000*abs(out_low - src_low)
 let error_high            = 1000*abs(out_high - src_high)
 let ramp_error_mv         = (error_low + error_high + abs(error_low - error_high))/2
