@@ -94,12 +94,16 @@ thd: model layout
 crossings: layout
 	$(PYTHON) benches/crossings.py --signoff $(SIGNOFF)
 
-# Datasheet figures at the four corners, two runs at a time
+# Datasheet figures at the four corners, two runs at a time. The off-state
+# paths and the output pair's currents are read from devices, so they run
+# on the schematic.
 characterise: layout
 	@for bench in $(FIGURES); do \
 	  echo "== signoff sim $$bench"; \
 	  $(SIGNOFF) sim signoff/rropamp.toml $$bench --corner $(CORNERS) -j 2 || exit 1; \
 	done
+	$(SIGNOFF) sim signoff/rropamp.toml pd_paths --corner $(CORNERS) --schematic -j 2
+	$(SIGNOFF) sim signoff/rropamp.toml output_pair --corner $(CORNERS) --at cm_side=-1,0,1 --schematic -j 2
 
 # Lowest supply with the input gm within its flatness limit, at typical
 overlap: layout

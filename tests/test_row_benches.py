@@ -80,7 +80,9 @@ def bench_decks(root, bench):
         decks = sorted([*script.parent.glob("*.sp"), *script.parent.glob("*.spice")])
         if not decks:
             raise DeckError(f"bench {bench.get('name')}: no deck beside {script.relative_to(root)}")
-        written = tuple(re.findall(r"[\"']([\w.-]+\.(?:sp|spice))[\"']", script.read_text()))
+        # The script may leave the writing to a module beside it
+        written = tuple(name for source in sorted(script.parent.glob("*.py"))
+                        for name in re.findall(r"[\"']([\w.-]+\.(?:sp|spice))[\"']", source.read_text()))
         return decks, written
     raise DeckError(f"bench {bench.get('name')}: neither deck nor command")
 
