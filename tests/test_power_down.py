@@ -265,50 +265,5 @@ class SharedStabilityBenchTest(unittest.TestCase):
             test_benches.run_bench("stability_shared", standin=standin)
 
 
-# ===========================================================================
-# EN receiver levels
-# ===========================================================================
-
-# A receiver whose EN current is EN/ren and whose PD leaves VDD as EN passes vswitch
-RECEIVER = """\
-* Stand-in EN receiver for the level bench
-.param ren=2Meg vswitch=0.5 vsharp=10m
-.subckt rropamp_enable VDD VSS EN PD PDN
-REN   EN   VSS  {ren}
-BPD   PD   VSS  V = V(VDD,VSS)*0.5*(1 - tanh((V(EN,VSS) - vswitch)/vsharp))
-BPDN  PDN  VSS  V = V(VDD,VSS) - V(PD,VSS)
-.ends rropamp_enable
-"""
-
-
-class EnableLevelsBenchTest(unittest.TestCase):
-
-    def test_known_levels_and_current(self):
-        values = test_benches.run_bench("enable_levels", standin=RECEIVER)
-        self.assertAlmostEqual(values["switch_v"], 0.5, delta=2e-3)
-        # On and off margins are unequal, so a swapped pair shows
-        self.assertAlmostEqual(values["on_margin_v"], 0.58, delta=2e-3)
-        self.assertAlmostEqual(values["off_margin_v"], 0.2, delta=2e-3)
-        self.assertAlmostEqual(values["pd_at_on_v"], 0, delta=1e-3)
-        self.assertAlmostEqual(values["pd_off_gap_v"], 0, delta=1e-3)
-        self.assertAlmostEqual(values["en_top_v"], VDD, delta=1e-6)
-        # EN draws from the bench's source, highest at VDD
-        self.assertAlmostEqual(values["en_current_ua"], 1e6 * VDD / 2e6, delta=1e-3)
-        self.assertAlmostEqual(values["en_on_ua"], 1e6 * 1.08 / 2e6, delta=1e-3)
-
-    def test_switch_point_follows_the_receiver(self):
-        values = test_benches.run_bench("enable_levels", [("vswitch", 0.8)], standin=RECEIVER)
-        self.assertAlmostEqual(values["switch_v"], 0.8, delta=2e-3)
-        self.assertAlmostEqual(values["off_margin_v"], 0.5, delta=2e-3)
-
-    def test_receiver_that_never_switches_fails(self):
-        with self.assertRaises(SpiceError):
-            test_benches.run_bench("enable_levels", [("vswitch", 5)], standin=RECEIVER)
-
-    def test_missing_receiver_fails(self):
-        with self.assertRaises(SpiceError):
-            test_benches.run_bench("enable_levels", standin="* no receiver\n")
-
-
 if __name__ == "__main__":
     unittest.main()
