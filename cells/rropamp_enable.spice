@@ -3,35 +3,39 @@
 * ---------------------------------------------------------------------------
 * EN comes from 1.2 V core logic with no level shifter. PD is high and PDN
 * low while the amplifier is off, both at VDD levels. While PD is high, XMF
-* feeds X on top of XML, so EN must pull several times the on-state load
-* before the receiver turns on. Once on, PD turns XMF off, and EN must fall
-* until the stack carries less than XML alone.
+* feeds S1, so EN must pull it down through XMI2 and XMI3 before XMI1 can
+* take X down: this sets the rising level. Once on, XMF is off and the
+* whole stack holds X against XML alone, down to the falling level. XMF
+* starts to conduct as soon as PD rises past one threshold, so on disable
+* the receiver has flipped before PD is half way up and a noisy EN cannot
+* take it back.
 *
 * Every device that draws from VDD on an edge is long, so the receiver
 * draws a few uA at most, however slowly EN moves. PDN comes from X in one
 * stage and PD from X in two, so PDN is up before PD falls on enable, and
 * PD is up before XMN1 pulls PDN down on disable. XMH therefore holds PDN
-* at VDD between edges and meets only XMN1's small current on them. It is there
-* for the operating point: gmin stepping pulls every node towards VSS, and
-* with PDN pulled up through a long device alone, the start-up bench's
-* operating point at tt, -40 C failed.
+* at VDD between edges and meets only the current of XMN1 on them. It is
+* there for the operating point: gmin stepping pulls every node towards
+* VSS, and with PDN pulled up through a long device alone the operating
+* point of the start-up bench at tt, -40 C failed.
 *
 * Device currents below are ngspice operating points of each device alone,
 * schematic, at tt, ss_cold, ss_hot and ff_hot (scratch run of 2026-12-25
-* 19:09 UTC, Vsg = VDD for the PMOS, EN at 1.08 V for the stack).
+* 20:14 UTC, Vsg = VDD for the PMOS, EN at 1.08 V for the stack).
 
 .subckt rropamp_enable VDD VSS EN PD PDN
 
-* input stack and its loads
-XMI1   X      EN     SI     VSS  sg13_hv_nmos  w=1u    l=0.45u  $ pulls 9.0 to 15.5 uA at EN 1.08 V
-XMI2   SI     EN     VSS    VSS  sg13_hv_nmos  w=1u    l=0.45u  $ in series, leaks 4.7 nA at EN 0.3 V at ff_hot, 6x less than one
-XML    X      VSS    VDD    VDD  sg13_hv_pmos  w=0.5u  l=100u   $ 0.28 to 0.49 uA, always on, sets the falling level
-XMF    VDD    PD     X      VSS  sg13_hv_nmos  w=0.5u  l=20u    $ feedback while off, raises the rising level
+* input stack, load and feedback
+XMI1   X      EN     S1     VSS  sg13_hv_nmos  w=1.5u  l=0.45u  $ stack pulls 9.4 to 16.2 uA at EN 1.08 V
+XMI2   S1     EN     S2     VSS  sg13_hv_nmos  w=1.5u  l=0.45u  $ with XMI3, leaks 7.0 nA at EN 0.3 V at ff_hot, 6x less than one
+XMI3   S2     EN     VSS    VSS  sg13_hv_nmos  w=1.5u  l=0.45u
+XML    X      VSS    VDD    VDD  sg13_hv_pmos  w=0.5u  l=100u   $ 0.28 to 0.49 uA, sets the falling level
+XMF    VDD    PD     S1     VSS  sg13_hv_nmos  w=0.5u  l=40u    $ 1.8 to 3.6 uA while off, sets the rising level
 
 * PDN from X, held while PD is low
 XMN1   PDN    X      VSS    VSS  sg13_hv_nmos  w=0.5u  l=10u    $ weak, so its fight with XMH on disable stays small
 XMP1   PDN    X      VDD    VDD  sg13_hv_pmos  w=0.5u  l=12u    $ raises PDN on enable, at most 4.1 uA
-XMH    PDN    PD     VDD    VDD  sg13_hv_pmos  w=2u    l=0.4u   $ strong hold, carries no current on an edge
+XMH    PDN    PD     VDD    VDD  sg13_hv_pmos  w=2u    l=0.4u   $ strong hold, meets only XMN1 on an edge
 
 * PD from X through Y
 XMNY   Y      X      VSS    VSS  sg13_hv_nmos  w=0.5u  l=1u     $ far stronger than XMPY, switches near an NMOS threshold
