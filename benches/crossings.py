@@ -95,9 +95,10 @@ class Row:
 
 
 # The EN receiver's cell entry names pd_current, which holds EN at the off
-# level. Its level bench runs as well, because the EN current row reads that
-# bench alone, and a DC sweep of the receiver takes seconds.
-MORE_BENCHES = {"rropamp_enable": ["enable_levels"]}
+# level. Its level and ramp benches run as well, because the EN current,
+# hysteresis and crowbar rows read them alone, and the receiver alone takes
+# seconds.
+MORE_BENCHES = {"rropamp_enable": ["enable_levels", "enable_ramp"]}
 
 
 def block_benches(config, more=MORE_BENCHES):

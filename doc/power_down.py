@@ -32,9 +32,12 @@ SUFFIX = {"stability_shared": "_cm_side_0"}
 
 # Parameter, conditions, bench, printed figure, unit, decimals
 LEVELS = [
-    ("EN switch point", "PD at VDD/2", "enable_levels", "switch_v", "V", 3),
-    ("Margin to the on level", "1.08 V less the switch point", "enable_levels", "on_margin_v", "V", 3),
-    ("Margin to the off level", "switch point less 0.3 V", "enable_levels", "off_margin_v", "V", 3),
+    ("EN switch level, rising", "PD at VDD/2, DC sweep up", "enable_levels", "rise_v", "V", 3),
+    ("EN switch level, falling", "PD at VDD/2, DC sweep down", "enable_levels", "fall_v", "V", 3),
+    ("Margin to the on level", "1.08 V less the rising level", "enable_levels", "on_margin_v", "V", 3),
+    ("Margin to the off level", "falling level less 0.3 V", "enable_levels", "off_margin_v", "V", 3),
+    ("Hysteresis", "EN ramped 0 to 1.2 V and back over 1 ms", "enable_ramp", "hysteresis_mv", "mV", 1),
+    ("Receiver peak supply current", "same ramp", "enable_ramp", "crowbar_ua", "uA", 2),
     ("EN current", "EN = 1.08 V", "enable_levels", "en_on_ua", "uA", 2),
     ("EN current", "EN = VDD", "enable_levels", "en_current_ua", "uA", 2),
 ]
@@ -145,7 +148,7 @@ def document(printed, view, verdict, stamp, run, made, paths_run, paths_when, pa
         "",
         f"The figures below come from the run of ``signoff run signoff/rropamp.toml`` whose report was written "
         f"on {made}, which ended SIGNOFF {verdict}. Its benches of the amplifier ran with the {view}, and the "
-        f"level bench ran the EN receiver alone from its schematic. The receiver's levels and currents at each "
+        f"level and ramp benches ran the EN receiver alone from its schematic. The receiver's levels and currents at each "
         f"corner are given first.",
         "",
         *table(header, lines_of(LEVELS, printed, run)),

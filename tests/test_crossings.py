@@ -198,10 +198,11 @@ class CrossingsTest(unittest.TestCase):
         config = crossings.read_config(crossings.CONFIG, crossings.ROOT)
         cells = crossings.block_benches(config)
         self.assertIn(("rropamp_enable", "pd_current"), cells)
-        self.assertEqual(cells[-1], ("rropamp_enable", "enable_levels"))
+        self.assertEqual(cells[-2:], [("rropamp_enable", "enable_levels"), ("rropamp_enable", "enable_ramp")])
         rows = crossings.rows_of(config, list(dict.fromkeys(bench for _, bench in cells)))
         benches = {row.name: row.bench for row in rows}
         self.assertEqual((benches["pd_current"], benches["en_current"]), ("pd_current", "enable_levels"))
+        self.assertEqual((benches["en_hysteresis"], benches["en_crowbar"]), ("enable_ramp", "enable_ramp"))
         self.assertNotIn("gm_flat_mismatch", benches)
 
     # Document

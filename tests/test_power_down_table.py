@@ -14,8 +14,9 @@ import power_down  # noqa: E402
 
 # Printed figures at tt; the other corners add 1, 2 and 3 to each
 PRINTED = {
-    "enable_levels": {"switch_v": 0.6976, "on_margin_v": 0.3825, "off_margin_v": 0.3975, "en_on_ua": 0.594,
-                      "en_current_ua": 0.782},
+    "enable_levels": {"rise_v": 0.7974, "fall_v": 0.6584, "on_margin_v": 0.2825, "off_margin_v": 0.3585,
+                      "en_on_ua": 0.594, "en_current_ua": 0.782},
+    "enable_ramp": {"hysteresis_mv": 146.2, "crowbar_ua": 7.24},
     "pd_current": {"idd_na": 3.27},
     "pd_leakage": {"leak_low_na": 0.0074, "leak_high_na": 0.174},
     "enable_time": {"time_low_us": 0.407, "time_high_us": 0.380},
@@ -34,7 +35,7 @@ def write_log(folder, figures, extracted=True):
     lines += [f"{name} = {value:.10e}" for name, value in figures.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     view = "rropamp_input, extracted by Magic" if extracted else "rropamp_input"
-    if folder.parent.name == "enable_levels":
+    if folder.parent.name in ("enable_levels", "enable_ramp"):
         view = "rropamp_enable"
     (folder / "cells.spice").write_text(f"* The cells of bench\n* {view}\n")
 
@@ -86,7 +87,9 @@ class PowerDownTableTest(unittest.TestCase):
         build_run(self.root)
         code, text = make(self.root)
         self.assertEqual(code, 0, text)
-        self.assertEqual(row(text, "EN", "switch", "point")[-5:], ["0.698", "1.698", "2.698", "3.698", "V"])
+        self.assertEqual(row(text, "EN", "switch", "level,", "rising")[-5:], ["0.797", "1.797", "2.797", "3.797", "V"])
+        self.assertEqual(row(text, "EN", "switch", "level,", "falling")[-5:], ["0.658", "1.658", "2.658", "3.658", "V"])
+        self.assertEqual(row(text, "Hysteresis")[-5:], ["146.2", "147.2", "148.2", "149.2", "mV"])
         self.assertEqual(row(text, "EN", "current", "EN", "=", "VDD")[-5:], ["0.78", "1.78", "2.78", "3.78", "uA"])
         self.assertEqual(row(text, "Enable", "time", "to", "1", "mV", "follower", "at", "0.7")[-5:],
                          ["0.38", "1.38", "2.38", "3.38", "us"])
