@@ -134,3 +134,28 @@ With EN held at 1.08 V through the supply ramp, the start-up bench stopped at tt
 ===================================
 
 With the mode in place, the planted start-up fault (the injector's gate on VSS) passed every start-up row at the four corners, so the bias loop started on the supply ramp without the injector. Off, NG also floated at 0.1 to 0.4 V on leakage (scratch off-state runs at the four corners), so on enable XMN2 restarted the loop without the injector too, and the enable bench with the fault read 0.53 to 0.77 us. XSNG now holds NG at VSS while off, so every enable starts from zero through the injector, as at power-up. With the fault the followers then never turn on, and the enable and handover benches read their whole windows (40 and 30 us) in place of failing to measure. What starts the loop on the ramp was not isolated, so the fault stays unmet on startup_loop in ``signoff/pending`` and is caught on enable_time by a second entry.
+
+25. Start-up fault caught after the real power-up order
+=======================================================
+
+The start-up bench now also powers up with EN at 0 V through the 1 ms ramp and raises EN at 1.1 ms, and its rows take the worse of the two orders. With the planted fault, the loop of that case stays off at tt, ss_cold and ss_hot (startup_loop 99.9997 %, 99.99994 % and 99.99994 %; at ss_cold the voltage across XR1 is 40 nV against 67.9 mV on), so the entry on startup_loop is caught and has left ``signoff/pending``. At ff_hot, -40 C, the loop of that case starts by itself within 200 us of EN (2.7e-5 %). Figures from ``signoff sim`` of the start-up bench on a patched copy, 2026-12-25 19:16 to 19:27 UTC, bias schematic, input stage extracted. On the ramp with EN on, scratch runs at ss_cold (19:16 to 19:33 UTC) show that the loop is not started by a single charge kick at PD's release. PD releases at a supply of 0.575 V with NG at 3.2 mV. NG then rises with the supply, to 0.07 V at 1.2 V by a path that was not isolated, and from about 1.4 V the current that charges VBP and ND through the diode XMP1 (about 0.6 nA) is copied by XMP2 into NG, which stands at 0.37 V at the end of the ramp. The loop then starts by its own gain, 134 us after the ramp. On a 10 ms ramp it starts during the ramp, at 2.5 V.
+
+26. gm bench doubled by its loop reading
+========================================
+
+Once the bias loop was read as the voltage across XR1 in place of XMP1's current, the gm sweep needed a DC node voltage at each common mode, which an ac plot does not hold. An operating point before each ac raised the gm bench at tt from 2 min 42 s to 4 min 51 s (2026-12-25 19:58 UTC), and the 30 mismatch samples of gm_flat_mismatch would repeat that. The bench now sets ``option keepopinfo``, so each ac writes its own operating point as a plot, and reads V(NR) there. It takes 2 min 13 s (20:06 UTC) with the gm curve unchanged to every printed digit.
+
+27. Schmitt receiver without a strong hold on PDN
+=================================================
+
+The first Schmitt receiver pulled PDN up only through long PMOS devices, to keep its current small on a slow EN. The operating point of the start-up bench at tt, -40 C then failed in gmin stepping, source stepping and the transient fallback (``signoff sim signoff/rropamp.toml startup --corner tt`` of 2026-12-25 19:19 UTC). In scratch runs the earlier receiver with only its PDN PMOS lengthened failed the same way (2/1.6 um failed, 2/0.8 um passed), so the cause is the strength of PDN's pull-up while the solver steps. XMH, a 2/0.4 um PMOS on PD, now holds PDN at VDD between edges. PDN comes from X in one stage and PD in two, so PDN is up before PD falls on enable and PD is up before PDN falls on disable, and XMH never fights an edge. The start-up bench was met again at 19:52 and 20:20 UTC.
+
+28. Schmitt feedback that acted too late
+========================================
+
+With the feedback current fed into X, PD crossed mid-supply before the receiver flipped on disable, and a 40 mV ripple at 1 MHz on a slow EN made PD switch four times at ss_cold (scratch run of 2026-12-25 20:06 UTC). The input stack is now three devices high and the feedback device XMF feeds the node under its top device, so it takes hold once PD has risen by one NMOS threshold, well before PD reaches mid-supply. The same ripple then gave exactly two PD edges at tt, ss_cold, ss_hot, ff_hot and the crossings ss, 3.6 V, -40 C and ff, 3.0 V, 95 C (scratch runs of 20:17 UTC). An interim version in which PDN fell about 0.2 us before PD rose left the bias node ND at VDD while off and raised the off current by 1.8 nA at ss_cold (19:14 UTC). The present edge order removed it.
+
+29. Operating points of the benches with a follower off
+=======================================================
+
+The receiver's bistability puts a step in the solver's stepping path. With the Schmitt receiver, the handover and shared-stability benches take their operating points through ngspice's transient fallback at all four corners (handover did so before as well; the shared-stability bench converged directly at tt and ff_hot with the earlier receiver). This was not changed. Each of those benches prints the voltage across XR1 of every follower that should run, which shows whether the bias it judges is on.
