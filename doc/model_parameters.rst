@@ -20,8 +20,8 @@ off_delay            s       10 ns, fixed
 en_rise, en_fall     V       EN levels at which the receiver's PD crosses VDD/2 on EN ramped from 0 V to 1.2 V and back over 1 ms, the receiver alone (``model/receiver.sp``)
 en_width             V       0.2 mV, fixed
 g_off                S       0.1 nS from the output to each rail while off, fixed
-limit_source         A       current sourced into OUT held at VSS, input at 0.7 VDD (``model/short.sp``)
-limit_sink           A       current sunk from OUT held at VDD, input at 0.3 VDD (``model/short.sp``)
+limit_source         A       met by model runs of the short deck until the current sourced into OUT held at VSS, input at 0.7 VDD, is within 0.5 % of the transistors' (``model/short.sp``)
+limit_sink           A       likewise for the current sunk from OUT held at VDD, input at 0.3 VDD
 ===================  ======  ===============================================================================================
 
 No fitted point lies at or above half of the transistors' UGF, and the UGF itself is never fitted. The model drives the fitted load with exactly the fitted response, so another load changes its response as a source of resistance rout would. The card is valid for the fitted load only, because no other load was simulated. Below vdd_overlap the model has no gain, so a card fitted at any corner serves supplies from 3.0 V to 3.6 V.

@@ -34,6 +34,8 @@ FOLLOW_MV     = 10          # level error that shows a follower on, or its outpu
 ON_TOLERANCE  = 0.02        # supply current on after enable, share of the current before
 ENABLE_MATCH  = 0.005       # half time met to this share of the transistors'
 ENABLE_ROUNDS = 6
+LIMIT_MATCH   = 0.005       # output current at a rail met to this share of the transistors'
+LIMIT_ROUNDS  = 6
 EN_WIDTH      = 0.2e-3      # EN transition width, far inside the receiver's hysteresis
 OFF_DELAY     = 10e-9
 G_OFF         = 1e-10       # output leakage off, to each rail
@@ -575,6 +577,31 @@ def fit_enable_delay(folder, card, parameters, target_us):
                        f"model runs (last {1e6*history[-1][1]:.4g} us)")
 
 
+def next_limit(parameter, reached, target):
+    """Limit parameter for the next model run: the smooth limit reaches a little less than its parameter
+    wherever the unlimited drive is not far above it, so the parameter is raised by the shortfall."""
+    if not (parameter > 0 and reached > 0 and target > 0):
+        raise ExtractError(f"no limit from a parameter of {parameter}, a current of {reached} and a target of {target}")
+    return parameter*target/reached
+
+
+def fit_limits(folder, card, parameters, transistors):
+    """Limit parameters at which the model's currents at the rails meet the transistors'; the card is
+    rewritten."""
+    targets = {"limit_source": transistors["source_ma"], "limit_sink": transistors["sink_ma"]}
+    for _ in range(LIMIT_ROUNDS):
+        card.write_text(model_card(parameters))
+        reached = limit_currents(simulate(folder, "short.sp"))
+        reached = {"limit_source": reached["source_ma"], "limit_sink": reached["sink_ma"]}
+        if all(abs(reached[name] - target) <= LIMIT_MATCH*target for name, target in targets.items()):
+            return
+        for name, target in targets.items():
+            parameters[name] = next_limit(parameters[name], reached[name], target)
+    raise ExtractError(f"the model's output currents at the rails do not meet the transistors' in {LIMIT_ROUNDS} "
+                       f"model runs (last {reached['limit_source']:.4g} and {reached['limit_sink']:.4g} mA against "
+                       f"{targets['limit_source']:.4g} and {targets['limit_sink']:.4g} mA)")
+
+
 def judge(folder, ramp=False):
     """Model figures from the same decks, and the follower's switch levels on an EN ramp with ramp."""
     loop = simulate(folder, "openloop.sp")
@@ -676,6 +703,7 @@ def main(argv):
         card.write_text(model_card(parameters))
         behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
         fit_enable_delay(behaviour, card, parameters, transistors["half_us"])
+        fit_limits(behaviour, card, parameters, transistors)
         model = judge(behaviour, ramp="ramp" in transistors)
         lines = report(parameters, transistors, model)
     except ExtractError as error:

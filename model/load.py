@@ -87,6 +87,7 @@ def main(argv):
         card.write_text(extract.model_card(parameters))
         behaviour = extract.workspace(folder / "model", extract.model_netlist(header, card.resolve()))
         extract.fit_enable_delay(behaviour, card, parameters, transistors["half_us"])
+        extract.fit_limits(behaviour, card, parameters, transistors)
 
         # Both into 30 pF
         extract.simulate(circuit, "load.sp")

@@ -250,6 +250,34 @@ class LevelAndLimitTest(unittest.TestCase):
         limits = extract.limit_currents(extract.read_printed("source_ma = 3.1\nsink_ma = 2.6\n"))
         self.assertEqual(limits, {"source_ma": 3.1, "sink_ma": 2.6})
 
+    def test_limit_steps_by_the_shortfall(self):
+        self.assertAlmostEqual(extract.next_limit(3e-3, 2.9, 3.1), 3e-3*3.1/2.9)
+        self.assertAlmostEqual(extract.next_limit(3e-3, 3.3, 3.1), 3e-3*3.1/3.3)
+        for arguments in ((0, 2.9, 3.1), (3e-3, 0, 3.1), (3e-3, 2.9, -3.1)):
+            with self.assertRaises(extract.ExtractError):
+                extract.next_limit(*arguments)
+
+    def test_limit_fit_meets_both_currents_or_fails(self):
+        # A model whose currents at the rails reach 95 % of its parameters
+        def short(folder, deck):
+            card = (Path(folder) / "card.spice").read_text()
+            values = dict(pair.split("=") for pair in card.split()[3:])
+            return {"source_ma": [0.95e3*float(values["limit_source"])],
+                    "sink_ma": [0.95e3*float(values["limit_sink"])]}
+        transistors = {"source_ma": 3.4, "sink_ma": 2.2}
+        with tempfile.TemporaryDirectory() as folder:
+            card = Path(folder) / "card.spice"
+            parameters = {"limit_source": 3e-3, "limit_sink": 3e-3}
+            with mock.patch.object(extract, "simulate", short):
+                extract.fit_limits(folder, card, parameters, transistors)
+            self.assertAlmostEqual(0.95e3*parameters["limit_source"], 3.4, delta=3.4*extract.LIMIT_MATCH)
+            self.assertAlmostEqual(0.95e3*parameters["limit_sink"], 2.2, delta=2.2*extract.LIMIT_MATCH)
+
+            # One that never moves cannot meet them
+            stuck = lambda folder, deck: {"source_ma": [9.0], "sink_ma": [9.0]}
+            with mock.patch.object(extract, "simulate", stuck), self.assertRaises(extract.ExtractError):
+                extract.fit_limits(folder, card, {"limit_source": 3e-3, "limit_sink": 3e-3}, transistors)
+
     def test_limit_currents_missing_or_of_the_wrong_sign_fail(self):
         for printout in ("source_ma = 3.1\n", "source_ma = 3.1\nsink_ma = -2.6\n", "source_ma = nan\nsink_ma = 2.6\n"):
             with self.assertRaises(extract.ExtractError):
