@@ -14,5 +14,5 @@ XBIAS     VDD VSS VBP VBPC VBN VBNC VREF VREFL VREFH PD PDN               rropam
 XINPUT    VDD VSS INP INN VBP VREF VREFL VREFH PFOLD1 PFOLD2 NFOLD1 NFOLD2  rropamp_input
 XSUMMING  VDD VSS VBPC VBNC PFOLD1 PFOLD2 NFOLD1 NFOLD2 GATEP GATEN MIRP MIRN rropamp_summing
 XCLASSAB  VDD VSS VBP VBN GATEP GATEN MIRP MIRN PD PDN                    rropamp_classab
-XOUTPUT   VDD VSS GATEP GATEN OUT PD PDN                                  rropamp_output
+XOUTPUT   VDD VSS VBP VBN GATEP GATEN OUT PD PDN                          rropamp_output
 .ends rropamp

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
-* rropamp_output.spice  Class-AB output pair and Miller compensation
+* rropamp_output.spice  Class-AB output pair, Miller compensation, current limit
 * ---------------------------------------------------------------------------
-.subckt rropamp_output VDD VSS GATEP GATEN OUT PD PDN
+.subckt rropamp_output VDD VSS VBP VBN GATEP GATEN OUT PD PDN
 
 * output pair
 XMPO   OUT    GATEP  VDD    VDD  sg13_hv_pmos  w=216u  l=0.8u  ng=12  $ IQ 200 uA at gm/ID 8, Vsg leaves XMPC2 saturated at ff_hot
@@ -19,7 +19,39 @@ XRZN   ZERON  GATEN  VSS    rppd      w=1u   l=12u                     $ 3.1 kOh
 XSGP   GATEP  PDN    VDD    VDD  sg13_hv_pmos  w=6u    l=0.4u         $ 1.2 kOhm at ss_hot, holds XMPO off
 XSGN   GATEN  PD     VSS    VSS  sg13_hv_nmos  w=3u    l=0.45u        $ 0.7 kOhm at ss_hot, holds XMNO off
 
+* ===========================================================================
+* Current limit
+* ===========================================================================
+* Each sense device copies its output device's current at a small ratio
+* into a threshold taken from a bias line, so the limit follows T/R as the
+* summing stage's drive on the gate does. Below the threshold the sense
+* node sits at its rail and the limit draws only the sense current. Above
+* it the excess returns, gained by four, as a current that lifts GATEP (or
+* lowers GATEN). Every node of the loop but the output gate is a diode, so
+* the gate sets its one dominant pole. Off, the gates and bias lines sit at
+* the rails that turn every device of the limit off.
+
+* source limit
+XMSP   SENSP  GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of XMPO at its L, 44 uA at a 3.2 mA output
+XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=16u   l=2u           $ four unit sinks, 40 uA, centres the limit in 2 to 5 mA across T/R
+XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ takes the excess, short L keeps its pole far above the loop
+XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ copy of XMDP
+XMQP   CLAMPP CLAMPP VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ diode for XMCP
+XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=16u   l=0.4u         $ 4x XMQP outruns the summing stage's pull on GATEP a few uA past the threshold
+
+* sink limit
+XMSN   SENSN  GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
+XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=48u   l=2u           $ four unit sources, 40 uA, centres the limit in 2 to 5 mA across T/R
+XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ takes the excess, short L keeps its pole far above the loop
+XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ copy of XMDN
+XMQN   CLAMPN CLAMPN VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ diode for XMCN
+XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=8u    l=0.5u         $ 4x XMQN outruns the summing stage's pull on GATEN a few uA past the threshold
+
 * wire loads
 XCW1   OUT    VSS           cparasitic  c=30f
+XCW2   SENSP  VSS           cparasitic  c=5f
+XCW3   CLAMPP VSS           cparasitic  c=5f
+XCW4   SENSN  VSS           cparasitic  c=5f
+XCW5   CLAMPN VSS           cparasitic  c=5f
 
 .ends rropamp_output
