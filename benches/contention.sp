@@ -28,18 +28,12 @@ save i(vsup) v(node) v(srca) v(srcb) v(xa.xbias.nr) v(xb.xbias.nr)
 tran 2n 25u 0 5n
 
 * Supply current while both drive. The largest value is taken, since the
-* output pairs fight hardest just after B wakes, before its limit settles.
+* current peaks soon after B wakes, before the node and the limits settle.
 meas tran idd_max_a min i(vsup) from=10u to=15u
 meas tran idd_end_a avg i(vsup) from=14u to=15u
 meas tran node_fight_v avg v(node) from=14u to=15u
 let idd_ma     = -1e3*idd_max_a
 let idd_end_ma = -1e3*idd_end_a
-
-* Jump of the node after A lets go, from where the fight left it
-meas tran node_release_v find v(node) at=15u
-let node_move = abs(v(node) - node_release_v)
-meas tran jump_v max node_move from=15u to=25u
-let jump_mv = 1e3*jump_v
 
 * Each follower holds the node on its own, A before B wakes and B at the end
 meas tran read_a_v find v(node) at=10u
@@ -48,6 +42,17 @@ meas tran input_a_v find v(srca) at=25u
 meas tran input_b_v find v(srcb) at=25u
 let track_a_mv = 1e3*abs(read_a_v - input_a_v)
 let track_b_mv = 1e3*abs(read_b_v - input_b_v)
+
+* Jump of the node after A lets go: the largest move from where the fight
+* left it, and how far the node passes B's reading on the way
+meas tran node_release_v find v(node) at=15u
+let node_move = abs(v(node) - node_release_v)
+meas tran jump_v max node_move from=15u to=25u
+let rising = 2*(read_b_v gt node_release_v) - 1
+let beyond = rising*(v(node) - read_b_v)
+meas tran overshoot_v max beyond from=15u to=25u
+let jump_mv      = 1e3*jump_v
+let overshoot_mv = 1e3*overshoot_v
 
 * Both bias loops run: the drop across each loop resistor
 meas tran bias_a_v find v(xa.xbias.nr) at=14u
@@ -60,7 +65,7 @@ let bias_b_mv = 1e3*bias_b_v
 let alone = (track_a_mv lt 10)*(track_b_mv lt 10)
 print track_a_mv track_b_mv bias_a_mv bias_b_mv
 if alone
-  print idd_ma idd_end_ma node_fight_v jump_mv
+  print idd_ma idd_end_ma node_fight_v jump_mv overshoot_mv
 else
   echo Error: a follower did not hold the node on its own before or after the overlap
 end

@@ -24,15 +24,22 @@ XSGN   GATEN  PD     VSS    VSS  sg13_hv_nmos  w=3u    l=0.45u        $ 0.7 kOhm
 * ===========================================================================
 * Each sense device copies its output device's current at a small ratio
 * into a threshold taken from a bias line, so the limit follows T/R as the
-* summing stage's drive on the gate does. Below the threshold the sense
-* node sits at its rail and the limit draws only the sense current. Above
-* it the excess returns, gained by four, as a current that lifts GATEP (or
-* lowers GATEN). Every node of the loop but the output gate is a diode, so
-* the gate sets its one dominant pole. Off, the gates and bias lines sit at
-* the rails that turn every device of the limit off.
+* summing stage's drive on the gate does. Below the threshold the sense node
+* sits at its rail and the limit draws only the sense current. Above it the
+* excess returns, gained by four, as a current that lifts GATEP (or lowers
+* GATEN). The output gate is the loop's one high-impedance node, so it sets
+* the dominant pole.
+*
+* A cascode with its gate on OUT turns each sense device off while OUT is
+* within about a volt of that device's rail. There the output device runs in
+* triode at full gate drive and passes only the load current, which a sense
+* device in saturation would read as several milliamps and so cut the swing.
+* Off, the gates and bias lines sit at the rails that turn every device of
+* the limit off.
 
 * source limit
-XMSP   SENSP  GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of XMPO at its L, 44 uA at a 3.2 mA output
+XMSP   DRAINP GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of XMPO at its L, 44 uA at a 3.2 mA output
+XMKP   SENSP  OUT    DRAINP VDD  sg13_hv_pmos  w=4u    l=0.4u         $ cascode, off as OUT nears VDD
 XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=16u   l=2u           $ four unit sinks, 40 uA, centres the limit in 2 to 5 mA across T/R
 XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ takes the excess, short L keeps its pole far above the loop
 XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ copy of XMDP
@@ -40,7 +47,8 @@ XMQP   CLAMPP CLAMPP VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ diode fo
 XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=16u   l=0.4u         $ 4x XMQP outruns the summing stage's pull on GATEP a few uA past the threshold
 
 * sink limit
-XMSN   SENSN  GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
+XMSN   DRAINN GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
+XMKN   SENSN  OUT    DRAINN VSS  sg13_hv_nmos  w=2u    l=0.45u        $ cascode, off as OUT nears VSS
 XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=48u   l=2u           $ four unit sources, 40 uA, centres the limit in 2 to 5 mA across T/R
 XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ takes the excess, short L keeps its pole far above the loop
 XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ copy of XMDN
@@ -53,5 +61,7 @@ XCW2   SENSP  VSS           cparasitic  c=5f
 XCW3   CLAMPP VSS           cparasitic  c=5f
 XCW4   SENSN  VSS           cparasitic  c=5f
 XCW5   CLAMPN VSS           cparasitic  c=5f
+XCW6   DRAINP VSS           cparasitic  c=2f
+XCW7   DRAINN VSS           cparasitic  c=2f
 
 .ends rropamp_output
