@@ -28,7 +28,9 @@ XSGN   GATEN  PD     VSS    VSS  sg13_hv_nmos  w=3u    l=0.45u        $ 0.7 kOhm
 * sits at its rail and the limit draws only the sense current. Above it the
 * excess returns, gained by four, as a current that lifts GATEP (or lowers
 * GATEN). The output gate is the loop's one high-impedance node, so it sets
-* the dominant pole.
+* the dominant pole. The gain is split two by two between the mirrors,
+* because a clamp four times its diode left the operating point of the
+* open-loop and follower benches to ngspice's transient fallback.
 *
 * A cascode with its gate on OUT turns each sense device off while OUT is
 * within about a volt of that device's rail. There the output device runs in
@@ -42,18 +44,18 @@ XMSP   DRAINP GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of 
 XMKP   SENSP  OUT    DRAINP VDD  sg13_hv_pmos  w=4u    l=0.4u         $ cascode, off as OUT nears VDD
 XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=16u   l=2u           $ four unit sinks, 40 uA, centres the limit in 2 to 5 mA across T/R
 XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ takes the excess, short L keeps its pole far above the loop
-XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ copy of XMDP
+XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMDP
 XMQP   CLAMPP CLAMPP VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ diode for XMCP
-XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=16u   l=0.4u         $ 4x XMQP outruns the summing stage's pull on GATEP a few uA past the threshold
+XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMQP, 4x in all outruns the summing stage's pull a few uA past the threshold
 
 * sink limit
 XMSN   DRAINN GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
 XMKN   SENSN  OUT    DRAINN VSS  sg13_hv_nmos  w=2u    l=0.45u        $ cascode, off as OUT nears VSS
 XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=48u   l=2u           $ four unit sources, 40 uA, centres the limit in 2 to 5 mA across T/R
 XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ takes the excess, short L keeps its pole far above the loop
-XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ copy of XMDN
+XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMDN
 XMQN   CLAMPN CLAMPN VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ diode for XMCN
-XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=8u    l=0.5u         $ 4x XMQN outruns the summing stage's pull on GATEN a few uA past the threshold
+XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMQN, 4x in all outruns the summing stage's pull a few uA past the threshold
 
 * wire loads
 XCW1   OUT    VSS           cparasitic  c=30f
