@@ -28,21 +28,36 @@ XSGN   GATEN  PD     VSS    VSS  sg13_hv_nmos  w=3u    l=0.45u        $ 0.7 kOhm
 * sits at its rail and the limit draws only the sense current. Above it the
 * excess returns, gained by four, as a current that lifts GATEP (or lowers
 * GATEN). The output gate is the loop's one high-impedance node, so it sets
-* the dominant pole. The gain is split two by two between the mirrors,
-* because a clamp four times its diode left the operating point of the
-* open-loop and follower benches to ngspice's transient fallback.
+* the dominant pole. Off, the gates and bias lines sit at the rails that
+* turn every device of the limit off.
+*
+* The gain is split two by two between the mirrors. With all four in the
+* clamp mirror, the operating points of the track, swing, stability and
+* pd_current benches fell back to a transient (signoff sim, 2026-12-25 20:06
+* to 20:18 UTC). The threshold devices are 1 um long, half the bias lines'
+* unit. At the unit's length their gate charge on VBP and VBN slowed every
+* enable and stretched the handover by 6 to 9 % (signoff sim of handover at
+* the four corners, 2026-12-25 20:27 to 20:39 UTC). Both runs simulated this
+* and the other blocks as schematic, with the input stage extracted.
 *
 * A cascode with its gate on OUT turns each sense device off while OUT is
-* within about a volt of that device's rail. There the output device runs in
-* triode at full gate drive and passes only the load current, which a sense
-* device in saturation would read as several milliamps and so cut the swing.
-* Off, the gates and bias lines sit at the rails that turn every device of
-* the limit off.
+* within about a volt of that device's rail. There the output device runs
+* in triode at full gate drive and passes only the load current, which a
+* sense device in saturation would read as several milliamps and so cut the
+* swing.
+
+* cascode gates
+* The cascodes see OUT through a resistor. Tied straight to OUT, or through
+* 10 kOhm, they stopped the open-loop fixture's transient on timestep too
+* small in its first nanosecond, where 30 kOhm and more let it run (scratch
+* copies of the supply bench at tt, cm_side +1, schematic, 2026-12-25 20:49
+* to 20:57 UTC).
+XRC    OUT    CASC   VSS    rhigh     w=0.5u  l=48u  b=0              $ 156 kOhm at tt, 100 kOhm at ff_hot
 
 * source limit
 XMSP   DRAINP GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of XMPO at its L, 44 uA at a 3.2 mA output
-XMKP   SENSP  OUT    DRAINP VDD  sg13_hv_pmos  w=4u    l=0.4u         $ cascode, off as OUT nears VDD
-XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=16u   l=2u           $ four unit sinks, 40 uA, centres the limit in 2 to 5 mA across T/R
+XMKP   SENSP  CASC   DRAINP VDD  sg13_hv_pmos  w=4u    l=0.4u         $ cascode, off as OUT nears VDD
+XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=8u    l=1u           $ four units' W/L, centres the limit in 2 to 5 mA across T/R
 XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ takes the excess, short L keeps its pole far above the loop
 XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMDP
 XMQP   CLAMPP CLAMPP VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ diode for XMCP
@@ -50,8 +65,8 @@ XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMQP,
 
 * sink limit
 XMSN   DRAINN GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
-XMKN   SENSN  OUT    DRAINN VSS  sg13_hv_nmos  w=2u    l=0.45u        $ cascode, off as OUT nears VSS
-XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=48u   l=2u           $ four unit sources, 40 uA, centres the limit in 2 to 5 mA across T/R
+XMKN   SENSN  CASC   DRAINN VSS  sg13_hv_nmos  w=2u    l=0.45u        $ cascode, off as OUT nears VSS
+XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=22u   l=1u           $ under four units' W/L, short L gives more, centres the limit likewise
 XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ takes the excess, short L keeps its pole far above the loop
 XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMDN
 XMQN   CLAMPN CLAMPN VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ diode for XMCN
@@ -65,5 +80,6 @@ XCW4   SENSN  VSS           cparasitic  c=5f
 XCW5   CLAMPN VSS           cparasitic  c=5f
 XCW6   DRAINP VSS           cparasitic  c=2f
 XCW7   DRAINN VSS           cparasitic  c=2f
+XCW8   CASC   VSS           cparasitic  c=2f
 
 .ends rropamp_output
