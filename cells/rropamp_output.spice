@@ -26,19 +26,23 @@ XSGN   GATEN  PD     VSS    VSS  sg13_hv_nmos  w=3u    l=0.45u        $ 0.7 kOhm
 * into a threshold taken from a bias line, so the limit follows T/R as the
 * summing stage's drive on the gate does. Below the threshold the sense node
 * sits at its rail and the limit draws only the sense current. Above it the
-* excess returns, gained by four, as a current that lifts GATEP (or lowers
-* GATEN). The output gate is the loop's one high-impedance node, so it sets
-* the dominant pole. Off, the gates and bias lines sit at the rails that
-* turn every device of the limit off.
+* excess returns, doubled, as a current that lifts GATEP (or lowers GATEN).
+* The output gate is the loop's one high-impedance node, so it sets the
+* dominant pole. Off, the gates and bias lines sit at the rails that turn
+* every device of the limit off.
 *
-* The gain is split two by two between the mirrors. With all four in the
-* clamp mirror, the operating points of the track, swing, stability and
-* pd_current benches fell back to a transient (signoff sim, 2026-12-25 20:06
-* to 20:18 UTC). The threshold devices are 1 um long, half the bias lines'
-* unit. At the unit's length their gate charge on VBP and VBN slowed every
-* enable and stretched the handover by 6 to 9 % (signoff sim of handover at
-* the four corners, 2026-12-25 20:27 to 20:39 UTC). Both runs simulated this
-* and the other blocks as schematic, with the input stage extracted.
+* Keep the loop gain at two and the clamp diodes loaded by long MOS keepers.
+* With a gain of four, with the diode nodes left to leakage, or with rhigh
+* keepers, gmin and source stepping failed at scattered points of the gm
+* sweep and of the other benches behind the DC servo, which then read a
+* dead amplifier (signoff sim of gm at tt, 2026-12-25 21:36 UTC, deviation
+* 99.99 %, and scratch copies of the gm, open-loop and supply benches,
+* 20:49 to 23:15 UTC). The threshold devices are 1 um long, half the bias
+* lines' unit. At the unit's length their gate charge on VBP and VBN slowed
+* every enable and stretched the handover by 6 to 9 % (signoff sim of
+* handover at the four corners, 20:27 to 20:39 UTC). Every run here had the
+* output stage and the other blocks as schematic, with the input stage
+* extracted.
 *
 * A cascode with its gate on OUT turns each sense device off while OUT is
 * within about a volt of that device's rail. There the output device runs
@@ -57,20 +61,22 @@ XRC    OUT    CASC   VSS    rhigh     w=0.5u  l=48u  b=0              $ 156 kOhm
 * source limit
 XMSP   DRAINP GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of XMPO at its L, 44 uA at a 3.2 mA output
 XMKP   SENSP  CASC   DRAINP VDD  sg13_hv_pmos  w=4u    l=0.4u         $ cascode, off as OUT nears VDD
-XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=8u    l=1u           $ four units' W/L, centres the limit in 2 to 5 mA across T/R
+XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=5u    l=1u           $ 2.5 units' W/L, centres the limit in 2 to 5 mA across T/R
 XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ takes the excess, short L keeps its pole far above the loop
-XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMDP
+XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ copy of XMDP
 XMQP   CLAMPP CLAMPP VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ diode for XMCP
-XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMQP, 4x in all outruns the summing stage's pull a few uA past the threshold
+XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMQP outruns the summing stage's pull 20 to 35 uA past the threshold
+XKP    CLAMPP VSS    VDD    VDD  sg13_hv_pmos  w=0.5u  l=4u           $ keeper, about 100 kOhm, holds XMCP off at rest
 
 * sink limit
 XMSN   DRAINN GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
 XMKN   SENSN  CASC   DRAINN VSS  sg13_hv_nmos  w=2u    l=0.45u        $ cascode, off as OUT nears VSS
-XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=22u   l=1u           $ under four units' W/L, short L gives more, centres the limit likewise
+XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=10u   l=1u           $ 1.7 units' W/L, centres the limit likewise
 XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ takes the excess, short L keeps its pole far above the loop
-XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMDN
+XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ copy of XMDN
 XMQN   CLAMPN CLAMPN VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ diode for XMCN
-XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMQN, 4x in all outruns the summing stage's pull a few uA past the threshold
+XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMQN outruns the summing stage's pull 20 to 35 uA past the threshold
+XKN    CLAMPN VDD    VSS    VSS  sg13_hv_nmos  w=0.5u  l=12u          $ keeper, about 100 kOhm, holds XMCN off at rest
 
 * wire loads
 XCW1   OUT    VSS           cparasitic  c=30f
