@@ -23,8 +23,13 @@ CLOAD   OUT  0    10p
 .control
 save i(vsup) v(xdut.pd) v(xdut.xbias.nr)
 + @n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids]
++ @n.xdut.xoutput.xmsp.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmqp.nsg13_hv_pmos[ids]
++ @n.xdut.xoutput.xmcp.nsg13_hv_pmos[ids] @n.xdut.xoutput.xkp.nsg13_hv_pmos[ids]
++ @n.xdut.xoutput.xmtn.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmdn.nsg13_hv_pmos[ids]
++ @n.xdut.xoutput.xmmn.nsg13_hv_pmos[ids]
 + @n.xdut.xenable.xml.nsg13_hv_pmos[ids]  @n.xdut.xenable.xmp1.nsg13_hv_pmos[ids]
-+ @n.xdut.xenable.xmp2.nsg13_hv_pmos[ids]
++ @n.xdut.xenable.xmp2.nsg13_hv_pmos[ids]  @n.xdut.xenable.xmh.nsg13_hv_pmos[ids]
++ @n.xdut.xenable.xmpy.nsg13_hv_pmos[ids] @n.xdut.xenable.xmf.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xsbp.nsg13_hv_pmos[ids]   @n.xdut.xbias.xsbpc.nsg13_hv_pmos[ids]
 + @n.xdut.xbias.xsd.nsg13_hv_pmos[ids]    @n.xdut.xclassab.xsap.nsg13_hv_pmos[ids]
 + @n.xdut.xoutput.xsgp.nsg13_hv_pmos[ids]
@@ -42,21 +47,28 @@ let idd_na = -1e9*idd
 
 * VDD current by path, each from the devices on VDD
 let pair_now = abs(@n.xdut.xoutput.xmpo.nsg13_hv_pmos[ids])
+let limit_now = abs(@n.xdut.xoutput.xmsp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xoutput.xmqp.nsg13_hv_pmos[ids])
++             + abs(@n.xdut.xoutput.xmcp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xoutput.xkp.nsg13_hv_pmos[ids])
++             + abs(@n.xdut.xoutput.xmtn.nsg13_hv_pmos[ids]) + abs(@n.xdut.xoutput.xmdn.nsg13_hv_pmos[ids])
++             + abs(@n.xdut.xoutput.xmmn.nsg13_hv_pmos[ids])
 let rx_now   = abs(@n.xdut.xenable.xml.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmp1.nsg13_hv_pmos[ids])
-+            + abs(@n.xdut.xenable.xmp2.nsg13_hv_pmos[ids])
++            + abs(@n.xdut.xenable.xmp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmh.nsg13_hv_pmos[ids])
++            + abs(@n.xdut.xenable.xmpy.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmf.nsg13_hv_nmos[ids])
 let sw_now   = abs(@n.xdut.xbias.xsbp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xsbpc.nsg13_hv_pmos[ids])
 +            + abs(@n.xdut.xbias.xsd.nsg13_hv_pmos[ids]) + abs(@n.xdut.xclassab.xsap.nsg13_hv_pmos[ids])
 +            + abs(@n.xdut.xoutput.xsgp.nsg13_hv_pmos[ids])
 let su_now   = abs(@n.xdut.xbias.xmpu.nsg13_hv_pmos[ids])
 meas tran pair avg pair_now from=50u to=60u
+meas tran limit avg limit_now from=50u to=60u
 meas tran rx avg rx_now from=50u to=60u
 meas tran sw avg sw_now from=50u to=60u
 meas tran su avg su_now from=50u to=60u
 let output_pair_na = 1e9*pair
+let limit_na       = 1e9*limit
 let receiver_na    = 1e9*rx
 let switches_na    = 1e9*sw
 let startup_na     = 1e9*su
-let other_na       = idd_na - output_pair_na - receiver_na - switches_na - startup_na
-print idd_na output_pair_na receiver_na switches_na startup_na other_na
+let other_na       = idd_na - output_pair_na - limit_na - receiver_na - switches_na - startup_na
+print idd_na output_pair_na limit_na receiver_na switches_na startup_na other_na
 .endc
 .end

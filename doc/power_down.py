@@ -56,6 +56,7 @@ MODE = [
 
 PATH_FIGURES = [
     ("Output pair", "output_pair_na"),
+    ("Output current limit", "limit_na"),
     ("Receiver and its load", "receiver_na"),
     ("Off switches", "switches_na"),
     ("Start-up branch", "startup_na"),

@@ -84,16 +84,27 @@ def other_current(currents):
 
 
 # Every device off current differs, so a path that loses or repeats a device is off by 1 nA or more
-CURRENTS = {"ipair": 25e-9, "iload": 10e-9, "iinv1": 20e-9, "iinv2": 40e-9, "isbp": 1e-9, "isbpc": 2e-9,
-            "isd": 4e-9, "isap": 8e-9, "isgp": 16e-9, "ipu": 12e-9, "irest": 50e-9}
-OTHER_CURRENTS = {"ipair": 3e-9, "iload": 7e-9, "iinv1": 0.5e-9, "iinv2": 2e-9, "isbp": 30e-9, "isbpc": 11e-9,
-                  "isd": 0, "isap": 1.5e-9, "isgp": 6e-9, "ipu": 90e-9, "irest": 0, "gsource": 20e-9}
+CURRENTS = {"ipair": 25e-9, "iload": 10e-9, "iinv1": 20e-9, "iinv2": 40e-9, "ihold": 3e-9, "iinvy": 5e-9,
+            "ifeed": 6e-9, "ilimit": 1e-9, "isbp": 1e-9, "isbpc": 2e-9, "isd": 4e-9, "isap": 8e-9, "isgp": 16e-9,
+            "ipu": 12e-9, "irest": 50e-9}
+OTHER_CURRENTS = {"ipair": 3e-9, "iload": 7e-9, "iinv1": 0.5e-9, "iinv2": 2e-9, "ihold": 9e-9, "iinvy": 1.5e-9,
+                  "ifeed": 30e-9, "ilimit": 0.25e-9, "isbp": 30e-9, "isbpc": 11e-9, "isd": 0, "isap": 1.5e-9,
+                  "isgp": 6e-9, "ipu": 90e-9, "irest": 0, "gsource": 20e-9}
+
+
+def receiver_current(currents):
+    return sum(currents[name] for name in ("iload", "iinv1", "iinv2", "ihold", "iinvy", "ifeed"))
+
+
+def limit_current(currents):
+    """The limit's seven devices carry 1, 2, 4 ... 64 times ilimit, so each is told apart."""
+    return 127*currents["ilimit"]
 
 
 def total_current(currents):
-    receiver = currents["iload"] + currents["iinv1"] + currents["iinv2"]
     switches = currents["isbp"] + currents["isbpc"] + currents["isd"] + currents["isap"] + currents["isgp"]
-    return currents["ipair"] + receiver + switches + currents["ipu"] + other_current(currents)
+    return (currents["ipair"] + limit_current(currents) + receiver_current(currents) + switches + currents["ipu"]
+            + other_current(currents))
 
 
 class SupplyCurrentBenchTest(unittest.TestCase):
@@ -120,12 +131,13 @@ class SupplyPathsBenchTest(unittest.TestCase):
 
     def check_paths(self, parameters, currents):
         pair = currents["ipair"]
-        receiver = currents["iload"] + currents["iinv1"] + currents["iinv2"]
+        receiver = receiver_current(currents)
         switches = currents["isbp"] + currents["isbpc"] + currents["isd"] + currents["isap"] + currents["isgp"]
         startup = currents["ipu"]
 
         values = test_benches.run_bench("pd_paths", parameters)
         self.assertAlmostEqual(values["output_pair_na"], 1e9 * pair, delta=0.1)
+        self.assertAlmostEqual(values["limit_na"], 1e9 * limit_current(currents), delta=0.1)
         self.assertAlmostEqual(values["receiver_na"], 1e9 * receiver, delta=0.1)
         self.assertAlmostEqual(values["switches_na"], 1e9 * switches, delta=0.1)
         self.assertAlmostEqual(values["startup_na"], 1e9 * startup, delta=0.1)

@@ -25,7 +25,7 @@ PRINTED = {
 }
 
 # The path bench's own run, on the schematic
-PATHS = {"idd_na": 3.25, "output_pair_na": 0.0034, "receiver_na": 0.0616, "switches_na": 0.111,
+PATHS = {"idd_na": 3.25, "output_pair_na": 0.0034, "limit_na": 0.0212, "receiver_na": 0.0616, "switches_na": 0.111,
          "startup_na": 5.6e-8, "other_na": 3.07}
 
 

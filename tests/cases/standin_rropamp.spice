@@ -24,6 +24,7 @@
 .param tdelay=1u  dslope=0    cdelay=10p  rpull=30Meg vthreshold=0.54 vwidth=0.2m
 .param gsink=2n   gsource=1n  irest=50n
 .param ipair=25n  iload=10n   iinv1=20n   iinv2=40n
+.param ihold=3n   iinvy=5n    ifeed=6n    ilimit=1n
 .param isbp=1n    isbpc=2n    isd=4n      isap=8n     isgp=16n    ipu=12n
 
 .subckt rropamp VDD VSS INP INN PIN EN
@@ -77,6 +78,12 @@ XMP1    DP1   DP1   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BMP1    DP1   VSS   I = v(OFF, VSS)*{iinv1}
 XMP2    DP2   DP2   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BMP2    DP2   VSS   I = v(OFF, VSS)*{iinv2}
+XMH     DH    DH    VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMH     DH    VSS   I = v(OFF, VSS)*{ihold}
+XMPY    DPY   DPY   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMPY    DPY   VSS   I = v(OFF, VSS)*{iinvy}
+XMF     VDD   VDD   DF   VSS  sg13_hv_nmos w=1u  l=1u
+BMF     DF    VSS   I = v(OFF, VSS)*{ifeed}
 .ends standin_enable
 
 .subckt standin_bias VDD VSS OFF INP LEVEL
@@ -109,4 +116,20 @@ XMNO    DNO   DNO   VSS  VSS  sg13_hv_nmos w=4u  l=2u
 BMNO    VDD   DNO   I = (1 - v(OFF, VSS))*190u*v(VDD, VSS)/3.3
 XSGP    DGP   DGP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BSGP    DGP   VSS   I = v(OFF, VSS)*{isgp}
+
+* Current limit, the devices on VDD, each with its own multiple of ilimit
+XMSP    DSP   DSP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMSP    DSP   VSS   I = v(OFF, VSS)*{ilimit}
+XMQP    DQP   DQP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMQP    DQP   VSS   I = v(OFF, VSS)*{2*ilimit}
+XMCP    DCP   DCP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMCP    DCP   VSS   I = v(OFF, VSS)*{4*ilimit}
+XKP     DKP   DKP   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BKP     DKP   VSS   I = v(OFF, VSS)*{8*ilimit}
+XMTN    DTN   DTN   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMTN    DTN   VSS   I = v(OFF, VSS)*{16*ilimit}
+XMDN    DDN   DDN   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMDN    DDN   VSS   I = v(OFF, VSS)*{32*ilimit}
+XMMN    DMN   DMN   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+BMMN    DMN   VSS   I = v(OFF, VSS)*{64*ilimit}
 .ends standin_output
