@@ -17,3 +17,12 @@ XDUT    VDD  0    INP  INN  OUT  EN  rropamp
 XSERVO  OUT  INN  servo offset={vdd/2-vcm}
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
+* The servo's 1 GF and 1 GH hold the loop open above 0.1 Hz, so when gmin
+* and source stepping fail, ngspice's transient fallback ends with INN still
+* near where the ramp left it and an output at a rail that is no operating
+* point. The output stage's current limit turns the sense off as OUT nears a
+* rail, and from a cold start that drew gmin stepping towards such a state:
+* one mismatch sample of the gm sweep read a dead amplifier at 1.125 V. The
+* nodeset starts each operating point at the output the servo holds, and
+* ngspice releases it before the final iterations.
+.nodeset v(OUT)={vdd/2}

@@ -43,6 +43,13 @@ XSERVOS  OUTS   INNS   servo
 RLOADS   OUTS   MID    10k
 CLOADS   OUTS   0      10p
 
+* Each servo's 1 GF and 1 GH hold its loop open above 0.1 Hz, so ngspice's
+* transient fallback, taken when gmin and source stepping fail, can end at
+* an output on a rail that is no operating point. The nodesets start every
+* operating point at the output the servos hold; ngspice releases them
+* before the final iterations.
+.nodeset v(OUT)={vdd/2} v(OUTC)={vdd/2} v(OUTS)={vdd/2}
+
 .control
 op
 let loop_mv = 1000*v(xdut.xbias.nr)

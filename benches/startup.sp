@@ -64,7 +64,11 @@ save v(outl) v(outh) v(outll) v(outlh) v(srcl) v(srch)
 + v(xhigh.xbias.nr)  v(xhigh.xbias.ng)  v(xhigh.xbias.su)
 + v(xlatel.xbias.nr) v(xlatel.xbias.ng) v(xlatel.xbias.su)
 + v(xlateh.xbias.nr) v(xlateh.xbias.ng) v(xlateh.xbias.su)
-tran 0.25u 1.3m 0 0.25u
+* The largest step is 0.2 us. At 0.5 us the ramp stalled at PD, and at
+* 0.25 us the copy with the planted start-up fault stalled at ff_hot, -40 C,
+* on 'timestep too small' at a follower's input (0.76 ms, VDD 2.5 V) while
+* its waveforms up to there are smooth; both stalls are the solver's.
+tran 0.2u 1.3m 0 0.2u
 
 * Injector gate below its source, so positive while it is off
 let gap_low   = v(xlow.xbias.ng)   - v(xlow.xbias.su)

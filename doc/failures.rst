@@ -2,7 +2,7 @@
 rropamp design failures
 =======================
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 22 concern the power-down mode. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted.
+Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 24 concern the power-down mode, and notes 25 to 34 the shared node: the start-up order, the benches that read nets, the Schmitt receiver and the output current limit. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted.
 
 1. PMOS pair at gm/ID 20
 ========================
@@ -159,3 +159,24 @@ With the feedback current fed into X, PD crossed mid-supply before the receiver 
 =======================================================
 
 The receiver's bistability puts a step in the solver's stepping path. With the Schmitt receiver, the handover and shared-stability benches take their operating points through ngspice's transient fallback at all four corners (handover did so before as well; the shared-stability bench converged directly at tt and ff_hot with the earlier receiver). This was not changed. Each of those benches prints the voltage across XR1 of every follower that should run, which shows whether the bias it judges is on.
+
+30. Current limit that broke the gm sweep's operating points
+============================================================
+
+The first current limit fed the clamp with a loop gain of four, and its clamp diode nodes were held only by leakage (later by rhigh keepers). The gm sweep at tt then read a dead amplifier at scattered common modes (``signoff sim signoff/rropamp.toml gm --corner tt`` of 2026-12-25 21:36 UTC, deviation 99.99 %), and scratch copies of the gm, open-loop and supply benches failed gmin and source stepping at single points (20:49 to 23:15 UTC). With a loop gain of two and each clamp diode loaded by a long MOS keeper (XKP, XKN), every point of those benches converged at the four corners.
+
+31. Threshold devices that slowed enable
+========================================
+
+Drawn at the bias lines' 2 um unit length, the threshold devices XMTP and XMTN hung their gate charge on VBP and VBN, and every enable and handover stretched by 6 to 9 % (``signoff sim signoff/rropamp.toml handover`` at the four corners, 2026-12-25 20:27 to 20:39 UTC). At 1 um the handover moved by about 1 % from the design without a limit.
+
+32. Cascode gates on OUT
+========================
+
+A sense device in saturation reads the output device's current while that device is in triode near its rail, where it passes only the load current, so the first limit read several milliamps there and cut the swing. Cascodes with their gates on OUT turn the sense off within about a volt of the rail. Tied straight to OUT, or through 10 kOhm, those gates stopped the open-loop fixture's transient on 'timestep too small' in its first nanosecond (scratch supply bench at tt, cm_side +1, 2026-12-25 20:49 to 20:57 UTC). The gates now see OUT through XRC, 156 kOhm of rhigh, with which the fixture runs at every corner and common mode.
+
+33. Servo operating points lost with the current limit
+======================================================
+
+In the first full sign-off run with the limit (2026-12-26 00:02 UTC, and the project's CI on the same tree), one mismatch sample of gm_flat_mismatch read 99.99992 % and the model's open-loop deck stopped at ff_hot. In the gm sample, gmin and source stepping failed at a common mode of 1.125 V and ngspice's transient fallback ended with OUT at 3.29 V and INN at 0.74 V, which is no operating point: the servo's 1 GF holds INN where the fallback's ramp leaves it. With the sink limit alone or without the clamp devices, gmin stepping converged there; with the source limit it did not, because as OUT nears VDD its cascode turns the sense off and releases the clamp, a path that draws the stepping towards the rail. At ff_hot every operating point of the model's open-loop deck needed gmin stepping, and its quiescent-current transient then stopped at 0.5 ns with 'timestep too small' at OUT (scratch runs of 2026-12-26 01:10 to 01:30 UTC). The open-loop fixture, the rejection bench and the model's decks now set a nodeset at the output that the servo holds, which ngspice releases before its final iterations. The gm sweep of that sample then converged at all 133 points without the fallback, and the model's transient ran at ff_hot.
+

@@ -17,6 +17,16 @@ XSERVO  OUT  INN  servo offset=0
 RLOAD   OUT  MID  10k
 CLOAD   OUT  0    10p
 IPROBE  0    OUT  DC 0 AC 0
+* The servo's 1 GF and 1 GH hold the loop open above 0.1 Hz, so when gmin
+* and source stepping fail, ngspice's transient fallback ends with INN still
+* near where the ramp left it and an output at a rail that is no operating
+* point. The output stage's current limit turns the sense off as OUT nears a
+* rail, and from a cold start that drew gmin stepping towards such a state:
+* one mismatch sample of the gm sweep read a dead amplifier at 1.125 V. The
+* nodeset starts each operating point with OUT at mid-supply, where the
+* servo holds it except in the sweep of gain against output level, and
+* ngspice releases it before the final iterations.
+.nodeset v(OUT)={vdd/2}
 
 .control
 set wr_singlescale
