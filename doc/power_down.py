@@ -54,6 +54,13 @@ MODE = [
     ("Loop crossing, two disabled twins on OUT", "follower, VDD/2", "stability_shared", "loop_ugf_mhz", "MHz", 2),
 ]
 
+SHARED = [
+    ("Output current, sourced", "OUT held at VSS, input at 0.7 VDD", "output_short", "source_ma", "mA", 2),
+    ("Output current, sunk", "OUT held at VDD, input at 0.3 VDD", "output_short", "sink_ma", "mA", 2),
+    ("Supply current, both driving", "two followers, 0.3 and 0.7 VDD", "contention", "idd_ma", "mA", 2),
+    ("Node jump, one let go", "same, after 5 us", "contention", "jump_mv", "mV", 0),
+]
+
 PATH_FIGURES = [
     ("Output pair", "output_pair_na"),
     ("Output current limit", "limit_na"),
@@ -89,7 +96,7 @@ def read_verdict(run):
 
 def read_benches(run):
     """Printed figures of each power-down bench at each corner, and the views they ran on."""
-    benches = sorted({entry[2] for entry in LEVELS + MODE})
+    benches = sorted({entry[2] for entry in LEVELS + MODE + SHARED})
     printed, views = {}, set()
     for bench in benches:
         for corner in CORNERS:
@@ -158,6 +165,11 @@ def document(printed, view, verdict, stamp, run, made, paths_run, paths_when, pa
         "",
         *table(header, lines_of(MODE, printed, run)),
         "",
+        "The shared node's figures at each corner, with each output's current limit, are given below. The "
+        "output is held at a rail by an ideal source, and the two followers on one node are both on for 5 us.",
+        "",
+        *table(header, lines_of(SHARED, printed, run)),
+        "",
         f"The supply current off is split by the path it takes from VDD in the table below, in nA. The split "
         f"comes from the pd_paths bench, which probes device currents and so runs outside the sign-off. It ran "
         f"with the {paths_view} (``signoff sim signoff/rropamp.toml pd_paths --schematic``, {paths_when}). Each "
@@ -193,7 +205,7 @@ def main(argv=None):
         print(f"power_down.py: error: {error}", file=sys.stderr)
         return 1
     (root / args.document).write_text(text)
-    print(f"wrote {args.document}: {len(LEVELS) + len(MODE)} parameters and {len(PATH_FIGURES)} paths "
+    print(f"wrote {args.document}: {len(LEVELS) + len(MODE) + len(SHARED)} parameters and {len(PATH_FIGURES)} paths "
           f"at {len(CORNERS)} corners")
     return 0
 

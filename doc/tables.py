@@ -95,6 +95,34 @@ def summarize(rows, values, path):
 
 
 # ===========================================================================
+# Planted faults
+# ===========================================================================
+
+MISS = re.compile(r"^\s*(fail|error)\s+([A-Za-z0-9_]+):\s+(\S.*)$")
+
+
+def fault_lines(config, run, path):
+    """Each planted fault, the row that must catch it, and that row's line as the fault's run printed it."""
+    lines = []
+    for entry in config.get("fault", []):
+        patch, fails = entry.get("patch"), entry.get("fails", "")
+        if not patch or not fails.startswith("spec:"):
+            raise TableError(f"{path}: a [[fault]] entry lacks a patch or a spec row to fail")
+        name = entry.get("name") or Path(patch).stem
+        row = fails.split(":", 1)[1]
+        log = Path(run) / "faults" / name / "run.log"
+        if not log.is_file():
+            raise TableError(f"{log} is missing")
+        said = [match for match in map(MISS.match, log.read_text().splitlines()) if match and match.group(2) == row]
+        if not said:
+            lines.append((name, row, "not caught", "no miss printed on the row"))
+            continue
+        kind, _, printed = said[0].groups()
+        lines.append((name, row, "caught" if kind == "fail" else "no value", printed))
+    return lines
+
+
+# ===========================================================================
 # Document
 # ===========================================================================
 
@@ -117,7 +145,7 @@ def conditions_table(entries):
     return table(header, [(entry.row.name, entry.row.about or f"figure {entry.row.figure}") for entry in entries])
 
 
-def document(entries, sources, stamp):
+def document(entries, sources, stamp, faults=()):
     binding = [entry for entry in entries if not entry.row.stretch]
     stretch = [entry for entry in entries if entry.row.stretch]
     runs = " and ".join(f"{folder} (values of {written})" for folder, written in sources)
@@ -145,6 +173,14 @@ def document(entries, sources, stamp):
         "",
         *conditions_table(binding + stretch),
     ]
+    if faults:
+        text += [
+            "",
+            "The same sign-off planted the faults below, each in a copy of the design, and reran the row that "
+            "must catch it at every corner. The last column quotes that row's line as the fault's run printed it.",
+            "",
+            *table(("Fault", "Row", "Verdict", "As printed"), faults),
+        ]
     return "\n".join(text) + "\n"
 
 
@@ -327,7 +363,8 @@ def build(root, config, run, input_config, input_run):
     sources = []
 
     values_path = root / run / "spec" / "values.csv"
-    rows = rows_of(read_config(config, root), config)
+    settings = read_config(config, root)
+    rows = rows_of(settings, config)
     entries = summarize(rows, read_values(values_path), values_path)
     sources.append((run, written(values_path)))
     alone = benches_without_amplifier(config, root)
@@ -347,7 +384,7 @@ def build(root, config, run, input_config, input_run):
         entries += [Entry(row) for row in input_rows]
         print(f"tables.py: {input_values} is missing, so {', '.join(row.name for row in input_rows)} "
               "is printed as not measured", file=sys.stderr)
-    return entries, sources
+    return entries, sources, fault_lines(settings, root / run, config)
 
 
 def main(argv=None):
@@ -362,13 +399,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        entries, sources = build(args.root, args.config, args.run, args.input_config, args.input_run)
+        entries, sources, faults = build(args.root, args.config, args.run, args.input_config, args.input_run)
     except RunFileError as error:
         print(f"tables.py: error: {error}", file=sys.stderr)
         return 1
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     out = Path(args.root) / args.out
-    out.write_text(document(entries, sources, stamp))
+    out.write_text(document(entries, sources, stamp, faults))
     try:
         text = parameters_document(Path(args.root) / args.run, stamp)
     except RunFileError as error:

@@ -1,4 +1,4 @@
-.. Written by model/thd.py (make thd) from the runs named below, on commit a688f4f, with uncommitted changes
+.. Written by model/thd.py (make thd) from the runs named below, on commit 43573f4
 
 =======================
 rropamp follower THD+N
@@ -9,20 +9,20 @@ The follower of the datasheet (2.6 Vpp sine through 1 kOhm, into 10 kOhm to VDD/
 1. At 10 kHz
 ============
 
-The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-25 07:17 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-25 07:11 UTC.
+The transistors ran in ``signoff sim signoff/rropamp.toml thd --corner tt`` of 2026-12-26 01:59 UTC, and the model in ``signoff sim signoff/rropamp.toml model --corner tt`` of 2026-12-26 01:51 UTC.
 
 ===========  ===========
 Netlist      THD+N (dBc)
 ===========  ===========
 Transistors        -93.4
 Model              -99.6
-Difference          -6.1
+Difference          -6.2
 ===========  ===========
 
 2. Model against frequency
 ==========================
 
-The model fitted in that run was simulated at each frequency below by this script on 2026-12-25 07:17 UTC.
+The model fitted in that run was simulated at each frequency below by this script on 2026-12-26 01:59 UTC.
 
 ================  ===========
 Frequency (kHz)   THD+N (dBc)

@@ -22,6 +22,8 @@ PRINTED = {
     "enable_time": {"time_low_us": 0.407, "time_high_us": 0.380},
     "handover": {"up_us": 0.530, "down_us": -0.531},
     "stability_shared": {"pm_deg": 72.7, "loop_ugf_mhz": 13.79},
+    "output_short": {"source_ma": 3.19, "sink_ma": 3.23},
+    "contention": {"idd_ma": 4.33, "jump_mv": 1347.0},
 }
 
 # The path bench's own run, on the schematic
@@ -100,6 +102,8 @@ class PowerDownTableTest(unittest.TestCase):
         self.assertEqual(row(text, "Receiver", "and", "its", "load")[-4:], ["0.062", "1.062", "2.062", "3.062"])
         self.assertEqual(row(text, "Total")[-4:], ["3.250", "4.250", "5.250", "6.250"])
         self.assertEqual(row(text, "Supply", "current", "off")[-5:], ["3.27", "4.27", "5.27", "6.27", "nA"])
+        self.assertEqual(row(text, "Output", "current,", "sunk")[-5:], ["3.23", "4.23", "5.23", "6.23", "mA"])
+        self.assertEqual(row(text, "Node", "jump,")[-5:], ["1347", "1348", "1349", "1350", "mV"])
         self.assertIn("ended SIGNOFF PASS. Its benches of the amplifier ran with the input stage extracted", text)
         self.assertIn("It ran with the schematic of every block", text)
 

@@ -330,6 +330,56 @@ class TablesTest(unittest.TestCase):
         with self.assertRaises(TableError):
             tables.rows_of({"spec": [{"name": "x", "figure": "b.x"}]}, "x.toml")
 
+    # Planted faults, quoted from each fault's run
+    FAULTS = """
+[[fault]]
+patch = "tests/faults/startup_gate_to_vss.patch"
+fails = "spec:startup_loop"
+
+[[fault]]
+name  = "startup_gate_to_vss_on_enable"
+patch = "tests/faults/startup_gate_to_vss.patch"
+fails = "spec:enable_time"
+"""
+
+    def fault_log(self, name, lines):
+        folder = self.root / "run" / "faults" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.log").write_text("signoff 1.6c: amp\n" + "".join(f"        {line}\n" for line in lines)
+                                        + "SIGNOFF FAIL amp (not signed off)\n")
+
+    def test_faults_quoted_as_printed(self):
+        (self.root / "signoff" / "amp.toml").write_text(CONFIG + self.FAULTS)
+        self.write(GAIN_LINES)
+        self.fault_log("startup_gate_to_vss", ["fail offset_sigma: 9 mV (at most 3) at tt",
+                                               "fail startup_loop: 99.99994 % (at most 5) at ss_cold temp=-40"])
+        self.fault_log("startup_gate_to_vss_on_enable", ["note: only the rows enable_time were run"])
+        code, said = self.main()
+        self.assertEqual(code, 0, said)
+        rows = {line.split()[0]: line for line in (self.root / "tables.rst").read_text().splitlines()
+                if line.startswith("startup_gate")}
+        self.assertEqual(rows["startup_gate_to_vss"].split()[1:4], ["startup_loop", "caught", "99.99994"])
+        self.assertIn("at ss_cold temp=-40", rows["startup_gate_to_vss"])
+        self.assertEqual(rows["startup_gate_to_vss_on_enable"].split()[1:4], ["enable_time", "not", "caught"])
+
+    def test_fault_without_value_is_not_caught(self):
+        self.fault_log("model_slip", ["error model_load: 1 of 4 runs gave no value: at ff_hot"])
+        lines = tables.fault_lines({"fault": [{"patch": "x/model_slip.patch", "fails": "spec:model_load"}]},
+                                   self.root / "run", "amp.toml")
+        self.assertEqual(lines, [("model_slip", "model_load", "no value", "1 of 4 runs gave no value: at ff_hot")])
+
+    def test_missing_fault_log_fails(self):
+        (self.root / "signoff" / "amp.toml").write_text(CONFIG + self.FAULTS)
+        self.write(GAIN_LINES)
+        self.fault_log("startup_gate_to_vss", ["fail startup_loop: 100 % (at most 5) at tt"])
+        code, said = self.main()
+        self.assertNotEqual(code, 0)
+        self.assertIn("startup_gate_to_vss_on_enable/run.log is missing", said)
+
+    def test_fault_without_a_row_fails(self):
+        with self.assertRaises(TableError):
+            tables.fault_lines({"fault": [{"patch": "x.patch", "fails": "lvs"}]}, self.root / "run", "amp.toml")
+
 
 if __name__ == "__main__":
     unittest.main()
