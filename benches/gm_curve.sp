@@ -15,7 +15,10 @@ let points  = floor(supply/step + 1.5)
 let level   = vector(points)*step
 let gm      = vector(points)
 let loop    = vector(points)
+let held    = vector(2)
 let index   = 0
+* An operating point with OUT away from the servo's mid-supply is none (the
+* transient fallback's end), and is taken again as in gm.sp.
 while index < points
   let common = level[index]
   if common > supply
@@ -24,14 +27,30 @@ while index < points
   let offset = supply/2 - common
   alter vsrc dc = $&common
   alter v.xservo.vservo dc = $&offset
-  ac lin 1 1meg 1meg
-  let gm[index] = abs(v(out))
-  setplot previous
-  let loop[index] = 1000*v(xdut.xbias.nr)
+  let tries   = 0
+  let held[0] = 1
+  while held[0] > 0.05
+    if tries = 1
+      option gminfactor=5
+    end
+    if tries = 2
+      option gminfactor=1.5
+    end
+    if tries = 3
+      break
+    end
+    ac lin 1 1meg 1meg
+    let gm[index] = abs(v(out))
+    setplot previous
+    let loop[index] = 1000*v(xdut.xbias.nr)
+    let held[0] = abs(v(out) - supply/2)
+    * Each ac plot holds every vector of the extracted netlist, about 25 MB.
+    * It is dropped after each point, and the curve stays in the constants.
+    destroy all
+    let tries = tries + 1
+  end
+  option gminfactor=2
   let index = index + 1
-  * Each ac plot holds every vector of the extracted netlist, about 25 MB.
-  * It is dropped after each point, and the curve stays in the constants.
-  destroy all
 end
 
 * Curve file
