@@ -23,7 +23,7 @@ XBIAS     VDD VSS VBP VBPC VBN VBNC VREF VREFL VREFH PD PDN                 rrop
 XINPUT    VDD VSS INP INN VBP NFOLD1 NFOLD2                                 pmos_input
 XSUMMING  VDD VSS VBPC VBNC PFOLD1 PFOLD2 NFOLD1 NFOLD2 GATEP GATEN MIRP MIRN rropamp_summing
 XCLASSAB  VDD VSS VBP VBN GATEP GATEN MIRP MIRN PD PDN                      rropamp_classab
-XOUTPUT   VDD VSS GATEP GATEN OUT PD PDN                                    rropamp_output
+XOUTPUT   VDD VSS VBP VBN GATEP GATEN OUT PD PDN                            rropamp_output
 .ends pmos_buffer
 
 .param vdd=3.3 step=0.01

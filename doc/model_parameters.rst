@@ -47,7 +47,7 @@ error_pct            model_load           at most 10 %     the card into 30 pF: 
 
 The transistors' follower THD+N is left to the THD bench (``make thd``), which the model bench does not repeat.
 
-The model_load bench (``model/load.py``) fits the card of the model bench again, from the same decks and by the same code, so it is the same card, and then runs ``model/load.sp`` on both netlists with the load raised to 30 pF. No parameter is fitted into 30 pF. The step difference is taken after each response is referred to its own level before the step, so an offset does not count, while a ringing period that differs does, because half a period moves the waveform by up to twice its overshoot. The bench also prints the overshoot and the settling time to 0.2 mV of both netlists.
+The model_load bench (``model/load.py``) fits the card of the model bench again, from the same decks and by the same code, and then runs ``model/load.sp`` on both netlists with the load raised to 30 pF. It leaves out the EN, off-state and current-limit decks and fits, so its card keeps the model's defaults for en_delay, idd_off, en_rise, en_fall, limit_source and limit_sink; with EN held at 1.08 V and currents far below either limit, no figure of the bench reaches them, and every other parameter is the model bench's. No parameter is fitted into 30 pF. The step difference is taken after each response is referred to its own level before the step, so an offset does not count, while a ringing period that differs does, because half a period moves the waveform by up to twice its overshoot. The bench also prints the overshoot and the settling time to 0.2 mV of both netlists.
 
 The power-down figures of the model and the transistors are printed at every corner from the same decks, and no row reads them. They are listed below.
 

@@ -484,19 +484,24 @@ def workspace(folder, netlist):
 # Model bench
 # ============================================================================
 
-def fit(folder, vdd, ramp=False, judged=True):
+def fit(folder, vdd, ramp=False, judged=True, switched=True):
     """Transistor figures at this corner and the model parameters fitted from them.
 
     judged adds the transistors' figures that the model is judged on and that fit nothing (the
-    handover time), and ramp the follower's switch levels on an EN ramp.
+    handover time), and ramp the follower's switch levels on an EN ramp. Without switched, the EN,
+    off-state and current-limit decks are not run, and the card leaves en_delay, idd_off, en_rise,
+    en_fall and the two limits at the model's defaults: a bench with EN held on and currents far below
+    the limit reaches none of them.
     """
     middle = vdd/2
     loop = simulate(folder, "openloop.sp")
     step = simulate(folder, "step.sp")
     swing = simulate(folder, "swing.sp")
-    enable = enable_figures(simulate(folder, "enable.sp"))
-    levels = switch_levels(simulate(folder, "receiver.sp"))
-    limits = limit_currents(simulate(folder, "short.sp"))
+    enable, levels, limits = {}, {}, {}
+    if switched:
+        enable = enable_figures(simulate(folder, "enable.sp"))
+        levels = switch_levels(simulate(folder, "receiver.sp"))
+        limits = limit_currents(simulate(folder, "short.sp"))
     figures = {
         "grid": need(loop, "grid_hz", GRID),
         "levels": need(loop, "level_v", LEVELS),
@@ -520,9 +525,10 @@ def fit(folder, vdd, ramp=False, judged=True):
 
     # The follower's output sits at mid-supply while off, so the leakage to
     # both rails carries g_off vdd/2 of the supply current
-    idd_off = 1e-9*figures["off_na"] - G_OFF*vdd/2
-    if not idd_off > 0:
-        raise ExtractError(f"a supply current off of {figures['off_na']:.4g} nA leaves no room for the leakage")
+    if switched:
+        idd_off = 1e-9*figures["off_na"] - G_OFF*vdd/2
+        if not idd_off > 0:
+            raise ExtractError(f"a supply current off of {figures['off_na']:.4g} nA leaves no room for the leakage")
 
     frequencies, response = figures["mid"]
     gain = abs(value_at(frequencies, response, 1.0))
@@ -549,9 +555,11 @@ def fit(folder, vdd, ramp=False, judged=True):
                       knee_low=limits["low"][1], knee_high=limits["high"][1],
                       rout=rout, load_r=LOAD_R, load_c=LOAD_C,
                       idd=figures["idd_ua"]*1e-6, vdd_overlap=VDD_OVERLAP,
-                      idd_off=idd_off, en_delay=figures["half_us"]*1e-6/2, off_delay=OFF_DELAY,
-                      en_rise=figures["rise_v"], en_fall=figures["fall_v"], en_width=EN_WIDTH, g_off=G_OFF,
-                      limit_source=1e-3*figures["source_ma"], limit_sink=1e-3*figures["sink_ma"])
+                      off_delay=OFF_DELAY, en_width=EN_WIDTH, g_off=G_OFF)
+    if switched:
+        parameters.update(idd_off=idd_off, en_delay=figures["half_us"]*1e-6/2,
+                          en_rise=figures["rise_v"], en_fall=figures["fall_v"],
+                          limit_source=1e-3*figures["source_ma"], limit_sink=1e-3*figures["sink_ma"])
     figures["top"] = top
     if ramp:
         figures["ramp"] = switch_levels(simulate(folder, "en_ramp.sp"))

@@ -80,14 +80,14 @@ def main(argv):
         if not header or not netlist:
             raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
 
-        # The card of the model bench, fitted into 10 pF on the same decks
+        # The model bench's card, fitted into 10 pF on the same decks by the same code. EN stays on and
+        # the currents stay far below the limits here, so the EN, off-state and limit decks and fits are
+        # left out, which shortens by about a quarter the bench that a planted fault reruns at every corner.
         circuit = extract.workspace(folder / "transistors", extract.transistor_netlist(header, netlist))
-        parameters, transistors = extract.fit(circuit, options.vdd, judged=False)
+        parameters, _ = extract.fit(circuit, options.vdd, judged=False, switched=False)
         card = folder / "rropamp_fit.spice"
         card.write_text(extract.model_card(parameters))
         behaviour = extract.workspace(folder / "model", extract.model_netlist(header, card.resolve()))
-        extract.fit_enable_delay(behaviour, card, parameters, transistors["half_us"])
-        extract.fit_limits(behaviour, card, parameters, transistors)
 
         # Both into 30 pF
         extract.simulate(circuit, "load.sp")
