@@ -301,8 +301,6 @@ AGREEMENT = [
     ("enable_time_model_us",           "enable time, model",           "us"),
     ("off_current_transistor_na",      "current off, transistors",     "nA"),
     ("off_current_model_na",           "current off, model",           "nA"),
-    ("handover_time_transistor_us",    "handover time, transistors",   "us"),
-    ("handover_time_model_us",         "handover time, model",         "us"),
     ("thd_dbc",                        "model THD+N, 10 kHz",          "dBc"),
 ]
 
@@ -346,9 +344,10 @@ def parameters_document(run, stamp):
         "The model is compared with the transistors at each corner in the table below. The UGF "
         "error is taken with the output at mid-supply, and the gaps and slew on the follower. The "
         "half and enable times and the supply current off of one amplifier come from two followers "
-        "with EN stepped from 0 V to 1.08 V, and the handover time from two followers on one node. "
-        "The half time and the supply current off are fitted to the transistors, so their agreement "
-        "checks the fit. The enable time is fitted in part, and the handover time not at all.",
+        "with EN stepped from 0 V to 1.08 V. The half time and the supply current off are fitted to "
+        "the transistors, so their agreement checks the fit. The enable time is fitted in part. The "
+        "handover of two followers on one node is compared only by the model_handover bench, which "
+        "no row runs.",
         "",
         *table(("Figure", "Unit", *CORNERS), agreement),
     ]) + "\n"

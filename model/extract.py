@@ -610,8 +610,9 @@ def fit_limits(folder, card, parameters, transistors):
                        f"{targets['limit_source']:.4g} and {targets['limit_sink']:.4g} mA)")
 
 
-def judge(folder, ramp=False):
-    """Model figures from the same decks, and the follower's switch levels on an EN ramp with ramp."""
+def judge(folder, ramp=False, handover=False):
+    """Model figures from the same decks, the follower's switch levels on an EN ramp with ramp, and the
+    handover time with handover."""
     loop = simulate(folder, "openloop.sp")
     step = simulate(folder, "step.sp")
     swing = simulate(folder, "swing.sp")
@@ -621,8 +622,9 @@ def judge(folder, ramp=False):
         slew_rise=need(step, "slew_rise_v_per_us"), slew_fall=need(step, "slew_fall_v_per_us"),
         gap_low=need(swing, "low_v"), gap_high=need(swing, "high_gap_v"),
         idd_ua=need(loop, "idd_ua"),
-        thd=thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY),
-        handover_us=handover_time(simulate(folder, "handover.sp")))
+        thd=thd_plus_noise_dbc(*read_waveform(folder / "follower.txt"), THD_FREQUENCY))
+    if handover:
+        figures["handover_us"] = handover_time(simulate(folder, "handover.sp"))
     enable = enable_figures(simulate(folder, "enable.sp"))
     figures.update(enable)
     figures.update(limit_currents(simulate(folder, "short.sp")))
@@ -665,10 +667,11 @@ def report(parameters, transistors, model):
         lines += [f"{stem}_transistor_ua = {transistors[name]:.6g}", f"{stem}_model_ua = {model[name]:.6g}"]
 
     # The half time and the supply current off are fitted, the enable and handover times are not
-    for name, stem, unit, what in (("half_us", "enable_half", "us", "half time"),
-                                   ("enable_us", "enable_time", "us", "enable time"),
-                                   ("off_na", "off_current", "na", "supply current off"),
-                                   ("handover_us", "handover_time", "us", "handover time")):
+    timed = [("half_us", "enable_half", "us", "half time"), ("enable_us", "enable_time", "us", "enable time"),
+             ("off_na", "off_current", "na", "supply current off")]
+    if "handover_us" in transistors and "handover_us" in model:
+        timed.append(("handover_us", "handover_time", "us", "handover time"))
+    for name, stem, unit, what in timed:
         lines += [f"{stem}_transistor_{unit} = {transistors[name]:.6g}",
                   f"{stem}_model_{unit} = {model[name]:.6g}",
                   f"{stem}_error_pct = {error_pct(transistors[name], model[name], what):.6g}"]
@@ -695,6 +698,8 @@ def main(argv):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    parser.add_argument("--handover", action="store_true",
+                        help="also run the handover deck on both netlists; no row reads its figures")
     options = parser.parse_args(argv)
     if not options.folder or options.vdd is None:
         print("extract: no run folder or supply (SIGNOFF_DIR, SIGNOFF_VDD)", file=sys.stderr)
@@ -706,13 +711,13 @@ def main(argv):
         if not header or not netlist:
             raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
         circuit = workspace(folder / "transistors", transistor_netlist(header, netlist))
-        parameters, transistors = fit(circuit, options.vdd, ramp=options.corner == "tt")
+        parameters, transistors = fit(circuit, options.vdd, ramp=options.corner == "tt", judged=options.handover)
         card = folder / "rropamp_fit.spice"
         card.write_text(model_card(parameters))
         behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
         fit_enable_delay(behaviour, card, parameters, transistors["half_us"])
         fit_limits(behaviour, card, parameters, transistors)
-        model = judge(behaviour, ramp="ramp" in transistors)
+        model = judge(behaviour, ramp="ramp" in transistors, handover=options.handover)
         lines = report(parameters, transistors, model)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)

@@ -100,7 +100,7 @@ class TablesTest(unittest.TestCase):
         (folder / "rropamp_fit.spice").write_text(f".model rropamp_fit rropamp {pairs}\n")
         printed = {name: "1" for name, _, _ in tables.AGREEMENT}
         printed.update(gbw00="1e7", ugf_transistor_mhz="16.27", ugf_model_mhz="16.26", ugf_error_pct="0.07",
-                       thd_dbc="-102.1", handover_time_model_us="0.52")
+                       thd_dbc="-102.1")
         (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
 
     def tearDown(self):
@@ -259,8 +259,8 @@ class TablesTest(unittest.TestCase):
         self.assertEqual(error.split()[-4:], ["0.07"] * 4)
         self.assertEqual(lines["idd_off"], ["idd_off", "nA", "9.4", "9.4", "9.4", "9.4"])
         self.assertEqual(lines["en_delay"], ["en_delay", "us", "0.31", "0.31", "0.31", "0.31"])
-        handover = next(line for line in text if line.startswith("handover time, model"))
-        self.assertEqual(handover.split()[-5:], ["us", "0.52", "0.52", "0.52", "0.52"])
+        thd = next(line for line in text if line.startswith("model THD+N"))
+        self.assertEqual(thd.split()[-5:], ["dBc", "-102.1", "-102.1", "-102.1", "-102.1"])
 
     def test_missing_or_garbled_model_card_fails(self):
         self.write(GAIN_LINES)
