@@ -20,9 +20,9 @@ tables:
 sim: layout
 	$(SIGNOFF) sim signoff/rropamp.toml track --corner tt
 
-# Project tests, then every sign-off configuration
+# Project tests, each module in a process of its own, side by side
 test:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) tests/run.py --jobs $(JOBS)
 
 # Input stage drawn from the kit's PCells, then the kit's rules that signoff leaves out
 layout:
@@ -69,11 +69,18 @@ build/model/rropamp.osdi: model/rropamp.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# The configurations run side by side, each into its own log, which is
+# printed whole once both have ended; any that fails fails the target
 signoff: layout model
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
-	done
+	@mkdir -p build/signoff
+	@pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run -j $(JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: test rules signoff
 

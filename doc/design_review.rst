@@ -152,7 +152,7 @@ A review of what had landed read the layout script, the built GDS with its extra
      - The planted model fault (nulling resistors ten times too long) was caught by three 0 dB crossings of a high-Q fit, not by the mechanism that the documents gave.
      - medium
      - The fault ``tests/faults/model_grid_in_radians.patch`` writes the gm grid onto the card divided by 2 pi, as if its ``|A| f`` readings were angular frequencies.
-     - The fault entry on model_ugf_agreement. In the sign-off run the bench printed gbw10 at 2.29 MHz against the transistors' 14.38 MHz at tt, the model's phase at the transistors' UGF unchanged at -105.9 deg, and the model's UGF at 2.29 MHz against 16.23 MHz: 85.5 % to 86.0 % at the four corners.
+     - The fault entry on model_ugf_agreement, whose row the datasheet's generated tables quote as the fault's run printed it (R37, section 5).
    * - R20
      - The THD figure took harmonics 2 to 9 over two periods, so a model follower ringing 0.15 V at 50 MHz read -71 dBc.
      - medium
@@ -221,3 +221,53 @@ The review also worked the cases below and found them sound. The table gives wha
      - Not so. At tt the node first moves 0.23 V the wrong way for about 0.3 us, because the output NMOS of the follower being enabled turns on about 100 ns before its PMOS, and it settles to 1 mV in 0.65 us at worst (row handover). Releasing the output gates only after the bias has settled would remove the kick. It was not tried, because the handover time is met.
    * - Restart after a short EN pulse, and with EN high during a slow supply ramp.
      - EN stays at 1.08 V through the 1 ms ramp of the start-up bench, and every start-up row is met. A short EN pulse was not run.
+
+5. Findings on the shared node, the power-down mode as built and the drawing plan
+==================================================================================
+
+A review of the plan to draw the other blocks added R27, and a review of the landed power-down mode and of the shared node added R32 to R37 (R28 to R31 and R38 concern the drawing of the other blocks and are not built yet). The figures below come from ``signoff run signoff/rropamp.toml`` of 2026-12-26 03:37 UTC, with the input stage extracted and the other blocks from their schematics, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - Every bench probed device currents (the bias loop through XMP1, the injector XMSU, the output pair), so a drawn bias, class-AB or output block, whose transistors are renamed, would void every row at every corner.
+     - high
+     - Every row's bench reads nets. The bias loop is read as the voltage across its resistor, V(NR), against the same corner's operating point, and the injector as V(NG) - V(SU). The off current is split by path, and the output pair's currents are read, in two datasheet benches (pd_paths and output_pair) that run outside the sign-off on the schematic. The start-up rows were retargeted at these figures (startup_branch is now the injector's gate-source voltage, at least 0.3 V).
+     - ``tests/test_row_benches.py`` lists each bench that a row runs, with its included files and the decks of a command's script, and fails on any ``@`` probe. startup_branch reads 0.623 V at worst (ff_hot, -40 C) against at least 0.3 V, and the start-up fault is still caught (R34).
+   * - R32
+     - Nothing limited the output current: with two followers on one node both on, the supply drew 15.5 to 17.6 mA and the node jumped about 1 V when one let go; a short of OUT to a rail drew as much.
+     - high
+     - A current limit in each direction: a sense device beside MPO (1/72) and MNO (1/60) behind a cascode whose gate follows OUT through 156 kOhm, a threshold current from VBN or VBP, and a clamp that pulls GATEP to VDD or GATEN to VSS with a loop gain of two (``doc/failures.rst``, notes 30 to 33). The datasheet states break-before-make for a shared node and at most three buffers on one node.
+     - Rows output_short, 3.91 mA at worst (ff_hot; 2.61 to 3.91 mA sourced or sunk over the four corners) against at most 5 mA, and contention, 4.95 mA at worst (ff_hot; 3.41 mA at ss_cold) against at most 10 mA, with the node jumping 1.21 to 1.45 V when one follower lets go. On the design before the limit, scratch runs of the same two benches (2026-12-25, about 23:40 UTC) read 20.3 mA (tt) and 22.2 mA (ff_hot) into a short and 16.1 and 18.3 mA in contention.
+   * - R33
+     - The EN receiver switched at one level and conducted through on a slow EN: 5 to 8 mV between its rising and falling levels, and the supply 160 to 313 uA above its on current on a 100 us EN ramp.
+     - medium
+     - A Schmitt receiver: a three-high NMOS stack on EN against a 0.5/100 um PMOS load, with a long NMOS on PD feeding the node under the top device while off, and long devices on every path from VDD that conducts on an edge (``doc/failures.rst``, notes 27 and 28).
+     - Rows en_hysteresis, 116.9 mV at worst (ss_cold) against at least 50 mV, and en_crowbar, 8.13 uA at worst (ff_hot) against at most 20 uA, on the receiver alone with EN ramped 0 to 1.2 V and back over 1 ms. The switch levels are 0.867 V rising and 0.750 V falling at ss_cold and 0.722 V and 0.546 V at ff_hot on the ramp, which leaves 0.21 V to the 1.08 V on level and 0.25 V to the 0.3 V off level. en_current reads 0.83 uA at worst (ff_hot).
+   * - R34
+     - The start-up fault was not caught, because the bench never powered up in the real order: PD releases at a supply near 0.58 V, and the charge that VBP and ND take through XMP1 is copied by XMP2 into NG, after which the loop's own gain starts it.
+     - medium
+     - The start-up bench also ramps the supply with EN at 0 V and raises EN at 1.1 ms, and each start-up row takes the worse of the two orders.
+     - The fault entry on startup_loop, which the fault's run printed as "99.99994 % (at most 5) at ss_cold temp=-40; 4 values from 100 to 100, 4 outside", so the loop of the EN-after-ramp case stays off at all four corners. Its entry left ``signoff/pending``.
+   * - R35
+     - The model rows were met close to where the model is fitted: a copy with both Miller halves cut to a quarter failed phase_margin at tt while both model rows passed, and into 30 pF the tt card settled 32 % faster than the transistors.
+     - high
+     - One card a corner, still fitted at 10 pF and the corner's supply, and judged into 30 pF by the row model_load on a bench of its own (``model/load.py``): the worse of the open-loop UGF error and the largest difference of the two responses to one 20 mV step, in % of the step. The model gained the output current limit and the EN switch levels, each fitted on its bench. A second planted model fault drops the output's load term from the equations, which no refit can absorb.
+     - Row model_load, 3.05 % at worst (ss_cold) against at most 10 %, and its fault, which the fault's run printed as "20.8349 % (at most 10) at ff_hot; 4 values from 14.288 to 20.835, 4 outside".
+   * - R36
+     - Shared-node stability was shown with one disabled twin, while several buffers share a node.
+     - medium
+     - The datasheet states at most three buffers on one node, and phase_margin_shared runs with two disabled twins on the output.
+     - Row phase_margin_shared, 64.6 deg at worst (ff_hot) against at least 55 deg, 67.2 deg with one twin in the run of 2026-12-25 10:41 UTC.
+   * - R37
+     - The planted model fault's figures in the datasheet (transistor gbw 14.38 MHz, UGF 16.23 MHz) were not what the decks print, and ``doc/thd.rst`` was written from an uncommitted tree.
+     - low
+     - The datasheet's generated tables quote each planted fault's row as the fault's run printed it (``doc/tables.py``), and the datasheet's prose on the model fault cites that table. ``make thd`` was run again on the committed tree.
+     - ``doc/datasheet_tables.rst`` from the run above, and ``doc/thd.rst`` (``make thd`` of 2026-12-26 01:51 to 01:59 UTC on commit 43573f4: -93.4 dBc on the transistors, -99.6 dBc on the model at tt).

@@ -178,5 +178,20 @@ A sense device in saturation reads the output device's current while that device
 33. Servo operating points lost with the current limit
 ======================================================
 
-In the first full sign-off run with the limit (2026-12-26 00:02 UTC, and the project's CI on the same tree), one mismatch sample of gm_flat_mismatch read 99.99992 % and the model's open-loop deck stopped at ff_hot. In the gm sample, gmin and source stepping failed at a common mode of 1.125 V and ngspice's transient fallback ended with OUT at 3.29 V and INN at 0.74 V, which is no operating point: the servo's 1 GF holds INN where the fallback's ramp leaves it. With the sink limit alone or without the clamp devices, gmin stepping converged there; with the source limit it did not, because as OUT nears VDD its cascode turns the sense off and releases the clamp, a path that draws the stepping towards the rail. At ff_hot every operating point of the model's open-loop deck needed gmin stepping, and its quiescent-current transient then stopped at 0.5 ns with 'timestep too small' at OUT (scratch runs of 2026-12-26 01:10 to 01:30 UTC). The open-loop fixture, the rejection bench and the model's decks now set a nodeset at the output that the servo holds, which ngspice releases before its final iterations. The gm sweep of that sample then converged at all 133 points without the fallback, and the model's transient ran at ff_hot.
+In the first full sign-off run with the limit (2026-12-26 00:02 UTC, and the project's CI on the same tree), one mismatch sample of gm_flat_mismatch read 99.99992 % and the model's open-loop deck stopped at ff_hot. In the gm sample, gmin and source stepping failed at a common mode of 1.125 V and ngspice's transient fallback ended with OUT at 3.29 V and INN at 0.74 V, which is no operating point: the servo's 1 GF holds INN where the fallback's ramp leaves it. With the sink limit alone or without the clamp devices, gmin stepping converged there; with the source limit it did not, because as OUT nears VDD its cascode turns the sense off and releases the clamp, a path that draws the stepping towards the rail. At ff_hot every operating point of the model's open-loop deck needed gmin stepping, and its quiescent-current transient then stopped at 0.5 ns with 'timestep too small' at OUT (scratch runs of 2026-12-26 01:10 to 01:30 UTC). The open-loop fixture, the rejection bench and the model's decks now set a nodeset at the output that the servo holds, which ngspice releases before its final iterations. The gm sweep of that sample then converged at all 133 points without the fallback, and the model's transient ran at ff_hot, but in the next sign-off run (2026-12-26 01:46 UTC) one point of the gm sweep at tt (1.025 V) fell back the same way and gm_flat read 99.99991 %. Dynamic gmin stepping by halves in place of tenths converged there and in the failing sample (scratch runs of 02:25 UTC), and those decks now set it. With both, ``signoff sim`` of the gm bench (02:26 to 02:42 UTC) converged directly at tt, ss_cold, ss_hot and 14 mismatch samples, and fell back once at ff_hot, again to an output at the rail (99.99993 %). Which point of the sweep meets such a failure moves with any change of the circuit or the solver settings: in the tt case, removing the keepers, halving the clamp, shorting the cascode resistor or removing the source limit each let the point converge. The gm benches therefore check every operating point against the output that the servo holds and take a point whose output lies more than 50 mV away again, with gmin divided by 5 and then by 1.5 at each step in place of 2; the bench prints how many points it retried. On the ff_hot run the retried point converged and the sweep read 3.82 % (scratch run of 02:47 UTC).
 
+
+34. Start-up fault run stalled at ff_hot
+========================================
+
+In the same CI run, the copy with the planted start-up fault stopped at ff_hot, -40 C with 'timestep too small' at a follower's input at 0.757 ms (VDD 2.5 V), so startup_loop gave no value there and the fault entry could not be judged, although the design's own runs were met. The design's waveforms on that ramp, run with a finer step, are smooth, with no ringing of the current limit (scratch run of 2026-12-26 01:20 UTC). The stall is the solver's: the same faulted deck finished with the largest step at 0.2, 0.15 or 0.1 us and with the trapezoidal method, and the design's deck failed with 1 us. The bench now takes 0.2 us steps. ``signoff sim signoff/rropamp.toml startup`` (2026-12-26 01:43 UTC) met every start-up row at the four corners with the same figures as before, and on a patched copy the same command read startup_loop at 99.99994 % to 100 % at all four corners, ff_hot included, where the loop of the EN-after-ramp case now stays off.
+
+35. Model fault run on the unpatched model
+==========================================
+
+In the sign-off run of 2026-12-26 02:46 UTC the planted fault that drops the output's load term from ``model/rropamp.va`` was not caught: model_load read the design's figures (2.71 % at tt). The fault's copy took the compiled model from the copied build folder, and nothing compiled the patched source. The fault entry now has ``build = "make model"``. ``signoff sim signoff/rropamp.toml model_load --corner tt`` on a patched copy with the model compiled read 16.40 % (overshoot 29.9 % against the transistors' 14.2 %), against at most 10 % (03:29 UTC).
+
+36. Sign-off run too long for CI
+================================
+
+The same run took 45.5 minutes on six jobs, 26 minutes of rows and 19.5 of planted faults, with other simulations sharing the machine. A fault reruns its row's bench at every corner, and the model and model_load benches were the longest there, at 3.5 to 4.2 minutes a corner. Two pieces of work that no row reads were taken out of them. The model_load bench no longer runs the EN, off-state and current-limit decks and fits, which its figures never reach (model_load read 2.71022 % at tt before and after, ``signoff sim`` of 03:21 UTC). The model bench no longer runs the handover deck, 84 s a corner on the transistors at ss_cold; the comparison of the model's handover with the transistors' moved to the model_handover bench, which no row runs.

@@ -57,10 +57,10 @@ Figure                     Fitted     Compared
 enable_half_error_pct      yes        half time of the slower follower of the enable deck, unsigned
 enable_time_error_pct      in part    enable time to 1 mV of the slower follower of the enable deck, unsigned
 off_current_error_pct      yes        supply current of one amplifier off, EN at 0 V, unsigned
-handover_time_error_pct    no         handover time to 1 mV of the slower edge of the handover deck, unsigned
+handover_time_error_pct    no         handover time to 1 mV of the slower edge of the handover deck, unsigned; model_handover bench only
 =========================  =========  ==============================================================================
 
-The half time and the supply current off are fitted on the deck that compares them, so their agreement checks the fit and predicts nothing. The enable time adds to the half time the settling of the fitted loop, which is not fitted to it. The handover time is not fitted. It tests the enable state, the off delay and the high-impedance output of two models together against two transistor amplifiers. Note that the pd_current row judges the transistors with EN at 0.3 V, while idd_off is taken at 0 V.
+The half time and the supply current off are fitted on the deck that compares them, so their agreement checks the fit and predicts nothing. The enable time adds to the half time the settling of the fitted loop, which is not fitted to it. The handover time is not fitted, and only the model_handover bench (``model/extract.py --handover``), which no row runs, prints it. It tests the enable state, the off delay and the high-impedance output of two models together against two transistor amplifiers. Note that the pd_current row judges the transistors with EN at 0.3 V, while idd_off is taken at 0 V.
 
 The swing gaps, the slew rates and the supply currents at each rail are printed for both netlists as well. The gaps and the slew rates are fitted from the same decks on which they are compared, so their agreement checks the fit and predicts nothing.
 

@@ -4,7 +4,7 @@ rropamp is a rail-to-rail input and output operational amplifier, hard IP on IHP
 
 ## 1. Block diagram
 
-The figure below shows the amplifier's five blocks and the nets between them. A sixth block, `rropamp_enable`, receives EN and drives PD and PDN, which switch the bias, the class-AB control and the output off (not drawn in the figure). Each block is one hand-written subcircuit in `cells/`, and `cells/rropamp.spice` only instantiates them.
+The figure below shows the amplifier's five blocks and the nets between them. A sixth block, `rropamp_enable`, a Schmitt receiver, takes EN and drives PD and PDN, which switch the bias, the class-AB control and the output off (not drawn in the figure). The output stage limits its current to 2 to 5 mA each way, so two followers driving one node, or an output shorted to a rail, draw a few milliamps. Each block is one hand-written subcircuit in `cells/`, and `cells/rropamp.spice` only instantiates them.
 
 ```
               VBP VREF VREFL VREFH                 VBPC VBNC
@@ -25,7 +25,8 @@ The figure below shows the amplifier's five blocks and the nets between them. A 
                                               | GATEP GATEN
                                 +-------------v---------------+
                                 | rropamp_output              |---> OUT
-                                | MPO/MNO, split Miller + Rz  |
+                                | MPO/MNO, split Miller + Rz, |
+                                | current limit               |
                                 +-----------------------------+
 ```
 
@@ -44,56 +45,61 @@ The ports of the top cell are given in the table below.
 | INP  | input     | non-inverting input, 0 V to VDD |
 | INN  | input     | inverting input, 0 V to VDD |
 | OUT  | output    | drives 10 kOhm to VDD/2 in parallel with 10 pF, high-impedance while off |
-| EN   | input     | on at 1.08 V to VDD, off at 0.3 V or less, weak pull-down |
+| EN   | input     | on at 1.08 V to VDD, off at 0.3 V or less, Schmitt input with a weak pull-down |
 
 ## 2. Results
 
-Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-25 10:41 UTC (report written at 11:24 UTC), with the input stage extracted from its layout (Magic, devices and wiring capacitance) and the other five blocks simulated from their schematics, and with EN at 1.08 V, the lowest on level, in every bench. The run ended SIGNOFF OPEN: every row was met, and one of the four planted faults was not caught (see below). The sign-off table labels these rows "met on the schematic" because five of the six blocks are schematic, but every simulation of the amplifier read the extracted input stage. `signoff run signoff/rropamp.toml` of 2026-12-25 12:43 UTC (report written at 13:11 UTC) gave every figure of the table below again, to the digits printed, and the same verdict. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 06:53 UTC, before the power-down mode, with the same drawing. The table holds one line per row of the specification's limits.
+Every figure below comes from `signoff run signoff/rropamp.toml` of 2026-12-26 03:37 UTC, with the input stage extracted from its layout (Magic, devices and wiring capacitance) and the other five blocks simulated from their schematics, and with EN at 1.08 V, the lowest on level, in every bench of the amplifier. The run ended SIGNOFF PASS: every row was met and every planted fault was caught, and `signoff/pending` holds only the blocks not drawn yet. The sign-off table labels these rows "met on the schematic" because five of the six blocks are schematic, but every simulation of the amplifier read the extracted input stage. The typical column is tt, 3.3 V, 27 C (the start-up rows run at -40 C); the worst column is the worst of the four corners tt, ss_cold, ss_hot and ff_hot and of the three common modes where the row has them. The last column gives the worst figure of the run of 2026-12-25 10:41 UTC, before the Schmitt receiver, the output current limit and the benches that read nets, with the same drawing. The table holds one line per row of the specification's limits.
 
-| Row | Figure | Limit | Typical | Worst (where) | Worst, before the mode | Met |
-|-----|--------|-------|---------|---------------|------------------------|-----|
-| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 10.3 mV (tt) | 10.3 mV | yes |
-| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.3 mV | 13.3 mV (ss_hot) | 13.3 mV | yes |
-| startup | follower error 200 us after a 1 ms ramp | at most 20 mV | 0.002 mV | 0.005 mV (ss_cold) | 0.005 mV | yes |
-| gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.5 % | 4.2 % (ss_hot) | 4.2 % | yes |
+| Row | Figure | Limit | Typical | Worst (where) | Worst, before | Met |
+|-----|--------|-------|---------|---------------|---------------|-----|
+| track_typical | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.35 mV | 10.35 mV (tt) | 10.35 mV | yes |
+| track | follower error, 2.6 Vpp 100 kHz | at most 30 mV | 10.35 mV | 13.29 mV (ss_hot) | 13.29 mV | yes |
+| startup | follower error 200 us after the supply ramp or after EN | at most 20 mV | 0.002 mV | 0.0046 mV (ss_cold) | 0.0046 mV | yes |
+| gm_flat | gm deviation, 0 V to VDD | at most 20 % | 3.46 % | 4.24 % (ss_hot) | 4.24 % | yes |
 | dc_gain | open-loop gain | at least 75 dB | 96.2 dB | 83.9 dB (ff_hot, cm -1) | 83.9 dB | yes |
-| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.6 MHz | 11.6 MHz (ss_hot, cm +1) | 11.6 MHz | yes |
-| phase_margin | follower phase margin | at least 55 deg | 75.7 deg | 69.75 deg (ff_hot, cm 0) | 69.80 deg | yes |
+| unity_gain_frequency | open-loop UGF | at least 10 MHz | 15.6 MHz | 11.62 MHz (ss_hot, cm +1) | 11.63 MHz | yes |
+| phase_margin | follower phase margin | at least 55 deg | 75.6 deg | 69.65 deg (ff_hot, cm 0) | 69.75 deg | yes |
 | swing_low | follower output, input at 0 V | at most 0.15 V | 0.009 V | 0.012 V (ss_hot) | 0.012 V | yes |
 | swing_high | VDD less follower output, input at VDD | at most 0.15 V | 0.008 V | 0.011 V (ss_hot) | 0.011 V | yes |
 | input_noise | input noise at 1 MHz, 1 kOhm source included | at most 20 nV/rtHz | 12.5 nV/rtHz | 15.1 nV/rtHz (ss_hot, cm 0) | 15.1 nV/rtHz | yes |
-| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 0.99 mV | 0.99 mV (tt, cm -1) | 1.04 mV (tt, cm +1) | yes |
-| supply_current | quiescent supply current | at most 1000 uA | 430 uA | typical only | 430 uA | yes |
-| model_ugf_agreement | model against transistors, UGF at mid-supply | at most 10 % | 0.73 % | 1.36 % (ss_cold) | 1.34 % | yes |
-| gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.5 % | 4.2 % (ss_hot) | 4.2 % | yes |
+| offset_sigma | untrimmed offset, 30 fixed-seed samples | at most 3 mV | 1.06 mV | 1.06 mV (tt, cm +1) | 0.99 mV (tt, cm -1) | yes |
+| supply_current | quiescent supply current | at most 1000 uA | 436 uA | typical only | 430 uA | yes |
+| model_ugf_agreement | model against transistors, UGF at mid-supply | at most 10 % | 0.76 % | 1.39 % (ss_cold) | 1.36 % | yes |
+| gm_flat_stretch | gm deviation (stretch) | at most 10 % | 3.46 % | 4.24 % (ss_hot) | 4.24 % | yes |
 | thd_model | follower THD+N on the model (stretch) | at most -60 dBc | -99.6 dBc | -87.3 dBc (ss_hot) | -87.3 dBc | yes |
 
-The mode moved no binding row by more than its last digit here, except the two mismatch rows. With the same fixed seeds, offset sigma went from 1.04 mV to 0.99 mV and the worst sample of gm_flat_mismatch from 4.12 % to 4.13 % (sample 8 to sample 7). The mismatch draws follow the order of the devices in the netlist, which the new switches changed, so these moves are a new set of samples and not an effect of the mode.
+The current limit and the Schmitt receiver moved the binding rows by little. The phase margin fell by 0.1 deg, the UGF at ss_hot by 0.01 MHz, and the typical supply current rose by 6 uA, from 430 to 436 uA; track, swing, noise, gain and the start-up error did not change in the digits printed. The mismatch rows moved because the mismatch draws follow the order of the devices in the netlist, which the new devices changed: with the same fixed seeds, offset sigma went from 0.99 mV to 1.06 mV and the worst sample of gm_flat_mismatch from 4.13 % to 3.93 %. The enable and handover times grew by about half (enable_time 0.47 to 0.83 us, handover 0.65 to 1.01 us, both at ss_hot), because the Schmitt receiver drives PD and PDN through long devices so that it draws a few microamps on a slow EN; the current limit alone moved the handover by about 1 % (scratch runs before the receiver was merged). Both stay far inside their 10 us limits.
 
-The drawn input stage did not change and is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-25 13:11 UTC, which ended SIGNOFF PASS, as did its run of 06:40 UTC before the power-down mode. DRC reports zero errors, LVS a match, the cell measures 12,816 um2, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.5 % at tt and 4.2 % at worst (ss_hot), against at most 20 % (4.238 % at worst, against 4.232 % before the mode, as its bench is the amplifier's gm bench with EN at 1.08 V). The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF.
+The drawn input stage did not change and is signed off on its own by `signoff run signoff/rropamp_input.toml` of 2026-12-26 02:46 UTC, which ended SIGNOFF PASS. DRC reports zero errors, LVS a match, the cell measures 12,816 um2, and its row input_gm_flat (the gm bench with only the input stage extracted) reads 3.46 % at tt and 4.24 % at worst (ss_hot), against at most 20 %. The layout build prints the centroid offset of every matched group, all 0.000 um. `make caps` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF.
 
 The project adds rows of its own, listed below with the same run's figures.
 
-| Row | Figure | Limit | Worst (where) |
-|-----|--------|-------|---------------|
-| startup_loop | bias loop current 200 us after the ramp, from the operating point | at most 5 % | 9.8e-6 % (tt) |
-| startup_branch | start-up injector current as a share of the loop current | at most 1 % | 1.4e-23 % (ff_hot) |
-| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 4.13 % (sample 7) |
-| model_ugf_sides | model against transistors, UGF at 0.1 V from each rail | at most 10 % | 5.03 % (tt) |
-| pd_current | VDD current with EN at 0.3 V, 55 us off | at most 100 nA | 10.6 nA (ff_hot) |
-| pd_leakage | OUT current off, OUT at 0.1 V and at VDD - 0.1 V | at most 20 nA | 3.5 nA (ff_hot) |
-| enable_time | follower settled to 1 mV after EN steps to 1.08 V | at most 10 us | 0.47 us (ss_hot) |
-| handover | two followers on one node, settled to 1 mV after the handover | at most 10 us | 0.65 us (ss_cold) |
-| en_current | EN current at EN = VDD | at most 2 uA | 0.83 uA (ff_hot) |
-| phase_margin_shared | follower phase margin with a disabled rropamp on its output | at least 55 deg | 67.2 deg (ff_hot) |
+| Row | Figure | Limit | Worst (where) | Worst, before |
+|-----|--------|-------|---------------|---------------|
+| startup_loop | voltage across the bias resistor 200 us after the ramp or after EN, from the operating point, two power-up orders | at most 5 % | 1.2e-5 % (tt) | 9.8e-6 % (tt) |
+| startup_branch | start-up injector's gate below its source, V(NG) - V(SU), at the same instants | at least 0.3 V | 0.623 V (ff_hot) | new figure |
+| gm_flat_mismatch | gm deviation under 30 fixed-seed mismatch samples at tt | at most 20 % each | 3.93 % (sample 9) | 4.13 % (sample 7) |
+| model_ugf_sides | model against transistors, UGF at 0.1 V from each rail | at most 10 % | 5.12 % (tt) | 5.03 % (tt) |
+| model_load | model against transistors into 30 pF, UGF and 20 mV step | at most 10 % | 3.05 % (ss_cold) | new row |
+| pd_current | VDD current with EN at 0.3 V, 55 us off | at most 100 nA | 14.6 nA (ff_hot) | 10.6 nA (ff_hot) |
+| pd_leakage | OUT current off, OUT at 0.1 V and at VDD - 0.1 V | at most 20 nA | 3.5 nA (ff_hot) | 3.5 nA (ff_hot) |
+| enable_time | follower settled to 1 mV after EN steps to 1.08 V | at most 10 us | 0.83 us (ss_hot) | 0.47 us (ss_hot) |
+| handover | two followers on one node, settled to 1 mV after the handover | at most 10 us | 1.01 us (ss_hot) | 0.65 us (ss_cold) |
+| en_current | EN current at EN = VDD | at most 2 uA | 0.83 uA (ff_hot) | 0.83 uA (ff_hot) |
+| en_hysteresis | EN receiver alone, rising less falling switch level, EN ramped over 1 ms | at least 50 mV | 116.9 mV (ss_cold) | new row |
+| en_crowbar | EN receiver alone, peak supply current on the same ramp | at most 20 uA | 8.13 uA (ff_hot) | new row |
+| output_short | current into OUT held at either rail | at most 5 mA | 3.91 mA (ff_hot) | new row |
+| contention | supply current, two followers driving one node | at most 10 mA | 4.95 mA (ff_hot) | new row |
+| phase_margin_shared | follower phase margin with two disabled rropamp followers on its output | at least 55 deg | 64.6 deg (ff_hot) | 67.2 deg, one twin (ff_hot) |
 
-A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. The third shows what mismatch of the small replica devices of the correction windows does to the gm curve. The last six judge the power-down mode, which lets followers share one ADC input. At ff_hot the 10.6 nA off current splits into 1.15 nA through the output pair, 2.98 nA through the EN receiver and its load, 0.49 nA through the off switches, 1.7e-5 nA through the start-up branch, and 5.94 nA through the input stage, the other devices and the junctions, which the bench cannot read one by one. The operating points of the handover and shared-stability benches converged only by ngspice's transient fallback at some corners (handover at all four, the shared stability bench at ss_cold and ss_hot), and each bench prints the bias loop current that shows the amplifier it judges was running.
+A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. Both read nets: the voltage across the loop resistor against the same corner's operating point, and the start-up injector's gate-source voltage, which must stay well below its threshold once the loop runs. Each is the worse of two power-up orders, EN on through the supply ramp and EN raised after it. gm_flat_mismatch shows what mismatch of the small replica devices of the correction windows does to the gm curve. model_ugf_sides and model_load judge the Verilog-A model where it is not fitted. The next rows judge the power-down mode and the shared ADC node: the off current and leakage, the enable and handover times, the EN receiver's pull-down, hysteresis and crowbar current, the output current into a short and with two followers driving one node, and the phase margin of a follower with two disabled followers on its output. At most three followers share one node, switched break-before-make (`doc/datasheet.rst`, section 1.3). The split of the off current by path and the output pair's currents come from two datasheet benches that probe devices, `pd_paths` and `output_pair`, run on the schematic by `make characterise`; no bench that a row runs probes a device (`tests/test_row_benches.py`). The operating points of the handover, contention and shared-stability benches converge only by ngspice's transient fallback at some corners, and each of those benches prints the voltage across the bias resistor of every follower that should run, which shows that the amplifier it judges was running.
 
-The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew, the follower swing, the enable delay and the off current, and it is judged on its UGF at three common modes and on its follower THD+N, which are never fitted. The handover time of two model followers, which is not fitted either, is 24 % to 33 % shorter than that of two transistor followers at the four corners (0.37 against 0.51 us at tt), because the model's output stays off until its delay has passed, while the transistors' output stage wakes about 0.1 us after EN and first pushes the node the wrong way (`doc/model_parameters.rst`, and the fit table of `doc/model_fit.rst`).
+The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew, the follower swing, the enable delay, the off current, the EN switch levels and the output current limits, all at 10 pF and the corner's supply. It is judged on its UGF at three common modes, on its follower THD+N and, into 30 pF, on its UGF and its step response (model_load), which are never fitted.
 
-Four planted faults were run. A reference divider left connected when off fails pd_current (4188 nA at ff_hot). A gm grid written onto the model card divided by 2 pi fails model_ugf_agreement (85.5 % to 86.0 % at the four corners). The start-up injector's gate wired to VSS is caught on enable by enable_time, where the followers never turn on and the bench reads its whole 40 us window. The same patch is not caught by startup_loop any more: on the supply ramp with EN at 1.08 V the bias loop now starts without the injector, by a mechanism not isolated, so that entry stands open in `signoff/pending`. A PMOS pair unit whose gate lands on the other input fails LVS of the input stage.
+Five planted fault entries of the amplifier were run, and the sign-off quotes the row that caught each as the fault's run printed it (`doc/datasheet_tables.rst`). A reference divider left connected when off fails pd_current (4192 nA at ff_hot). A gm grid written onto the model card divided by 2 pi fails model_ugf_agreement (85.5 % to 86.0 % at the four corners). The model's output drive without its load term fails model_load (14.3 % to 20.8 %). The start-up injector's gate wired to VSS fails startup_loop at all four corners (99.99994 % at ss_cold), because with EN raised only after the supply ramp the bias loop never starts; a second entry catches the same patch on enable_time, where the followers never turn on and the bench reads its whole 40 us window. A PMOS pair unit whose gate lands on the other input fails LVS of the input stage.
 
-The full datasheet, with the power-down mode at the four corners, the user figures, the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, every fault not caught and every part not built is listed in `signoff/pending`, which CI prints: it holds the start-up fault's ramp entry and the drawing of the other blocks and the macro. The design changes and their reasons are in `doc/failures.rst`, the results of the design reviews in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners in `doc/crossings.rst`.
+The full datasheet, with the power-down mode and the shared node at the four corners, the user figures, the curves, the table of changes from the published 0.5 um design and the model, is `doc/datasheet.rst`. Every row not met, every fault not caught and every part not built is listed in `signoff/pending`, which CI prints: it holds the drawing of the other five blocks and of the macro. The design changes and their reasons are in `doc/failures.rst`, the results of the design reviews in `doc/design_review.rst`, and each block's bench at the supply and temperature crossings outside the sign-off corners in `doc/crossings.rst`.
 
 ## 3. Tools
 
@@ -120,7 +126,7 @@ Other targets are listed below.
 | `make caps` | extracts the drawn input stage and prints the wiring capacitance of INP/INN, PFOLD1/PFOLD2 and NFOLD1/NFOLD2 and the ratio of each pair |
 | `make model` | compiles the Verilog-A model `model/rropamp.va` with OpenVAF |
 | `make thd` | follower THD of the transistors and the model at tt, and the model against frequency (`doc/thd.rst`) |
-| `make characterise` | the datasheet's step, input range, rejection and swing benches at the four corners |
+| `make characterise` | the datasheet's step, input range, rejection and swing benches at the four corners, and the off-current path and output pair benches on the schematic |
 | `make overlap` | the lowest supply at which the input gm stays within its flatness limit, at tt |
 | `make curves` | the datasheet's curves, from the gm curve, open-loop, step, DC-error, PMOS-pair follower and handover benches, and the application figure |
 | `make datasheet` | the datasheet's generated tables, from the last sign-off, characterise and overlap runs in `build/`, the power-down tables included |
@@ -128,7 +134,7 @@ Other targets are listed below.
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
 
-`make check` runs the tests, draws the layout, runs `make rules`, compiles the model, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row). CI runs `.ci/run`, which installs what is missing and calls `make sim` and then `make check` on its clean checkout. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`make check` runs the tests (each module in a process of its own, side by side, by `tests/run.py`), draws the layout, runs `make rules`, compiles the model, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row) side by side, each into its log in `build/signoff/`, and prints both logs once both have ended. CI runs `.ci/run`, which installs what is missing and calls `make sim` and then `make check` on its clean checkout. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## 5. Layout of the repository
 
