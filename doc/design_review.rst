@@ -239,7 +239,7 @@ A review of the plan to draw the other blocks added R27, and a review of the lan
    * - R27
      - Every bench probed device currents (the bias loop through XMP1, the injector XMSU, the output pair), so a drawn bias, class-AB or output block, whose transistors are renamed, would void every row at every corner.
      - high
-     - Every row's bench reads nets. The bias loop is read as the voltage across its resistor, V(NR), against the same corner's operating point, and the injector as V(NG) - V(SU). The off current is split by path, and the output pair's currents are read, in two datasheet benches (pd_paths and output_pair) that run outside the sign-off on the schematic. The start-up rows were retargeted at these figures (startup_branch is now the injector's gate-source voltage, at least 0.3 V).
+     - Every row's bench reads nets. The bias loop is read as the voltage across its resistor, V(NR), against the same corner's operating point, and the injector as V(NG) - V(SU). The off current is split by path, and the output pair's currents are read, in two datasheet benches (pd_paths and output_pair) that run outside the sign-off on the schematic. The start-up rows were retargeted at these figures (startup_branch is now the injector's source less its gate, at least 0.3 V).
      - ``tests/test_row_benches.py`` lists each bench that a row runs, with its included files and the decks of a command's script, and fails on any ``@`` probe. startup_branch reads 0.623 V at worst (ff_hot, -40 C) against at least 0.3 V, and the start-up fault is still caught (R34).
    * - R32
      - Nothing limited the output current: with two followers on one node both on, the supply drew 15.5 to 17.6 mA and the node jumped about 1 V when one let go; a short of OUT to a rail drew as much.

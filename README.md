@@ -93,7 +93,7 @@ The project adds rows of its own, listed below with the same run's figures.
 | contention | supply current, two followers driving one node | at most 10 mA | 4.95 mA (ff_hot) | new row |
 | phase_margin_shared | follower phase margin with two disabled rropamp followers on its output | at least 55 deg | 64.6 deg (ff_hot) | 67.2 deg, one twin (ff_hot) |
 
-A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. Both read nets: the voltage across the loop resistor against the same corner's operating point, and the start-up injector's gate-source voltage, which must stay well below its threshold once the loop runs. Each is the worse of two power-up orders, EN on through the supply ramp and EN raised after it. gm_flat_mismatch shows what mismatch of the small replica devices of the correction windows does to the gm curve. model_ugf_sides and model_load judge the Verilog-A model where it is not fitted. The next rows judge the power-down mode and the shared ADC node: the off current and leakage, the enable and handover times, the EN receiver's pull-down, hysteresis and crowbar current, the output current into a short and with two followers driving one node, and the phase margin of a follower with two disabled followers on its output. At most three followers share one node, switched break-before-make (`doc/datasheet.rst`, section 1.3). The split of the off current by path and the output pair's currents come from two datasheet benches that probe devices, `pd_paths` and `output_pair`, run on the schematic by `make characterise`; no bench that a row runs probes a device (`tests/test_row_benches.py`). The operating points of the handover, contention and shared-stability benches converge only by ngspice's transient fallback at some corners, and each of those benches prints the voltage across the bias resistor of every follower that should run, which shows that the amplifier it judges was running.
+A bias loop left at a fraction of its current still holds a slow follower within the start-up error, hence the first two rows. Both read nets: the voltage across the loop resistor against the same corner's operating point, and the start-up injector's gate-source voltage, which must stay well below its threshold once the loop runs. Each is the worse of two power-up orders, EN on through the supply ramp and EN raised after it. gm_flat_mismatch shows what mismatch of the small replica devices of the correction windows does to the gm curve. model_ugf_sides and model_load judge the Verilog-A model where it is not fitted. The next rows judge the power-down mode and the shared ADC node: the off current and leakage, the enable and handover times, the EN receiver's pull-down, hysteresis and crowbar current, the output current into a short and with two followers driving one node, and the phase margin of a follower with two disabled followers on its output. At most three followers share one node, switched break-before-make (`doc/datasheet.rst`, section 1.3). The split of the off current by path and the output pair's currents come from two datasheet benches that probe devices, `pd_paths` and `output_pair`, run on the schematic by `make characterise`; no bench that a row runs probes a device (`tests/test_row_benches.py`). The operating points of the handover, contention and shared-stability benches converge only by ngspice's transient fallback at some corners, and each of those benches prints the voltage across the bias resistor of every follower that should run, which shows that the amplifier it judges was running. One point of the gm sweep at ff_hot falls back too, and ends with the output at a rail, which is no operating point; the gm benches take such a point again with other gmin steps (`doc/failures.rst`, note 33).
 
 The model is fitted on the transistors' gm grid, the gain at 1 Hz, the open-loop response below half the UGF, the step slew, the follower swing, the enable delay, the off current, the EN switch levels and the output current limits, all at 10 pF and the corner's supply. It is judged on its UGF at three common modes, on its follower THD+N and, into 30 pF, on its UGF and its step response (model_load), which are never fitted.
 
