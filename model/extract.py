@@ -523,13 +523,6 @@ def fit(folder, vdd, ramp=False, judged=True, switched=True):
         figures[side] = read_response(folder / f"response_{side}.txt")
     figures["impedance"] = read_response(folder / "impedance.txt")
 
-    # The follower's output sits at mid-supply while off, so the leakage to
-    # both rails carries g_off vdd/2 of the supply current
-    if switched:
-        idd_off = 1e-9*figures["off_na"] - G_OFF*vdd/2
-        if not idd_off > 0:
-            raise ExtractError(f"a supply current off of {figures['off_na']:.4g} nA leaves no room for the leakage")
-
     frequencies, response = figures["mid"]
     gain = abs(value_at(frequencies, response, 1.0))
     figures["ugf"], _ = ugf(frequencies, response)
@@ -557,6 +550,11 @@ def fit(folder, vdd, ramp=False, judged=True, switched=True):
                       idd=figures["idd_ua"]*1e-6, vdd_overlap=VDD_OVERLAP,
                       off_delay=OFF_DELAY, en_width=EN_WIDTH, g_off=G_OFF)
     if switched:
+        # The follower's output sits at mid-supply while off, so the leakage to
+        # both rails carries g_off vdd/2 of the supply current
+        idd_off = 1e-9*figures["off_na"] - G_OFF*vdd/2
+        if not idd_off > 0:
+            raise ExtractError(f"a supply current off of {figures['off_na']:.4g} nA leaves no room for the leakage")
         parameters.update(idd_off=idd_off, en_delay=figures["half_us"]*1e-6/2,
                           en_rise=figures["rise_v"], en_fall=figures["fall_v"],
                           limit_source=1e-3*figures["source_ma"], limit_sink=1e-3*figures["sink_ma"])

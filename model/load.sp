@@ -30,11 +30,8 @@ CLOAD   OUT   0     30p
 * nodeset starts each operating point at the output the servo holds, and
 * ngspice releases it before the final iterations.
 .nodeset v(OUT)={vdd/2}
-* Dynamic gmin stepping divides gmin by 2 at each step in place of 10: with
-* the nodeset alone, one point of the gm sweep at tt still fell back to the
-* transient (sign-off run of 2026-12-26 01:46 UTC), and with the smaller
-* factor that sweep and the failing mismatch sample converged at every
-* point (scratch runs of 02:25 UTC).
+* Dynamic gmin stepping divides gmin by 2 at each step in place of 10, as
+* in the benches' open-loop fixture, which gives the runs behind it.
 .option gminfactor=2
 
 * Follower
