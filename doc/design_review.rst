@@ -250,7 +250,7 @@ A review of the plan to draw the other blocks added R27, and a review of the lan
      - The EN receiver switched at one level and conducted through on a slow EN: 5 to 8 mV between its rising and falling levels, and the supply 160 to 313 uA above its on current on a 100 us EN ramp.
      - medium
      - A Schmitt receiver: a three-high NMOS stack on EN against a 0.5/100 um PMOS load, with a long NMOS on PD feeding the node under the top device while off, and long devices on every path from VDD that conducts on an edge (``doc/failures.rst``, notes 27 and 28).
-     - Rows en_hysteresis, 116.9 mV at worst (ss_cold) against at least 50 mV, and en_crowbar, 8.13 uA at worst (ff_hot) against at most 20 uA, on the receiver alone with EN ramped 0 to 1.2 V and back over 1 ms. The switch levels are 0.867 V rising and 0.750 V falling at ss_cold and 0.722 V and 0.546 V at ff_hot on the ramp, which leaves 0.21 V to the 1.08 V on level and 0.25 V to the 0.3 V off level. en_current reads 0.83 uA at worst (ff_hot).
+     - Rows en_hysteresis, 116.9 mV at worst (ss_cold) against at least 50 mV, and en_crowbar, 8.13 uA at worst (ff_hot) against at most 20 uA, on the receiver alone with EN ramped 0 to 1.2 V and back over 1 ms. With the receiver before the Schmitt trigger put back into a scratch copy, the same bench (2026-12-26, 05:55 UTC, schematic, tt and ff_hot) read 1.59 and 1.91 mV of hysteresis and 358 and 465 uA of crowbar current, so both rows miss on it. The switch levels are 0.867 V rising and 0.750 V falling at ss_cold and 0.722 V and 0.546 V at ff_hot on the ramp, which leaves 0.21 V to the 1.08 V on level and 0.25 V to the 0.3 V off level. en_current reads 0.83 uA at worst (ff_hot).
    * - R34
      - The start-up fault was not caught, because the bench never powered up in the real order: PD releases at a supply near 0.58 V, and the charge that VBP and ND take through XMP1 is copied by XMP2 into NG, after which the loop's own gain starts it.
      - medium
