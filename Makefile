@@ -24,16 +24,27 @@ sim: layout
 test:
 	$(PYTHON) tests/run.py --jobs $(JOBS)
 
-# Input stage drawn from the kit's PCells, then the kit's rules that signoff leaves out
+# Drawn blocks from the kit's PCells, each by its own script, then the kit's
+# rules that signoff leaves out. Every script runs each time, since a fault's
+# patch edits a script in place.
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/rropamp_*.py))))
+
 layout:
-	$(LAYOUT_PYTHON) layout/rropamp_input.py --out build/gds/rropamp_input.gds
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do \
+	  echo "== $$cell"; $(LAYOUT_PYTHON) layout/$$cell.py --out build/gds/$$cell.gds || exit 1; \
+	done
 
 rules: layout
-	$(LAYOUT_PYTHON) layout/check_rules.py build/gds/rropamp_input.gds
+	@for cell in $(DRAWN); do \
+	  $(LAYOUT_PYTHON) layout/check_rules.py build/gds/$$cell.gds || exit 1; \
+	done
 
-# Picture of the drawn input stage for the documents
+# Pictures of the drawn blocks for the documents
 plot: layout
-	$(LAYOUT_PYTHON) layout/plot.py build/gds/rropamp_input.gds --out doc/rropamp_input_layout.png
+	@for cell in $(DRAWN); do \
+	  $(LAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds --out doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Wiring capacitance of the matched nets, from the extracted input stage
 caps: layout

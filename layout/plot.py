@@ -14,8 +14,9 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Layers shown: diffusion, poly, wells and metal up to Metal3
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0)}
+# Layers shown: diffusion, poly, wells, metal to Metal5 and the MIM
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0),
+         (50, 0), (67, 0), (36, 0)}
 
 
 def main(argv):
