@@ -178,10 +178,12 @@ class Drawing:
         first, last = spans[0][0], spans[-1][1]
         y_near, y_far = at(-BAR_NEAR), at(-BAR_NEAR - BAR_HEIGHT)
         y_contact = at(-BAR_NEAR - BAR_HEIGHT / 2)
+        stub_x = x + (first + 0.30 if flip else last - 0.30)
         for left, right in spans:
             self.box("poly", x + left, at(-0.18), x + right, y_far)
-        self.box("poly", x + first, y_near, x + last, y_far)
-        stub_x = x + (first + 0.30 if flip else last - 0.30)
+        # a gate shorter than the contact and its enclosure gets a wider bar (Cnt.d)
+        self.box("poly", min(x + first, stub_x - CONT / 2 - 0.07), y_near,
+                 max(x + last, stub_x + CONT / 2 + 0.07), y_far)
         self.square("cont", stub_x, y_contact, CONT)
         self.box("metal1", stub_x - STRAP / 2, y_contact - outward * (CONT / 2 + 0.05),
                  stub_x + STRAP / 2, gate_y + outward * PAD / 2)

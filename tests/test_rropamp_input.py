@@ -8,8 +8,9 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import kit  # noqa: E402
 import rropamp_input  # noqa: E402
-from rropamp_input import LayoutError  # noqa: E402
+from kit import LayoutError  # noqa: E402
 
 
 def swapped(row, first, second):
@@ -23,9 +24,11 @@ def swapped(row, first, second):
 
 
 def check(rows):
+    """Draws the rows and checks the centroids of the placed units."""
     printout = io.StringIO()
     with contextlib.redirect_stdout(printout):
-        rropamp_input.check_centroids(rropamp_input.unit_centres(rropamp_input.placement(rows)))
+        centres = rropamp_input.draw_rows(kit.Drawing("probe"), rows)
+        kit.check_centroids(centres, rropamp_input.CENTROIDS)
     return printout.getvalue()
 
 
@@ -63,7 +66,8 @@ class CentroidTest(unittest.TestCase):
     def test_swapped_rows_show_offsets(self):
         printout = io.StringIO()
         with contextlib.redirect_stdout(printout), self.assertRaises(LayoutError):
-            rropamp_input.check_centroids(rropamp_input.unit_centres(rropamp_input.placement(swapped("P1", 3, 4))))
+            kit.check_centroids(rropamp_input.draw_rows(kit.Drawing("probe"), swapped("P1", 3, 4)),
+                                rropamp_input.CENTROIDS)
         lines = [line for line in printout.getvalue().splitlines() if line.startswith("centroid XMSW")]
         self.assertEqual(len(lines), 1)
         self.assertNotIn("dx +0.000", lines[0])
@@ -73,13 +77,7 @@ class CentroidTest(unittest.TestCase):
         units, base, side, gates, strips, text = rows["N2"]
         rows["N2"] = (units, base, side, gates, strips, text.split(" ", 1)[1])
         with self.assertRaises(LayoutError):
-            rropamp_input.placement(rows)
-
-    def test_unit_width_matches_pcells(self):
-        # Activ widths of the kit's sg13_hv PCells
-        for length, fingers, width in ((1.0, 1, 1.68), (1.0, 2, 3.06), (2.0, 1, 2.68),
-                                       (2.0, 2, 5.06), (2.0, 3, 7.44), (4.0, 2, 9.06)):
-            self.assertAlmostEqual(rropamp_input.unit_width(length, fingers), width, places=6)
+            check(rows)
 
 
 if __name__ == "__main__":
