@@ -81,11 +81,16 @@ build/model/rropamp.osdi: model/rropamp.va
 	openvaf $< -o $@
 
 # The configurations run side by side, each into its own log, which is
-# printed whole once both have ended; any that fails fails the target
+# printed whole once all have ended; any that fails fails the target. The
+# block configurations run short benches, two runs at a time, beside the
+# amplifier's.
+BLOCK_JOBS ?= 2
+
 signoff: layout model
 	@mkdir -p build/signoff
 	@pids=""; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run -j $(JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  jobs=$(BLOCK_JOBS); [ "$$config" = signoff/rropamp.toml ] && jobs=$(JOBS); \
+	  $(SIGNOFF) run -j $$jobs $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \

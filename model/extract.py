@@ -697,7 +697,8 @@ def main(argv):
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
     parser.add_argument("--handover", action="store_true",
-                        help="also run the handover deck on both netlists; no row reads its figures")
+                        help="also run the handover deck, and at tt the EN ramp deck, on both netlists; no row "
+                             "reads their figures")
     options = parser.parse_args(argv)
     if not options.folder or options.vdd is None:
         print("extract: no run folder or supply (SIGNOFF_DIR, SIGNOFF_VDD)", file=sys.stderr)
@@ -709,7 +710,8 @@ def main(argv):
         if not header or not netlist:
             raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
         circuit = workspace(folder / "transistors", transistor_netlist(header, netlist))
-        parameters, transistors = fit(circuit, options.vdd, ramp=options.corner == "tt", judged=options.handover)
+        parameters, transistors = fit(circuit, options.vdd, ramp=options.handover and options.corner == "tt",
+                                      judged=options.handover)
         card = folder / "rropamp_fit.spice"
         card.write_text(model_card(parameters))
         behaviour = workspace(folder / "model", model_netlist(header, card.resolve()))
