@@ -117,3 +117,24 @@ def table(header, lines):
     rule = "  ".join("=" * width for width in widths)
     line = lambda cells: "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
     return [rule, line(header), rule, *map(line, lines), rule]
+
+
+# Blocks of the amplifier, in the words of the documents
+BLOCKS = {
+    "rropamp_enable":  "EN receiver",
+    "rropamp_bias":    "bias",
+    "rropamp_input":   "input stage",
+    "rropamp_summing": "summing stage",
+    "rropamp_classab": "class-AB control",
+    "rropamp_output":  "output stage",
+}
+
+
+def extraction(text):
+    """Which blocks a simulated netlist holds as extracted by Magic, in words."""
+    drawn = [words for block, words in BLOCKS.items() if f"{block}, extracted" in text]
+    if len(drawn) == len(BLOCKS):
+        return "every block extracted"
+    if not drawn:
+        return "schematic of every block"
+    return ", ".join(drawn) + " extracted"

@@ -12,8 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
-from characteristics import EXTRACTED, CharacteristicsError, read_printed  # noqa: E402
-from runfiles import RunFileError, table, written  # noqa: E402
+from characteristics import CharacteristicsError, read_printed  # noqa: E402
+from runfiles import RunFileError, extraction, table, written  # noqa: E402
 
 RUN      = "build/signoff/rropamp"
 # The path bench probes devices, so it runs outside the sign-off on the
@@ -108,7 +108,7 @@ def read_benches(run):
             text = cells.read_text()
             if "rropamp_input" not in text:
                 continue
-            views.add("input stage extracted" if EXTRACTED in text else "input stage schematic")
+            views.add(extraction(text))
     if not views:
         raise CharacteristicsError(f"{run}: no bench holds the input stage")
     return printed, " and ".join(sorted(views))
@@ -124,7 +124,7 @@ def read_paths(run):
         if not cells.is_file():
             raise CharacteristicsError(f"{cells} is missing")
         stamps.append(written(folder / "run.log"))
-        views.add("input stage extracted" if EXTRACTED in cells.read_text() else "schematic of every block")
+        views.add(extraction(cells.read_text()))
     when = stamps[0] if min(stamps) == max(stamps) else f"{min(stamps)} to {max(stamps)}"
     return printed, when, " and ".join(sorted(views))
 

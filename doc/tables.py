@@ -12,12 +12,15 @@ from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from runfiles import RunFileError, Value, bars, read_config, read_values, table, worst, written  # noqa: E402
+from runfiles import (RunFileError, Value, bars, extraction, read_config, read_values, table, worst,  # noqa: E402
+                      written)
 
 CONFIG    = "signoff/rropamp.toml"
 RUN       = "build/signoff/rropamp"
-INPUT     = "signoff/rropamp_input.limits.toml"
-INPUT_RUN = "build/signoff/rropamp_input"
+# Each drawn block's own configuration: its limits and its run
+BLOCK_RUNS = [(f"signoff/{cell}.limits.toml", f"build/signoff/{cell}")
+              for cell in ("rropamp_input", "rropamp_summing", "rropamp_classab", "rropamp_output",
+                           "rropamp_bias", "rropamp_enable")]
 DOCUMENT  = "doc/datasheet_tables.rst"
 PARAMETERS = "doc/model_fit.rst"
 CORNERS   = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -218,8 +221,8 @@ def benches_without_amplifier(config, root):
 def source(entry, run, alone=()):
     """What a row's figure was simulated on.
 
-    signoff labels a row of the amplifier schematic while any block is, so the input stage's netlist in the
-    run folder tells whether it was extracted. A bench without the amplifier simulates schematics alone.
+    signoff labels a row of the amplifier schematic while any block is, so the blocks' netlists in the run
+    folder tell which were extracted. A bench without the amplifier simulates schematics alone.
     """
     if entry.worst is None:
         return "-"
@@ -231,10 +234,9 @@ def source(entry, run, alone=()):
         return "model and transistors"
     if entry.worst.netlist == "layout":
         return "extracted"
-    netlist = run / "netlists" / "rropamp_input.spice"
-    if netlist.is_file() and "extracted" in netlist.read_text().split("\n", 1)[0]:
-        return "input stage extracted"
-    return entry.worst.netlist
+    heads = "".join(path.read_text().split("\n", 1)[0] + "\n" for path in sorted(run.glob("netlists/*.spice")))
+    view = extraction(heads)
+    return entry.worst.netlist if view == "schematic of every block" else view
 
 
 # ===========================================================================
@@ -357,7 +359,7 @@ def parameters_document(run, stamp):
 # Main
 # ===========================================================================
 
-def build(root, config, run, input_config, input_run):
+def build(root, config, run, blocks):
     root = Path(root)
     sources = []
 
@@ -370,19 +372,20 @@ def build(root, config, run, input_config, input_run):
     for entry in entries:
         entry.source = source(entry, root / run, alone)
 
-    # The drawn input stage has its own run, which may not have been made
-    input_values = root / input_run / "spec" / "values.csv"
-    input_rows = rows_of(read_config(input_config, root), input_config)
-    if input_values.is_file():
-        input_entries = summarize(input_rows, read_values(input_values), input_values)
-        for entry in input_entries:
-            entry.source = source(entry, root / input_run)
-        entries += input_entries
-        sources.append((input_run, written(input_values)))
-    else:
-        entries += [Entry(row) for row in input_rows]
-        print(f"tables.py: {input_values} is missing, so {', '.join(row.name for row in input_rows)} "
-              "is printed as not measured", file=sys.stderr)
+    # Each drawn block has its own run, which may not have been made
+    for block_config, block_run in blocks:
+        block_values = root / block_run / "spec" / "values.csv"
+        block_rows = rows_of(read_config(block_config, root), block_config)
+        if block_values.is_file():
+            block_entries = summarize(block_rows, read_values(block_values), block_values)
+            for entry in block_entries:
+                entry.source = source(entry, root / block_run)
+            entries += block_entries
+            sources.append((block_run, written(block_values)))
+        else:
+            entries += [Entry(row) for row in block_rows]
+            print(f"tables.py: {block_values} is missing, so {', '.join(row.name for row in block_rows)} "
+                  "is printed as not measured", file=sys.stderr)
     return entries, sources, fault_lines(settings, root / run, config)
 
 
@@ -391,14 +394,14 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--run", default=RUN)
-    parser.add_argument("--input-config", default=INPUT)
-    parser.add_argument("--input-run", default=INPUT_RUN)
+    parser.add_argument("--block", nargs=2, action="append", metavar=("LIMITS", "RUN"),
+                        help="a drawn block's limits and run (default: the six blocks)")
     parser.add_argument("--out", default=DOCUMENT)
     parser.add_argument("--parameters", default=PARAMETERS)
     args = parser.parse_args(argv)
 
     try:
-        entries, sources, faults = build(args.root, args.config, args.run, args.input_config, args.input_run)
+        entries, sources, faults = build(args.root, args.config, args.run, args.block or BLOCK_RUNS)
     except RunFileError as error:
         print(f"tables.py: error: {error}", file=sys.stderr)
         return 1

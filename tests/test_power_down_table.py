@@ -117,7 +117,7 @@ class PowerDownTableTest(unittest.TestCase):
 
     def test_schematic_run_is_named(self):
         build_run(self.root, extracted=False)
-        self.assertIn("ran with the input stage schematic, and", make(self.root)[1])
+        self.assertIn("ran with the schematic of every block, and", make(self.root)[1])
 
     def fails(self, words):
         code, text = make(self.root)

@@ -113,6 +113,18 @@ class RunFilesTest(unittest.TestCase):
         self.assertEqual(lines, ["=======  =====", "Row      Worst", "=======  =====",
                                  "dc_gain  83.9", "gm_flat  4.2", "=======  ====="])
 
+    # Views
+    def test_extraction_names_the_extracted_blocks(self):
+        header = lambda *blocks: "".join(f"* {block}, extracted by Magic\n.subckt {block}\n" for block in blocks)
+        every = list(runfiles.BLOCKS)
+        self.assertEqual(runfiles.extraction(header(*every)), "every block extracted")
+        self.assertEqual(runfiles.extraction(header("rropamp_input")), "input stage extracted")
+        self.assertEqual(runfiles.extraction(header("rropamp_output", "rropamp_bias")),
+                         "bias, output stage extracted")
+        self.assertEqual(runfiles.extraction(".subckt rropamp_input\n"), "schematic of every block")
+        self.assertEqual(runfiles.extraction(header(*every[1:])),
+                         "bias, input stage, summing stage, class-AB control, output stage extracted")
+
 
 if __name__ == "__main__":
     unittest.main()

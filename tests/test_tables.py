@@ -119,7 +119,7 @@ class TablesTest(unittest.TestCase):
         out, err = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
             code = tables.main(["--root", str(self.root), "--config", "signoff/amp.toml", "--run", "run",
-                                "--input-config", "signoff/input.limits.toml", "--input-run", "input_run",
+                                "--block", "signoff/input.limits.toml", "input_run",
                                 "--out", "tables.rst", "--parameters", "parameters.rst"])
         return code, out.getvalue() + err.getvalue()
 
