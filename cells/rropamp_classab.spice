@@ -28,10 +28,4 @@ XMFN2  MIRP    BIASN   MIRN    VSS  sg13_hv_nmos  w=2.8u   l=2u    $ 15 uA, gm m
 XSAP   BIASP   PDN     VDD     VDD  sg13_hv_pmos  w=1u     l=0.4u  $ BIASP to VDD
 XSAN   BIASN   PD      VSS     VSS  sg13_hv_nmos  w=1u     l=0.45u $ BIASN to VSS
 
-* wire loads
-XCW1   BIASP   VSS     cparasitic  c=10f
-XCW2   BIASN   VSS     cparasitic  c=10f
-XCW3   GATEP   VSS     cparasitic  c=10f
-XCW4   GATEN   VSS     cparasitic  c=10f
-
 .ends rropamp_classab

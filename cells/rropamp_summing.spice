@@ -16,15 +16,7 @@ XMNS1  NFOLD1  MIRN  VSS     VSS  sg13_hv_nmos  w=54u  l=3u    ng=4  $ gm/ID 6.8
 XMNS2  NFOLD2  MIRN  VSS     VSS  sg13_hv_nmos  w=54u  l=3u    ng=4  $ copy of XMNS1, mirror pole near 60 MHz
 
 * bottom cascodes
-XMNC1  MIRN    VBNC  NFOLD1  VSS  sg13_hv_nmos  w=8u   l=2u          $ 1.5x unit density holds NFOLD at 0.35 V at ff_hot
-XMNC2  GATEN   VBNC  NFOLD2  VSS  sg13_hv_nmos  w=8u   l=2u          $ copy of XMNC1 so both fold nodes sit alike
-
-* wire loads
-XCW1   PFOLD1  VSS   cparasitic  c=10f
-XCW2   PFOLD2  VSS   cparasitic  c=10f
-XCW3   NFOLD1  VSS   cparasitic  c=10f
-XCW4   NFOLD2  VSS   cparasitic  c=10f
-XCW5   MIRP    VSS   cparasitic  c=15f
-XCW6   MIRN    VSS   cparasitic  c=15f
+XMNC1  MIRN    VBNC  NFOLD1  VSS  sg13_hv_nmos  w=8u   l=2u    ng=2  $ 1.5x unit density holds NFOLD at 0.35 V at ff_hot
+XMNC2  GATEN   VBNC  NFOLD2  VSS  sg13_hv_nmos  w=8u   l=2u    ng=2  $ copy of XMNC1 so both fold nodes sit alike
 
 .ends rropamp_summing

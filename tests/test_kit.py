@@ -50,6 +50,28 @@ class PCellRuleTest(unittest.TestCase):
             self.assertAlmostEqual(kit.unit_width(length, fingers), width, places=6)
 
 
+class ShortGateTest(unittest.TestCase):
+
+    def test_bar_encloses_the_contact_of_a_short_gate(self):
+        # a 0.4 um gate, gates below: the contact sits 0.30 um in from the
+        # gate's right end, and the bar reaches 0.07 um past its 0.16 um side
+        draw = kit.Drawing("probe")
+        draw.unit(("XA", kit.PMOS, 1.0, 0.4, 1, "G", "S", "D"), 0.0, 0.0, "down", -2.0, {"S": 2.0, "D": 2.62})
+        bars = [shape.dbox for shape in draw.top.shapes(draw.index["poly"]).each()
+                if shape.dbox.height() < 0.31 and shape.dbox.top <= -0.29]
+        self.assertEqual(len(bars), 1)
+        contact = 0.34 + 0.4 - 0.30
+        self.assertAlmostEqual(bars[0].left, contact - 0.15, places=3)
+        self.assertAlmostEqual(bars[0].right, max(0.74, contact + 0.15), places=3)
+
+    def test_bar_of_a_long_gate_is_the_gate_span(self):
+        draw = kit.Drawing("probe")
+        draw.unit(("XA", kit.PMOS, 1.0, 2.0, 1, "G", "S", "D"), 0.0, 0.0, "down", -2.0, {"S": 2.0, "D": 2.62})
+        bars = [shape.dbox for shape in draw.top.shapes(draw.index["poly"]).each()
+                if shape.dbox.height() < 0.31 and shape.dbox.top <= -0.29]
+        self.assertEqual((round(bars[0].left, 3), round(bars[0].right, 3)), (0.34, 2.34))
+
+
 class ChannelTest(unittest.TestCase):
 
     def test_tracks_step_by_one_pitch(self):
