@@ -18,7 +18,18 @@ XMP2  NG    VBP   VDD   VDD   sg13_hv_pmos w=12u   l=2u            $ unit source
 XMN1  NG    NG    VSS   VSS   sg13_hv_nmos w=48u   l=2u            $ gm/ID near 15 at tt, l=2u for low DIBL
 XMN2  ND    NG    NR    VSS   sg13_hv_nmos w=384u  l=2u   ng=8     $ eight fingers of XMN1, ratio 8
 XSR   ND    PD    VBP   VDD   sg13_hv_pmos w=4u    l=0.4u          $ opens the resistor path when off, in the drain so IREF keeps R1 alone
-XR1   NR    VSS   VSS   rppd         w=2u    l=64.9u b=0           $ trimmed for IREF = 10 uA at tt
+* XR1 is drawn as eight rppd segments in series, each adding its two end
+* resistances (17.5 Ohm each at 2 um), and is written here as drawn so that
+* schematic and extraction simulate alike: 8 x 7.875 um holds the 8447 Ohm
+* at tt of one 64.9 um segment (8445 Ohm).
+XR1A  NR    R1A   VSS   rppd         w=2u    l=7.875u b=0          $ trimmed for IREF = 10 uA at tt
+XR1B  R1A   R1B   VSS   rppd         w=2u    l=7.875u b=0
+XR1C  R1B   R1C   VSS   rppd         w=2u    l=7.875u b=0
+XR1D  R1C   R1D   VSS   rppd         w=2u    l=7.875u b=0
+XR1E  R1D   R1E   VSS   rppd         w=2u    l=7.875u b=0
+XR1F  R1E   R1F   VSS   rppd         w=2u    l=7.875u b=0
+XR1G  R1F   R1G   VSS   rppd         w=2u    l=7.875u b=0
+XR1H  R1G   VSS   VSS   rppd         w=2u    l=7.875u b=0
 
 * ===========================================================================
 * Bias lines
@@ -67,35 +78,19 @@ XSNG  NG    PD    VSS   VSS   sg13_hv_nmos w=1u    l=0.45u         $ NG to VSS, 
 * ===========================================================================
 * Reference divider
 * ===========================================================================
-* Each tap moves with the length of one segment (XR2 sets VREFL, XR3 and
-* XR4 the spacing around VREF, XR5 the top).
-XR2   VSS   VREFL VSS   rhigh        w=0.5u  l=191u  b=0           $ VREFL = 0.460 VDD
+* Drawn in 104 equal units of 4 um (XR2 48, XR3 and XR4 one each, XR5 54),
+* so each tap is a whole number of units: VREFL = 48/104, VREF = 49/104 and
+* VREFH = 50/104 of VDD, the units' end resistances included. XR2 and XR5
+* stand here as one device each; LVS adds the drawn units' lengths back.
+XR2   VSS   VREFL VSS   rhigh        w=0.5u  l=192u  b=0           $ VREFL = 0.4615 VDD
 XR3   VREFL VREF  VSS   rhigh        w=0.5u  l=4u    b=0           $ VREF - VREFL = 0.0096 VDD
 XR4   VREF  VREFH VSS   rhigh        w=0.5u  l=4u    b=0           $ VREFH - VREF = 0.0096 VDD
-XR5   VREFH DIVT  VSS   rhigh        w=0.5u  l=216u  b=0           $ VREF = 0.470 VDD, 2.5 uA at tt
+XR5   VREFH DIVT  VSS   rhigh        w=0.5u  l=216u  b=0           $ VREF = 0.471 VDD, 2.6 uA at tt
 XSD   DIVT  PD    VDD   VDD   sg13_hv_pmos w=8u    l=0.4u          $ opens the divider when off, 0.7 kOhm moves VREF about 1 mV
 
 * Tap decoupling
 XC1   VREFL VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
 XC2   VREF  VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
 XC3   VREFH VSS   cap_cmim     w=26u   l=26u                       $ 1 pF holds the switch gate
-
-* ===========================================================================
-* Wire loads
-* ===========================================================================
-XCW1  VBP   VSS   cparasitic   c=5f                                $ estimated wire load
-XCW2  VBN   VSS   cparasitic   c=5f                                $ estimated wire load
-XCW3  VBPC  VSS   cparasitic   c=5f                                $ estimated wire load
-XCW4  VBNC  VSS   cparasitic   c=5f                                $ estimated wire load
-XCW5  VREF  VSS   cparasitic   c=5f                                $ estimated wire load
-XCW6  VREFL VSS   cparasitic   c=5f                                $ estimated wire load
-XCW7  VREFH VSS   cparasitic   c=5f                                $ estimated wire load
-XCW8  NG    VSS   cparasitic   c=3f                                $ estimated node load
-XCW9  NR    VSS   cparasitic   c=3f                                $ estimated node load
-XCW10 NX    VSS   cparasitic   c=2f                                $ estimated node load
-XCW11 PX    VSS   cparasitic   c=2f                                $ estimated node load
-XCW12 SU    VSS   cparasitic   c=2f                                $ estimated node load
-XCW13 ND    VSS   cparasitic   c=3f                                $ estimated node load
-XCW14 DIVT  VSS   cparasitic   c=2f                                $ estimated node load
 
 .ends rropamp_bias
