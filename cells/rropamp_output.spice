@@ -5,7 +5,7 @@
 
 * output pair
 XMPO   OUT    GATEP  VDD    VDD  sg13_hv_pmos  w=216u  l=0.8u  ng=12  $ IQ 200 uA at gm/ID 8, Vsg leaves XMPC2 saturated at ff_hot
-XMNO   OUT    GATEN  VSS    VSS  sg13_hv_nmos  w=30u   l=0.5u  ng=2   $ IQ 200 uA at gm/ID 8, Vgs leaves XMNC2 saturated at ff_hot
+XMNO   OUT    GATEN  VSS    VSS  sg13_hv_nmos  w=30u   l=0.5u  ng=8   $ IQ 200 uA at gm/ID 8, Vgs leaves XMNC2 saturated at ff_hot
 
 * miller halves
 XCCP   OUT    ZEROP         cap_cmim  w=41u  l=41u                    $ 2.5 pF, half of Cc, UGF 12 MHz at ss_hot
@@ -16,7 +16,7 @@ XRZN   ZERON  GATEN  VSS    rppd      w=1u   l=12u                     $ 3.1 kOh
 * power-down switches
 * Off, another buffer may swing OUT rail to rail in 200 ns: 45 uA through a
 * 2.5 pF Miller half, which must move neither gate by 100 mV.
-XSGP   GATEP  PDN    VDD    VDD  sg13_hv_pmos  w=6u    l=0.4u         $ 1.2 kOhm at ss_hot, holds XMPO off
+XSGP   GATEP  PDN    VDD    VDD  sg13_hv_pmos  w=6u    l=0.4u  ng=2   $ 1.2 kOhm at ss_hot, holds XMPO off
 XSGN   GATEN  PD     VSS    VSS  sg13_hv_nmos  w=3u    l=0.45u        $ 0.7 kOhm at ss_hot, holds XMNO off
 
 * ===========================================================================
@@ -61,31 +61,21 @@ XRC    OUT    CASC   VSS    rhigh     w=0.5u  l=48u  b=0              $ 156 kOhm
 * source limit
 XMSP   DRAINP GATEP  VDD    VDD  sg13_hv_pmos  w=3u    l=0.8u         $ 1/72 of XMPO at its L, 44 uA at a 3.2 mA output
 XMKP   SENSP  CASC   DRAINP VDD  sg13_hv_pmos  w=4u    l=0.4u         $ cascode, off as OUT nears VDD
-XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=5u    l=1u           $ 2.5 units' W/L, centres the limit in 2 to 5 mA across T/R
-XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ takes the excess, short L keeps its pole far above the loop
-XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ copy of XMDP
+XMTP   SENSP  VBN    VSS    VSS  sg13_hv_nmos  w=5u    l=1u    ng=2   $ 2.5 units' W/L, centres the limit in 2 to 5 mA across T/R
+XMDP   SENSP  SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u  ng=2   $ takes the excess, short L keeps its pole far above the loop
+XMMP   CLAMPP SENSP  VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u  ng=2   $ copy of XMDP
 XMQP   CLAMPP CLAMPP VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ diode for XMCP
-XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u         $ 2x XMQP outruns the summing stage's pull 20 to 35 uA past the threshold
+XMCP   GATEP  CLAMPP VDD    VDD  sg13_hv_pmos  w=8u    l=0.4u  ng=2   $ 2x XMQP outruns the summing stage's pull 20 to 35 uA past the threshold
 XKP    CLAMPP VSS    VDD    VDD  sg13_hv_pmos  w=0.5u  l=4u           $ keeper, about 100 kOhm, holds XMCP off at rest
 
 * sink limit
 XMSN   DRAINN GATEN  VSS    VSS  sg13_hv_nmos  w=0.5u  l=0.5u         $ 1/60 of XMNO at its L, 53 uA at a 3.2 mA output
 XMKN   SENSN  CASC   DRAINN VSS  sg13_hv_nmos  w=2u    l=0.45u        $ cascode, off as OUT nears VSS
-XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=10u   l=1u           $ 1.7 units' W/L, centres the limit likewise
-XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ takes the excess, short L keeps its pole far above the loop
-XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u         $ copy of XMDN
+XMTN   SENSN  VBP    VDD    VDD  sg13_hv_pmos  w=10u   l=1u    ng=2   $ 1.7 units' W/L, centres the limit likewise
+XMDN   SENSN  SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u  ng=2   $ takes the excess, short L keeps its pole far above the loop
+XMMN   CLAMPN SENSN  VDD    VDD  sg13_hv_pmos  w=4u    l=0.4u  ng=2   $ copy of XMDN
 XMQN   CLAMPN CLAMPN VSS    VSS  sg13_hv_nmos  w=2u    l=0.5u         $ diode for XMCN
-XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u         $ 2x XMQN outruns the summing stage's pull 20 to 35 uA past the threshold
+XMCN   GATEN  CLAMPN VSS    VSS  sg13_hv_nmos  w=4u    l=0.5u  ng=2   $ 2x XMQN outruns the summing stage's pull 20 to 35 uA past the threshold
 XKN    CLAMPN VDD    VSS    VSS  sg13_hv_nmos  w=0.5u  l=12u          $ keeper, about 100 kOhm, holds XMCN off at rest
-
-* wire loads
-XCW1   OUT    VSS           cparasitic  c=30f
-XCW2   SENSP  VSS           cparasitic  c=5f
-XCW3   CLAMPP VSS           cparasitic  c=5f
-XCW4   SENSN  VSS           cparasitic  c=5f
-XCW5   CLAMPN VSS           cparasitic  c=5f
-XCW6   DRAINP VSS           cparasitic  c=2f
-XCW7   DRAINN VSS           cparasitic  c=2f
-XCW8   CASC   VSS           cparasitic  c=2f
 
 .ends rropamp_output
