@@ -2,7 +2,7 @@
 rropamp design failures
 =======================
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 24 concern the power-down mode, and notes 25 to 34 the shared node: the start-up order, the benches that read nets, the Schmitt receiver and the output current limit. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted.
+Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 24 concern the power-down mode, and notes 25 to 34 the shared node: the start-up order, the benches that read nets, the Schmitt receiver and the output current limit. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted. Notes 37 to 45 concern the drawing of the other five blocks.
 
 1. PMOS pair at gm/ID 20
 ========================
@@ -195,3 +195,49 @@ In the sign-off run of 2026-12-26 02:46 UTC the planted fault that drops the out
 ================================
 
 The same run took 45.5 minutes on six jobs, 26 minutes of rows and 19.5 of planted faults, with other simulations sharing the machine. A fault reruns its row's bench at every corner, and the model and model_load benches were the longest there, at 3.5 to 4.2 minutes a corner. Two pieces of work that no row reads were taken out of them. The model_load bench no longer runs the EN, off-state and current-limit decks and fits, which its figures never reach (model_load read 2.71022 % at tt before and after, ``signoff sim`` of 03:21 UTC). The model bench no longer runs the handover deck, 84 s a corner on the transistors at ss_cold; the comparison of the model's handover with the transistors' moved to the model_handover bench, which no row runs.
+
+37. EN receiver far over its area budget
+========================================
+
+The plan gave the EN receiver 300 um2, a figure set before the Schmitt receiver. The Schmitt receiver draws a few microamps on a slow EN only because every device that conducts from VDD on an edge is long: the pull-down is 200 um long, the load 100 um, the feedback device 40 um and three more 10 to 20 um, all 0.5 um wide, which is 205 um2 of gate alone. Drawn as 50 um segments in series (the schematic lists the same segments), one segment to a row with its own gate and strip channels, the cell measures 3,764 um2, 12.5 times the budget and about a ninth of the six blocks' area. The receiver's rows (en_hysteresis, en_crowbar, en_current) rest on those lengths, so the area was left as drawn. Series segments in place of one long device were checked on the receiver's own configuration: en_hysteresis reads 124.6 mV at worst (ss_cold) with the receiver extracted, against 116.9 mV for the schematic with its wire loads (``signoff run signoff/rropamp_enable.toml`` of 2026-12-26 07:06 UTC).
+
+38. Short lone gates and their contact
+======================================
+
+The MOS unit of the shared primitives put the gate contact 0.30 um in from the end of the gate bar, which on a single gate shorter than 0.45 um leaves 0.02 um of poly round the contact against the 0.07 um of Cnt.d. The kit's DRC found it on the EN receiver's hold device (0.4 um) and on the short switches and cascodes of the class-AB control and the output stage. The unit now widens the bar to enclose the contact of any such gate. Short dummies met a second rule: the two strips of a 0.4 um dummy land 0.78 um apart on the one rail track, and their via pairs break V1.b. End dummies are therefore at least 0.5 um long (1 um in the class-AB control, 2 um in the EN receiver, where the stubs of two rows facing one gate channel must not land on one via).
+
+39. Class-AB pairs kept in single fingers
+=========================================
+
+Halves of XMFP and XMFN on both sides of their stack devices XMDP2 and XMDN2 would have put each translinear pair on one centre, but the narrower fingers raised the amplifier's supply current by 5.2 uA at tt and 6.05 uA at ss_cold (4.0 uA from XMFN alone), and the schematic with the halves (ng=2) reproduced it. The quiescent current is set by the width of each device relative to its pair, and a finger half as wide moves it through the narrow-width effect. Each class-AB device keeps the single finger of its schematic, and each pair stands side by side on one centre line, which the build checks from the placed units. A gradient across one pair 3.3 um wide is far below its random mismatch.
+
+40. Servo operating points lost with two blocks drawn
+=====================================================
+
+With the summing stage and the class-AB control drawn and the output stage still schematic, the operating point of the servo-held benches failed at mid-supply common mode: the gm sweep read 99.99 % at tt and ss_cold with 56 and 46 points retried, the open-loop bench left its output at a rail at tt and ff_hot, and the supply bench read a railed amplifier without saying so (``signoff sim`` of the gm, open-loop and supply benches, 2026-12-26 before 08:00 UTC). Magic extracts one device per finger, and the schematic alone failed in the same way with only XMPS1 and XMPS2 split into their six fingers; with the fingers of the extracted netlist merged again, the operating points converged at tt, ss_cold and ff_hot (open loop at tt and mid-supply 100.74 dB, 16.08 MHz). Nodesets on the fold, gate and mirror nodes, gminfactor 1.5, 4 or 10, more gmin steps, itl1, reltol, pivtol and abstol did not help. As in note 33, which point fails moves with any change of the circuit: with the output stage and the EN receiver drawn as well, the open-loop bench converged at every corner and common mode, and the gm sweep at the four corners and in the first mismatch samples converged at every point with no point retried (``signoff sim`` of 08:02 to 08:11 UTC). The cause was not removed. The servo's 1 GH and 1 GF leave ngspice's transient fallback no way to settle, so each servo-held operating point depends on gmin stepping converging, and the gm benches' check of the output against the servo's level is what keeps a failed point from passing.
+
+41. Bias mirror units of one width
+==================================
+
+At tt, near 8 uA, the kit's sg13_hv PMOS carries 2.4 % more current per um at a width of 3 um than at 12 um, and 0.8 % more at 6 um. The other blocks copy VBP into 12 um fingers, so drawing the bias mirror in 3 um units to interdigitate it with the quarter-unit XMP4 would have moved every bias current. XMP1, XMP2 and XMP3 are drawn as two 6 um units each, interleaved about XMP4, which keeps its 3 um.
+
+42. XR1 on its drawn segments
+=============================
+
+Each rppd segment adds its contact resistance at both ends, so eight segments of the schematic's total length would have raised XR1 by about 2.9 % and lowered the bias current by 3 to 5 %, which LVS does not see. XR1 is drawn as eight segments of 7.875 um between two dummy segments, and the schematic lists the same eight segments: 8,445 Ohm at tt against 8,447 Ohm for the single 64.9 um segment before. The loop current at tt, V(NR) over XR1's resistance in the open-loop bench, went from 9.962 uA (84.147 mV, bias schematic) to 9.990 uA (84.369 mV, bias extracted), 0.28 % up.
+
+43. Enable time with the bias drawn
+===================================
+
+With the bias extracted, enable_time at ss_hot rose from 1.081 us to 1.274 us, because SU and PD carry the drawn block's wiring capacitance and SU must reach XMPU's drain at the far end of its 100 um gate. With the SU and PD buses moved over the small NMOS rows it reads 1.209 us, and without the block's wiring capacitance 1.037 us, against at most 10 us (``signoff sim`` of the enable bench at the four corners before and after the buses moved, 2026-12-26 before 08:20 UTC, bias and EN receiver extracted).
+
+44. Output strips and the current limit's current
+=================================================
+
+A 0.26 um Metal1 strip carries 0.36 mA at the kit's current-density rule, while a strip of the output pair carries its share of the 5 mA that output_short allows. XMNO in its schematic's two fingers would have put the whole sunk current through one drain strip, so it is drawn in eight fingers (the schematic now says ng=8, with its width unchanged), and every strip of XMPO and XMNO is doubled on Metal2 with a via column into Metal3 plates: 2.2 mA per XMPO strip against 0.83 mA (2.6 times) and 1.78 mA per XMNO strip against 1.25 mA (1.4 times). OUT runs on a 5 um Metal4 band and 8.5 um and 5 um Metal3 plates, 2 times its 5 mA; VDD on a 10.87 um Metal3 plate, 2.2 times the 10 mA of contention; VSS on a 5.5 um plate, 1.1 times 10 mA and 2.2 times 5 mA. The rule is that of the kit's process specification, section 2.15: 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 0.4 mA a via, for 11 years at 105 C.
+
+45. Fault run of the output stage without its layout
+====================================================
+
+The first faults-only run of the output stage's planted sense fault, in a copy without ``build/gds``, reported that output_short failed without the fault too, because the run without the fault had no layout to extract. The fault entry builds the layout (``build = "make layout"``), and so does every fault of a drawn block.
+
