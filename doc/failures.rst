@@ -241,3 +241,8 @@ A 0.26 um Metal1 strip carries 0.36 mA at the kit's current-density rule, while 
 
 The first faults-only run of the output stage's planted sense fault, in a copy without ``build/gds``, reported that output_short failed without the fault too, because the run without the fault had no layout to extract. The fault entry builds the layout (``build = "make layout"``), and so does every fault of a drawn block.
 
+
+46. Two layout builds at once
+=============================
+
+``make plot`` in the working tree and ``make layout`` in a clone for a sign-off run, started within seconds of each other, stopped one build with 'No such file or directory: /tmp/rfnmos_code_pre.py' (2026-12-26 08:28 UTC). The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes them after the import, so two builds at once remove each other's files. A sign-off run builds the layout in the copy of every planted fault of a drawn block, and the configurations run side by side, so this would fail faults at random. Each layout build now gives the library a temporary folder of its own.

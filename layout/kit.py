@@ -7,8 +7,11 @@
 # script: nothing here places or routes.
 
 import argparse
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -303,6 +306,12 @@ def load_kit():
     if not library.is_dir():
         raise LayoutError(f"no IHP SG13G2 KLayout library under {library}")
     sys.modules.setdefault("pya", db)
+    # The library writes its preprocessed modules under fixed names in the
+    # temporary folder, so two builds at once (fault copies) removed each
+    # other's files; each build gets a folder of its own
+    if "sg13g2_pycell_lib" not in sys.modules:
+        tempfile.tempdir = tempfile.mkdtemp(prefix="rropamp_kit_")
+        atexit.register(shutil.rmtree, tempfile.tempdir, True)
     for path in (library, library / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
