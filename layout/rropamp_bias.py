@@ -2,26 +2,21 @@
 # ---------------------------------------------------------------------------
 # rropamp_bias.py  Layout of the bias block
 # ---------------------------------------------------------------------------
-# Run with $PYTHON_EXE (its klayout module). The kit's PCells draw every
-# device: sg13_hv MOS, the rppd beta-multiplier resistor, the rhigh divider
-# and the cap_cmim decouplers.
-#
-# The cell is 105.5 um wide, set by XMPU's 100 um gate, and is drawn from the
-# top down: the NWell with XMPU's row and the PMOS rows (mirror sources on the
-# left, switches and the PMOS cascode replica on the right); below it the
-# 3 x 3 NMOS array of the beta multiplier in its ptap ring, the rppd column,
-# the small NMOS rows in a ring of their own and the three MIMs; the rhigh
-# divider in one row along the bottom. x runs from the cell's left edge, y
-# down from its top edge.
+# Run with $PYTHON_EXE (its klayout module). The cell is 105.5 um wide, set
+# by XMPU's 100 um gate, and is drawn from the top down: the NWell with the
+# PMOS rows; the 3 x 3 NMOS array of the beta multiplier, the rppd column,
+# the small NMOS rows and the three MIMs; the rhigh divider along the bottom.
+# x runs from the cell's left edge, y down from its top edge.
 
 import sys
 
 import kit
-from kit import NMOS, PMOS, LayoutError, unit_width
+from kit import NMOS, PMOS, LayoutError, channel, unit_width
 
 TOP = "rropamp_bias"
 WIDTH = 105.5
 RAIL = (0.30, WIDTH - 0.30)   # span of a track given none
+HALF_TRACK = kit.TRACK / 2
 
 # ============================================================================
 # MOS units
@@ -67,15 +62,13 @@ NMOS_UNITS = {
 # Rows
 # ============================================================================
 # row: (units, left x, gate edge y, gates, gate channel, strip channel, units
-# left to right). The gate edge is the Activ edge that faces the gate bar;
-# "down" rows have their gates below. The PMOS mirror interleaves XMP1 (a),
-# XMP2 (b) and XMP3 (c), two 6 um units each, about XMP4 (e), one 3 um unit
-# as in the schematic. Its units are no narrower than 6 um because the
-# sources that copy VBP elsewhere are 12 um fingers, and the kit's PMOS
+# left to right). The gate edge is the Activ edge that faces the gate bar.
+# The PMOS mirror interleaves XMP1 (a), XMP2 (b) and XMP3 (c), two 6 um
+# units each, about XMP4 (e). Its units are no narrower than 6 um because
+# the sources that copy VBP elsewhere are 12 um fingers, and the kit's PMOS
 # carries about 0.8 % more current per um at 6 um than at 12 um, 2.4 % at
-# 3 um (scratch DC runs at tt near 8 uA). The 3 x 3 array has XMN1 (A) at
-# its centre and XMN2's eight units (B) around it, with equal gaps between
-# the rows.
+# 3 um. The 3 x 3 array has XMN1 (A) at its centre and XMN2's eight units
+# (B) around it, with equal gaps between the rows.
 
 ROWS = {
     "PU": (PMOS_UNITS,  0.63,  -2.70, "down", "P gates", "PU strips", "u U u"),
@@ -89,55 +82,31 @@ ROWS = {
     "S2": (NMOS_UNITS, 53.00, -31.00, "up",   "S gates", "S2 strips", "m SO SD SU SG m"),
 }
 
-# Metal2 tracks of each channel, (net, centre y) across the cell or (net,
-# centre y, from x, to x). The VDD and VSS tracks on a tap line are that
-# line's rail.
+# Metal2 tracks from the top down, each a net or (net, from x, to x). The
+# switches' ends of the PMOS channels reuse the heights of the mirror's
+# tracks. VSS in the N3 gates is the ring's lower line, two pitches down.
 CHANNELS = {
-    "PU strips":    [("VDD",   -1.20),
-                     ("SU",    -1.82,  58.55, 103.30)],
-    "P gates":      [("PD",    -3.85,  62.85, 102.85),
-                     ("VDD",   -4.47),
-                     ("VBP",   -5.09,   5.00,  43.20),
-                     ("PDN",   -5.09,  83.70,  86.20),
-                     ("VBPC",  -5.71,  79.15,  91.35)],
-    "P strips":     [("VBP",  -13.36,   6.90,  84.80),
-                     ("NG",   -13.98,  10.20,  42.30),
-                     ("VBN",  -14.60,  13.45,  44.05),
-                     ("PX",   -14.60,  86.50,  99.10),
-                     ("VBNC", -15.22,  16.75,  44.95),
-                     ("VBPC", -15.22,  79.15,  89.80),
-                     ("ND",   -15.84,  39.65,  83.10),
-                     ("DIVT", -15.84,  96.69, 100.80),
-                     ("VDD",  -16.46)],
-    "N1 strips":    [("VSS",  -18.70,   0.70,  79.50),
-                     ("NR",   -19.32,   1.20,  39.45),
-                     ("ND",   -19.94,   1.20,  40.35)],
-    "N1/N2 gates":  [("NG",   -33.55,   1.20,  42.25),
-                     ("VSS",  -34.17,   0.90,  40.92)],
-    "N2/N3 strips": [("VSS",  -47.77,   0.90,  40.92),
-                     ("NG",   -48.39,   1.20,  42.25),
-                     ("NR",   -49.01,   1.20,  39.45),
-                     ("ND",   -49.63,   1.20,  40.35)],
-    "N3 gates":     [("NG",   -63.39,   1.20,  42.25),
-                     ("VSS",  -64.60,   0.70,  41.12)],
-    "S1 strips":    [("VSS",  -18.70,   0.70,  79.50),
-                     ("VBN",  -19.32,  43.35,  61.62),
-                     ("VBPC", -19.94,  59.19,  79.85),
-                     ("VBNC", -20.56,  44.25,  76.41),
-                     ("NX",   -21.18,  61.82,  74.68)],
-    "S gates":      [("VBN",  -26.75,  43.35,  59.40),
-                     ("VBNC", -27.37,  44.25,  74.19),
-                     ("PD",   -27.99,  55.00,  75.92),
-                     ("VSS",  -28.61,  50.60,  79.30),
-                     ("NG",   -29.23,  41.55,  57.45),
-                     ("SU",   -29.85,  58.55,  59.80)],
-    "S2 strips":    [("SU",   -35.50,  55.30,  59.25),
-                     ("NG",   -36.12,  41.55,  62.40),
-                     ("VBP",  -36.74,  42.45,  60.70),
-                     ("VSS",  -37.36,  50.40,  79.50)],
+    "PU strips":    channel(-1.20,  ["VDD", ("SU", 58.55, 103.30)]),
+    "P gates":      channel(-3.85,  [("PD", 62.85, 102.85), "VDD", ("VBP", 5.00, 43.20), ("VBPC", 79.15, 91.35)])
+                    + channel(-5.09, [("PDN", 83.70, 86.20)]),
+    "P strips":     channel(-13.36, [("VBP", 6.90, 84.80), ("NG", 10.20, 42.30), ("VBN", 13.45, 44.05),
+                                     ("VBNC", 16.75, 44.95), ("ND", 39.65, 83.10), "VDD"])
+                    + channel(-14.60, [("PX", 86.50, 99.10), ("VBPC", 79.15, 89.80), ("DIVT", 96.69, 100.80)]),
+    "N1 strips":    channel(-18.70, [("VSS", 0.70, 79.50), ("NR", 1.20, 39.45), ("ND", 1.20, 40.35)]),
+    "N1/N2 gates":  channel(-33.55, [("NG", 1.20, 42.25), ("VSS", 0.90, 40.92)]),
+    "N2/N3 strips": channel(-47.77, [("VSS", 0.90, 40.92), ("NG", 1.20, 42.25), ("NR", 1.20, 39.45),
+                                     ("ND", 1.20, 40.35)]),
+    "N3 gates":     channel(-63.39, [("NG", 1.20, 42.25), ("VSS", 0.70, 41.12)], pitch=1.21),
+    "S1 strips":    channel(-18.70, [("VSS", 0.70, 79.50), ("VBN", 43.35, 61.62), ("VBPC", 59.19, 79.85),
+                                     ("VBNC", 44.25, 76.41), ("NX", 61.82, 74.68)]),
+    "S gates":      channel(-26.75, [("VBN", 43.35, 59.40), ("VBNC", 44.25, 74.19), ("PD", 55.00, 75.92),
+                                     ("VSS", 50.60, 79.30), ("NG", 41.55, 57.45), ("SU", 58.55, 59.80)]),
+    "S2 strips":    channel(-35.50, [("SU", 55.30, 59.25), ("NG", 41.55, 62.40), ("VBP", 42.45, 60.70),
+                                     ("VSS", 50.40, 79.50)]),
 }
 
-# Tap lines: (kind, centre line from x, to x, at y) or (kind, at x, from y, to y)
+# Tap lines: (centre line from x, to x, at y), the ptap ones with "h", or
+# (at x, from y, to y, "v")
 NTAP_LINES = [(0.70, 104.80, -1.20), (0.70, 104.80, -16.46)]
 PTAP_LINES = [(0.70, 79.50, -18.70, "h"), (0.70, 41.12, -64.60, "h"),
               (1.20, -18.70, -64.60, "v"), (40.62, -18.70, -64.60, "v"),
@@ -147,8 +116,7 @@ NWELL = (0.0, 0.0, WIDTH, -17.58)          # NW.e1 over the lower ntap, NW.f1 to
 THICKOX = [(0.0, 0.0, WIDTH, -17.58), (0.0, -17.58, 41.62, -65.40), (49.90, -17.58, 80.00, -38.36)]
 
 # Metal3 buses, (net, x, top, bottom): a via pair joins each track of its net
-# that it crosses. The buses between the array and the small rows take the
-# NWell's lines down; SU and PD come down over the small rows, beside the
+# that it crosses. SU and PD come down over the small rows, beside the
 # devices that they drive, since their wiring sets how soon the injector
 # starts on enable.
 BUSES = [
@@ -172,11 +140,10 @@ PROBED = ["NR", "NG", "SU"]     # nets that benches read inside the bias
 # ============================================================================
 # Beta-multiplier resistor XR1
 # ============================================================================
-# Eight rppd segments of 2 um by 7.875 um in series, turned to lie along x,
-# with a dummy segment above and below, both ends of each on VSS. Each
-# segment adds its two end resistances (17.5 Ohm each at 2 um), so the
-# segments are 7.875 um, not 64.9/8 um: 8 x (260 x 7.875/2.006 + 35) Ohm is
-# 8445 Ohm at tt, as the one 64.9 um segment (8447 Ohm) was.
+# Eight rppd segments of 2 um in series, turned to lie along x, between two
+# dummy segments on VSS. Each segment adds its two end resistances (17.5 Ohm
+# each at 2 um), so the segments are 7.875 um, not 64.9/8 um: 8 x (260 x
+# 7.875/2.006 + 35) Ohm is 8445 Ohm at tt, as one 64.9 um segment (8447 Ohm).
 RPPD_W, RPPD_L, RPPD_PITCH = 2.0, 7.875, 2.36
 RPPD_LEFT = 42.31             # body's left end
 RPPD_TOP = -41.50             # lower edge of the upper dummy's body
@@ -185,35 +152,44 @@ RPPD_SEGMENTS = ["dummy"] + ["XR1"] * 8 + ["dummy"]
 # ============================================================================
 # Reference divider
 # ============================================================================
-# 104 rhigh units of 0.5 um by 4 um in one row at a pitch of 0.86 um, a dummy
-# at each end: XR2 48 units (VREFL), XR3 and XR4 one each at the centre, XR5
-# 54 units. XR2 (A) and XR5 (B) alternate on each side of the centre, the
-# right half the mirror image of the left.
+# 104 rhigh units of 0.5 um by 4 um in one row at a pitch of 0.86 um, a
+# dummy at each end: XR2 (A) 48 units up to VREFL, XR3 (C) and XR4 (D) one
+# each at the centre, XR5 (B) 54 units up to DIVT. The right half is the
+# mirror image of the left.
 RHIGH_W, RHIGH_L, RHIGH_PITCH = 0.5, 4.0, 0.86
-DIV_LEFT = 7.35               # body's left edge of slot 0
-DIV_BODY = -77.30             # lower end of the bodies
-HALF = "B B B" + " B A" * 24  # slots 1 to 51, from the row's end inward
-DIVIDER = ["dummy"] + HALF.split() + ["XR3", "XR4"] + HALF.split()[::-1] + ["dummy"]
-NAMES = {"A": "XR2", "B": "XR5", "XR3": "XR3", "XR4": "XR4", "dummy": "dummy"}
+DIVIDER_LEFT = 7.35           # body's left edge of slot 0
+DIVIDER_BODY = -77.30         # lower end of the bodies
+DIVIDER_UNITS = {"d": "dummy", "A": "XR2", "C": "XR3", "D": "XR4", "B": "XR5"}
+DIVIDER = ("d B B B B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A "
+           "C D "
+           "A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B A B B B B d")
 
-# The chain from VSS to DIVT, by slot: XR2's right half from the row's end
-# inward, one jump across, its left half from the row's end inward, XR3 and
-# XR4; then XR5's left half from the centre outward, one jump across, and its
-# right half from the centre outward.
-CHAIN = (list(range(100, 53, -2)) + list(range(5, 52, 2)) + [52, 53]
-         + list(range(50, 5, -2)) + [4, 3, 2, 1] + list(range(55, 102, 2)) + [102, 103, 104])
-TAPS = {"VREFL": 51, "VREF": 52, "VREFH": 53}   # the net after each of these slots
+# Slots from VSS to DIVT; the links alternate from the top ends to the
+# bottom ends, so the chain enters its first unit and leaves its last at
+# the bottom
+CHAIN = [
+    # XR2, right half inward, then left half inward
+    100, 98, 96, 94, 92, 90, 88, 86, 84, 82, 80, 78, 76, 74, 72, 70, 68, 66, 64, 62, 60, 58, 56, 54,
+    5, 7, 9, 11, 13, 15, 17, 19, 21, 23, 25, 27, 29, 31, 33, 35, 37, 39, 41, 43, 45, 47, 49, 51,
+    # XR3 and XR4
+    52, 53,
+    # XR5, left half outward, then right half outward
+    50, 48, 46, 44, 42, 40, 38, 36, 34, 32, 30, 28, 26, 24, 22, 20, 18, 16, 14, 12, 10, 8, 6, 4, 3, 2, 1,
+    55, 57, 59, 61, 63, 65, 67, 69, 71, 73, 75, 77, 79, 81, 83, 85, 87, 89, 91, 93, 95, 97, 99, 101, 102, 103, 104,
+]
+TAPS = {"VREFL": (51, 51.89), "VREF": (52, 52.75), "VREFH": (53, 50.60)}   # (node after this slot, x)
+DIVT_TRACK = -15.84
 
 # ============================================================================
 # Decoupling MIMs
 # ============================================================================
 # cap_cmim 26 um by 26 um, top plate on TopMetal1 (the tap), bottom plate on
-# Metal5 (VSS). (net, MIM's lower-left corner, top plate's tab side)
+# Metal5 (VSS). (net, MIM's lower-left corner, top plate's tab side, tab x,
+# y of the Metal4 line to the tap or none)
 MIM = 26.0
-MIMS = [("VREFH", (78.80, -45.00), "top"),
-        ("VREF",  (51.80, -72.00), "bottom"),
-        ("VREFL", (78.80, -72.00), "bottom")]
-MIM_TAB_X = {"VREFH": 100.00, "VREF": 53.00, "VREFL": 80.00}
+MIMS = [("VREFH", (78.80, -45.00), "top",    100.00, -74.90),
+        ("VREF",  (51.80, -72.00), "bottom",  53.00, None),
+        ("VREFL", (78.80, -72.00), "bottom",  80.00, -74.20)]
 M5_FILL = (51.20, -18.40, 78.40, -45.60)        # joins the three bottom plates over the small rows
 M5_VSS = [(66.00, -37.36), (72.00, -37.36)]     # bottom plates down to the small rows' VSS rail
 
@@ -228,107 +204,56 @@ CENTROIDS = [
 # Placement
 # ============================================================================
 
-def placement(rows=ROWS):
-    """Every MOS unit as (row, spec, x of its left edge)."""
-    placed = []
-    for name, (units, left, _, _, _, _, text) in rows.items():
-        symbols = text.split()
-        kit.check_row_ends(name, units, symbols)
-        x = left
-        for symbol in symbols:
-            spec = units[symbol]
-            placed.append((name, spec, round(x, 3)))
-            x += unit_width(spec[3], spec[4]) + kit.UNIT_GAP
-    return placed
-
-
-def unit_centres(placed):
-    """(device, weight, centre x, centre y) of each placed MOS unit, as the
-    drawing records them."""
-    centres = []
-    for name, spec, x in placed:
-        _, _, base, side, *_ = ROWS[name]
-        _, _, width, length, fingers, *_ = spec
-        y = base - width / 2 if side == "up" else base + width / 2
-        centres.append((spec[0], width * fingers, x + unit_width(length, fingers) / 2, y))
-    return centres
-
-
-def divider_centres():
-    """(device, weight, centre x, centre y) of each divider unit."""
-    return [(NAMES[kind], 1.0, divider_x(slot), DIV_BODY + RHIGH_L / 2) for slot, kind in enumerate(DIVIDER)]
-
-
-def tracks_for(channel, x0, x1, whole=False):
-    """Each net's track in a channel that meets the span x0 to x1 (whole:
-    that covers it)."""
-    found = {}
-    for net, y, *span in CHANNELS[channel]:
-        low, high = span or RAIL
-        if (low <= x0 and high >= x1) if whole else (low < x1 and high > x0):
-            found[net] = y
-    return found
+def tracks(name, x0, x1):
+    """Each net's track in a channel that meets the span x0 to x1."""
+    return {net: y for net, y, *span in CHANNELS[name] if (span or RAIL)[0] < x1 and (span or RAIL)[1] > x0}
 
 
 def divider_x(slot):
-    """Centre x of a divider slot."""
-    return round(DIV_LEFT + slot * RHIGH_PITCH + RHIGH_W / 2, 3)
+    return round(DIVIDER_LEFT + slot * RHIGH_PITCH + RHIGH_W / 2, 3)
 
 
-def links(chain=CHAIN):
-    """The divider's links, (first slot, second slot, side), from the VSS end
-    on; side alternates along the chain, starting with the bottom of its
-    first unit at VSS."""
-    joined, side = [], "top"
-    for first, second in zip(chain, chain[1:]):
-        joined.append((first, second, side))
-        side = "bottom" if side == "top" else "top"
-    return joined
+def place(rows=ROWS):
+    """A drawing with the MOS rows and the divider's units placed; stops when
+    a matched group is off its centre."""
+    draw = kit.Drawing(TOP)
+    for name, (units, left, base, side, gates, strips, text) in rows.items():
+        kit.check_row_ends(name, units, text.split())
+        x = left
+        for symbol in text.split():
+            spec = units[symbol]
+            at, width = round(x, 3), unit_width(spec[3], spec[4])
+            gate_y, strip_y = tracks(gates, at, at + width), tracks(strips, at, at + width)
+            missing = {spec[5]} - set(gate_y) | set(spec[6:]) - set(strip_y)
+            if missing:
+                raise LayoutError(f"{spec[0]} in row {name} has no track for {sorted(missing)}")
+            draw.unit(spec, at, base, side, gate_y[spec[5]], strip_y)
+            x += width + kit.UNIT_GAP
+        if units is PMOS_UNITS:
+            height = max(units[symbol][2] for symbol in text.split())
+            sign = -1 if side == "up" else 1
+            draw.box("psd", left - 0.18, base - sign * 0.40, x - kit.UNIT_GAP + 0.18, base + sign * (height + 0.40))
+
+    rhigh = draw.pcell("rhigh", w=f"{RHIGH_W}u", l=f"{RHIGH_L}u", b=0)
+    for slot, symbol in enumerate(DIVIDER.split()):
+        draw.place(rhigh, DIVIDER_LEFT + slot * RHIGH_PITCH, DIVIDER_BODY)
+        draw.centres.append((DIVIDER_UNITS[symbol], 1.0, divider_x(slot), DIVIDER_BODY + RHIGH_L / 2))
+    kit.check_centroids(draw.centres, CENTROIDS)
+    return draw
 
 
 # ============================================================================
-# Drawing
+# Assembly
 # ============================================================================
 
 def build(out):
-    draw = kit.Drawing(TOP)
-    placed = placement()
-
-    # MOS rows, each unit to the tracks of its channels
-    for name, spec, x in placed:
-        _, _, base, side, gate_channel, strip_channel, _ = ROWS[name]
-        _, _, _, length, fingers, gate, *_ = spec
-        spans = kit.gates(length, fingers)
-        stub = x + (spans[0][0] + 0.30 if side == "up" else spans[-1][1] - 0.30)
-        landings = [(gate_channel, gate, stub)]
-        landings += [(strip_channel, spec[6] if index % 2 == 0 else spec[7], x + strip)
-                     for index, strip in enumerate(kit.strips(length, fingers))]
-        for channel, net, at in landings:
-            if net not in tracks_for(channel, at - 0.35, at + 0.35, whole=True):
-                raise LayoutError(f"{spec[0]} in row {name}: no {net} track in {channel} reaches x = {at:.2f}")
-        width = unit_width(length, fingers)
-        draw.unit(spec, x, base, side, tracks_for(gate_channel, x, x + width)[gate],
-                  tracks_for(strip_channel, x, x + width))
-
-    # pSD over each PMOS row, its units and gaps
-    for name, (units, left, base, side, _, _, text) in ROWS.items():
-        if units is not PMOS_UNITS:
-            continue
-        specs = [units[symbol] for symbol in text.split()]
-        height = max(spec[2] for spec in specs)
-        right = left + sum(unit_width(spec[3], spec[4]) for spec in specs) + kit.UNIT_GAP * (len(specs) - 1)
-        sign = -1 if side == "up" else 1
-        draw.box("psd", left - 0.18, base - sign * 0.40, right + 0.18, base + sign * (height + 0.40))
-
-    resistor(draw)
-    taps = divider(draw)
-    kit.check_centroids(draw.centres, CENTROIDS)
+    draw = place()
 
     # Taps, well and thick oxide
+    half = kit.TAP_WIDTH / 2
     for x0, x1, y in NTAP_LINES:
-        draw.tap("ntap", x0, y - kit.TAP_WIDTH / 2, x1, y + kit.TAP_WIDTH / 2)
+        draw.tap("ntap", x0, y - half, x1, y + half)
     for a, b, c, direction in PTAP_LINES:
-        half = kit.TAP_WIDTH / 2
         if direction == "h":
             draw.tap("ptap", a, c - half, b, c + half)
         else:
@@ -337,254 +262,187 @@ def build(out):
     for box in THICKOX:
         draw.box("thickox", *box)
 
-    # Tracks, and rails tied to the tap lines they cross
+    # Tracks, VSS tied to the tap lines it crosses
     vertical_taps = [(a, min(b, c), max(b, c)) for a, b, c, d in PTAP_LINES if d == "v"]
-    for tracks in CHANNELS.values():
-        for net, y, *span in tracks:
-            left, right = span or RAIL
-            draw.box("metal2", left, y - kit.TRACK / 2, right, y + kit.TRACK / 2)
-            if net == "VSS":
-                for x, low, high in vertical_taps:
-                    if low <= y <= high and left <= x <= right:
-                        draw.square("via1", x, y, kit.VIA)
+    all_tracks = [(net, y, *(span or RAIL)) for entries in CHANNELS.values() for net, y, *span in entries]
+    for net, y, left, right in all_tracks:
+        draw.box("metal2", left, y - HALF_TRACK, right, y + HALF_TRACK)
+        for x, low, high in vertical_taps:
+            if net == "VSS" and low <= y <= high and left <= x <= right:
+                draw.square("via1", x, y, kit.VIA)
 
     # Buses, each joined to the tracks of its net that it crosses
     for net, x, top, bottom in BUSES:
-        draw.box("metal3", x - kit.TRACK / 2, bottom - kit.TRACK / 2, x + kit.TRACK / 2, top + kit.TRACK / 2)
-        crossed = 0
-        for tracks in CHANNELS.values():
-            for name, y, *span in tracks:
-                left, right = span or RAIL
-                if name == net and bottom - 0.01 <= y <= top + 0.01 and left + 0.34 <= x <= right - 0.34:
-                    draw.stack(x, y, "metal2", "metal3")
-                    crossed += 1
-        if crossed < 2 and net != "VSS":
-            raise LayoutError(f"bus {net} at x = {x} joins {crossed} track")
+        draw.box("metal3", x - HALF_TRACK, bottom - HALF_TRACK, x + HALF_TRACK, top + HALF_TRACK)
+        crossed = [y for name, y, left, right in all_tracks
+                   if name == net and bottom - 0.01 <= y <= top + 0.01 and left + 0.34 <= x <= right - 0.34]
+        for y in crossed:
+            draw.stack(x, y, "metal2", "metal3")
+        if len(crossed) < 2 and net != "VSS":
+            raise LayoutError(f"bus {net} at x = {x} joins {len(crossed)} track")
 
+    resistor(draw)
+    taps = divider(draw)
     mims(draw, taps)
-    labels(draw, taps)
+
+    # Ports and probed nets
+    spots = {                  # metal, centre x, centre y, half width, half height
+        "VDD":   ("metal2", 10.00,             -1.20,  0.50, 0.19),
+        "VSS":   ("metal2", 10.00,             -18.70, 0.50, 0.19),
+        "PDN":   ("metal2", 84.95,             -5.09,  0.50, 0.19),
+        "VREF":  ("metal3", taps["VREF"][0],   -73.20, 0.19, 0.19),
+        "VREFL": ("metal3", taps["VREFL"][0],  -75.50, 0.19, 0.50),
+        "VREFH": ("metal3", taps["VREFH"][0],  -75.50, 0.19, 0.50),
+    }
+    for net, x, top, bottom in BUSES:
+        spots.setdefault(net, ("metal3", x, (top + bottom) / 2, 0.19, 0.50))
+    for net in PORTS + PROBED:
+        metal, x, y, across, along = spots[net]
+        draw.label(net, metal, x - across, y - along, x + across, y + along)
+
     print(f"area {draw.area():.0f} um2")
     draw.write(out)
 
 
 def resistor(draw):
-    """XR1's segments along x, joined end to end, NR at the upper one's left
-    end and VSS at the lower one's, the dummies' ends on VSS."""
+    """XR1's segments joined end to end, NR at the upper one's left end, VSS
+    at the lower one's and at both ends of each dummy."""
     cell = draw.pcell("rppd", w=f"{RPPD_W}u", l=f"{RPPD_L}u", b=0)
-    left_head = RPPD_LEFT - 0.28            # centre x of each end's Metal1
-    right_head = RPPD_LEFT + RPPD_L + 0.28
+    left, right = RPPD_LEFT - 0.28, RPPD_LEFT + RPPD_L + 0.28     # centre x of each end's Metal1
     ys = [round(RPPD_TOP - index * RPPD_PITCH, 3) for index in range(len(RPPD_SEGMENTS))]
-    for device, y in zip(RPPD_SEGMENTS, ys):
-        draw.place(cell, RPPD_LEFT + RPPD_L, y, rotate=90)
-        draw.centres.append((device, RPPD_W * RPPD_L, RPPD_LEFT + RPPD_L / 2, y + RPPD_W / 2))
     live = [y for device, y in zip(RPPD_SEGMENTS, ys) if device != "dummy"]
+    for y in ys:
+        draw.place(cell, RPPD_LEFT + RPPD_L, y, rotate=90)
     for index, (upper, lower) in enumerate(zip(live, live[1:])):
-        x = right_head if index % 2 == 0 else left_head
+        x = right if index % 2 == 0 else left
         draw.box("metal1", x - 0.15, lower + 0.02, x + 0.15, upper + RPPD_W - 0.02)
-    if len(live) % 2:
-        raise LayoutError("XR1 needs an even number of segments, so that both its ends lie on the left")
-    # NR: the upper segment's left end to the NR bus
-    nr_x = next(x for net, x, *_ in BUSES if net == "NR")
-    ring_x = max(a for a, _, _, kind in PTAP_LINES if kind == "v" and a < RPPD_LEFT)
-    y_nr = live[0] + RPPD_W / 2
-    draw.via_pair("via1", left_head, y_nr, vertical=True)
-    draw.box("metal2", left_head - 0.19, y_nr - 0.35, left_head + 0.19, y_nr + 0.35)
-    draw.box("metal2", nr_x - 0.35, y_nr - kit.TRACK / 2, left_head + 0.19, y_nr + kit.TRACK / 2)
-    draw.stack(nr_x, y_nr, "metal2", "metal3")
-    # VSS: the lower segment's and both dummies' left ends to the ring, the
-    # dummies' right ends to their left ends on Metal2
+
+    # NR to its bus
+    bus = next(x for net, x, *_ in BUSES if net == "NR")
+    y = live[0] + RPPD_W / 2
+    draw.via_pair("via1", left, y, vertical=True)
+    draw.box("metal2", left - 0.19, y - 0.35, left + 0.19, y + 0.35)
+    draw.box("metal2", bus - 0.35, y - HALF_TRACK, left + 0.19, y + HALF_TRACK)
+    draw.stack(bus, y, "metal2", "metal3")
+
+    # VSS to the array's ring, the dummies' right ends over Metal2
+    ring = max(a for a, _, _, kind in PTAP_LINES if kind == "v" and a < RPPD_LEFT)
     for device, y in zip(RPPD_SEGMENTS, ys):
         if device == "dummy" or y == live[-1]:
-            draw.box("metal1", ring_x, y + 0.5, left_head + 0.15, y + RPPD_W - 0.5)
+            draw.box("metal1", ring, y + 0.5, left + 0.15, y + RPPD_W - 0.5)
         if device == "dummy":
-            for x in (left_head, right_head):
+            for x in (left, right):
                 draw.via_pair("via1", x, y + RPPD_W / 2, vertical=True)
                 draw.box("metal2", x - 0.19, y + RPPD_W / 2 - 0.35, x + 0.19, y + RPPD_W / 2 + 0.35)
-            draw.box("metal2", left_head - 0.19, y + RPPD_W / 2 - kit.TRACK / 2,
-                     right_head + 0.19, y + RPPD_W / 2 + kit.TRACK / 2)
+            draw.box("metal2", left - 0.19, y + RPPD_W / 2 - HALF_TRACK, right + 0.19, y + RPPD_W / 2 + HALF_TRACK)
 
 
 def divider(draw):
-    """The rhigh row: units, their links along the chain, taps and ends.
-    Gives the (x, y) where each tap's Metal3 leaves the row."""
-    cell = draw.pcell("rhigh", w=f"{RHIGH_W}u", l=f"{RHIGH_L}u", b=0)
-    head = {"top": DIV_BODY + RHIGH_L + 0.28, "bottom": DIV_BODY - 0.28}
+    """The divider's links along the chain, its taps and ends; gives the
+    (x, y) where each tap's Metal3 leaves the row."""
+    symbols = DIVIDER.split()
+    head = {"top": DIVIDER_BODY + RHIGH_L + 0.28, "bottom": DIVIDER_BODY - 0.28}
     far = {"top": head["top"] + 0.70, "bottom": head["bottom"] - 0.70}
-    out = {"top": 1, "bottom": -1}
-    vss_y = DIV_BODY - 1.60
-    for slot in range(len(DIVIDER)):
-        draw.place(cell, DIV_LEFT + slot * RHIGH_PITCH, DIV_BODY)
-    draw.centres += divider_centres()
-    if sorted(CHAIN) != [slot for slot, kind in enumerate(DIVIDER) if kind != "dummy"]:
-        raise LayoutError("the divider's chain does not visit each unit once")
-    kinds = [NAMES[DIVIDER[slot]] for slot in CHAIN]
-    if kinds != ["XR2"] * 48 + ["XR3", "XR4"] + ["XR5"] * 54:
-        raise LayoutError("the divider's chain does not run XR2, XR3, XR4, XR5")
-
-    metal2 = {"top": [], "bottom": []}     # (from x, to x) of the Metal2 at head level, for the checks
+    sides = ("top", "bottom")
 
     def via1(x, y):
         draw.square("via1", x, y, kit.VIA)
-        draw.box("metal2", x - 0.25, y - kit.TRACK / 2, x + 0.25, y + kit.TRACK / 2)
+        draw.box("metal2", x - 0.25, y - HALF_TRACK, x + 0.25, y + HALF_TRACK)
 
-    def rise(slot, side, to):
-        """Metal1 from a unit's end outward to the level to."""
-        x = divider_x(slot)
-        draw.box("metal1", x - 0.13, head[side], x + 0.13, to + out[side] * 0.13)
+    def stack(x, y):
+        for via, metal in (("via1", "metal2"), ("via2", "metal3")):
+            draw.square(via, x, y, kit.VIA)
+            draw.square(metal, x, y, 0.38)
 
-    def strap(first, second, side, level):
-        draw.box("metal1", min(divider_x(first), divider_x(second)) - 0.13, level - 0.13,
-                 max(divider_x(first), divider_x(second)) + 0.13, level + 0.13)
-
-    def stack(x, y, metal):
-        """A single-via stack from Metal1 at a unit's end up to metal."""
-        draw.square("via1", x, y, kit.VIA)
-        draw.box("metal2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-        if metal == "metal3":
-            draw.square("via2", x, y, kit.VIA)
-            draw.box("metal3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-
-    for first, second, side in links():
-        one, two = DIVIDER[first], DIVIDER[second]
-        if abs(first - second) == 1 and {one, two} & {"XR3", "XR4"}:
-            # next to each other at the centre: Metal1 between the two ends
-            strap(first, second, side, head[side])
-        elif one == two == "A" and abs(first - second) == 2:
-            for slot in (first, second):
-                via1(divider_x(slot), head[side])
-            low, high = sorted((divider_x(first), divider_x(second)))
-            draw.box("metal2", low, head[side] - kit.TRACK / 2, high, head[side] + kit.TRACK / 2)
-            metal2[side].append((low - 0.25, high + 0.25))
-        elif one == "A" and two == "A":
-            # across the centre: Metal2 out to a track beyond the B straps
-            for slot in (first, second):
-                x = divider_x(slot)
-                via1(x, head[side])
-                metal2[side].append((x - 0.25, x + 0.25))
-                draw.box("metal2", x - kit.TRACK / 2, far[side], x + kit.TRACK / 2, head[side])
-            low, high = sorted((divider_x(first), divider_x(second)))
-            draw.box("metal2", low - kit.TRACK / 2, far[side] - kit.TRACK / 2, high + kit.TRACK / 2, far[side] + kit.TRACK / 2)
-        elif abs(first - second) > 10:
-            # the B jump: Metal1 out to its level, then Metal2 across
-            for slot in (first, second):
-                rise(slot, side, far[side])
-                draw.square("via1", divider_x(slot), far[side], kit.VIA)
-                draw.box("metal1", divider_x(slot) - 0.13, far[side] - 0.16, divider_x(slot) + 0.13, far[side] + 0.16)
-            low, high = sorted((divider_x(first), divider_x(second)))
-            draw.box("metal2", low - 0.25, far[side] - kit.TRACK / 2, high + 0.25, far[side] + kit.TRACK / 2)
+    # Links
+    for index, (first, second) in enumerate(zip(CHAIN, CHAIN[1:])):
+        side, pair = sides[index % 2], symbols[first] + symbols[second]
+        low, high = sorted((divider_x(first), divider_x(second)))
+        near, level = head[side], far[side]
+        if pair in ("AC", "CD"):
+            # beside each other at the centre: Metal1 between the two ends
+            draw.box("metal1", low - 0.13, near - 0.13, high + 0.13, near + 0.13)
+        elif pair == "AA" and high - low < 2:
+            # two slots apart: Metal2 over the B unit between
+            for x in (low, high):
+                via1(x, near)
+            draw.box("metal2", low, near - HALF_TRACK, high, near + HALF_TRACK)
+        elif pair == "AA":
+            # across the centre: Metal2 out beyond the B straps, then across
+            for x in (low, high):
+                via1(x, near)
+                draw.box("metal2", x - HALF_TRACK, level, x + HALF_TRACK, near)
+            draw.box("metal2", low - HALF_TRACK, level - HALF_TRACK, high + HALF_TRACK, level + HALF_TRACK)
         else:
-            # B units and the link from XR4: Metal1 out to the strap level
-            for slot in (first, second):
-                rise(slot, side, far[side])
-            strap(first, second, side, far[side])
+            # B units and the link from XR4: Metal1 out to the strap level,
+            # and the jump across the centre on Metal2
+            for x in (low, high):
+                draw.box("metal1", x - 0.13, near, x + 0.13, level + (0.13 if side == "top" else -0.13))
+            if abs(first - second) > 10:
+                for x in (low, high):
+                    draw.square("via1", x, level, kit.VIA)
+                    draw.box("metal1", x - 0.13, level - 0.16, x + 0.13, level + 0.16)
+                draw.box("metal2", low - 0.25, level - HALF_TRACK, high + 0.25, level + HALF_TRACK)
+            else:
+                draw.box("metal1", low - 0.13, level - 0.13, high + 0.13, level + 0.13)
 
-    # Taps: Metal3 up from each tap's node, a via stack on its end or strap
-    side_of = {first: side for first, _, side in links()}
-    tap_x = {"VREFL": (divider_x(51) + divider_x(52)) / 2, "VREF": (divider_x(52) + divider_x(53)) / 2,
-             "VREFH": divider_x(50)}
-    tap_y = {}
-    for net, slot in TAPS.items():
-        side = side_of[slot]
-        x = tap_x[net]
-        for low, high in metal2[side]:
-            if low - 0.21 < x + 0.19 and high + 0.21 > x - 0.19:
-                raise LayoutError(f"tap {net} meets the divider's Metal2 at x = {x:.2f}")
-        stack(x, head[side], "metal3")
-        tap_y[net] = head[side]
+    # Taps, each a stack up to Metal3 on its link
+    taps = {}
+    for net, (slot, x) in TAPS.items():
+        taps[net] = (x, head[sides[CHAIN.index(slot) % 2]])
+        stack(*taps[net])
 
-    # Ends: VSS at the chain's start, DIVT at its end (Metal3 up the right side),
-    # and both ends of each dummy on the VSS line below. The chain starts at
-    # the bottom of its first unit, and must leave its last at the bottom.
-    first, last = CHAIN[0], CHAIN[-1]
-    if links()[-1][2] != "top":
-        raise LayoutError("the divider's chain must end at the bottom of its last unit")
-    x = divider_x(first)
-    via1(x, head["bottom"])
-    draw.box("metal2", x - kit.TRACK / 2, vss_y, x + kit.TRACK / 2, head["bottom"])
-    stack(divider_x(last), head["bottom"], "metal3")
-    for slot in (0, len(DIVIDER) - 1):
+    # Ends: VSS and both ends of each dummy on a line below, DIVT up the right side
+    vss_y = DIVIDER_BODY - 1.60
+    for slot in (0, CHAIN[0], len(symbols) - 1):
         x = divider_x(slot)
-        outside = x - 0.55 if slot == 0 else x + 0.55
-        for side in ("top", "bottom"):
-            draw.box("metal1", min(x, outside) - 0.13, head[side] - 0.13, max(x, outside) + 0.13, head[side] + 0.13)
-        draw.box("metal1", outside - 0.13, head["bottom"] - 0.13, outside + 0.13, head["top"] + 0.13)
         via1(x, head["bottom"])
-        draw.box("metal2", x - kit.TRACK / 2, vss_y, x + kit.TRACK / 2, head["bottom"])
-    draw.box("metal2", divider_x(0) - kit.TRACK / 2, vss_y - kit.TRACK / 2,
-             divider_x(len(DIVIDER) - 1) + kit.TRACK / 2, vss_y + kit.TRACK / 2)
+        draw.box("metal2", x - HALF_TRACK, vss_y, x + HALF_TRACK, head["bottom"])
+    for slot, outside in ((0, -0.55), (len(symbols) - 1, 0.55)):
+        x = divider_x(slot)
+        for y in head.values():
+            draw.box("metal1", min(x, x + outside) - 0.13, y - 0.13, max(x, x + outside) + 0.13, y + 0.13)
+        draw.box("metal1", x + outside - 0.13, head["bottom"] - 0.13, x + outside + 0.13, head["top"] + 0.13)
+    draw.box("metal2", 1.20 - 0.35, vss_y - HALF_TRACK, divider_x(len(symbols) - 1) + HALF_TRACK,
+             vss_y + HALF_TRACK)
     draw.stack(1.20, vss_y, "metal2", "metal3")
-    draw.box("metal2", 1.20 - 0.35, vss_y - kit.TRACK / 2, divider_x(0), vss_y + kit.TRACK / 2)
-
-    # DIVT up the right side to its track in the NWell
-    x = divider_x(last)
-    draw.box("metal3", x - kit.TRACK / 2, head["bottom"] - 0.19, x + kit.TRACK / 2, -15.84 + kit.TRACK / 2)
-    draw.stack(x, -15.84, "metal2", "metal3")
-    return {net: (tap_x[net], y) for net, y in tap_y.items()}
+    x = divider_x(CHAIN[-1])
+    stack(x, head["bottom"])
+    draw.box("metal3", x - HALF_TRACK, head["bottom"] - 0.19, x + HALF_TRACK, DIVT_TRACK + HALF_TRACK)
+    draw.stack(x, DIVT_TRACK, "metal2", "metal3")
+    return taps
 
 
 def mims(draw, taps):
     """The three MIMs, each top plate by a TopMetal1 tab and TopVia1 to a
     Metal5 island outside the bottom plates, then down to its tap."""
     cell = draw.pcell("cmim", w=f"{MIM}u", l=f"{MIM}u")
-    islands = {}
-    for net, (x, y), side in MIMS:
-        draw.place(cell, x, y)
-        tab = MIM_TAB_X[net]
-        if side == "bottom":
-            plate = y - 0.60
-            island_top, island_bottom = plate - 0.30, plate - 1.20
-            inside = y + 0.80
-        else:
-            plate = y + MIM + 0.60
-            island_bottom, island_top = plate + 0.30, plate + 1.20
-            inside = y + MIM - 0.80
-        via_y = (island_top + island_bottom) / 2
-        draw.square("topvia1", tab + 0.82, via_y, 0.42)
-        draw.box("topmetal1", tab, inside, tab + 1.64,
-                 via_y - 0.63 if side == "bottom" else via_y + 0.63)
-        islands[net] = (tab, via_y, island_bottom, island_top)
     draw.box("metal5", *M5_FILL)
     for x, y in M5_VSS:
         draw.stack(x, y, "metal2", "metal5")
-
-    # VREF: the island beside its Metal3, straight down to the tap
-    tab, via_y, low, high = islands["VREF"]
-    x = taps["VREF"][0]
-    draw.box("metal5", x - 0.35, low, tab + 1.23, high)
-    draw.stack(x, via_y, "metal3", "metal5")
-    draw.box("metal3", x - kit.TRACK / 2, via_y, x + kit.TRACK / 2, taps["VREF"][1])
-    # VREFL and VREFH: Metal4 from the island to a line across the divider,
-    # then down to the tap's Metal3
-    for net, line in (("VREFL", -74.20), ("VREFH", -74.90)):
-        tab, via_y, low, high = islands[net]
+    for net, (x, y), side, tab, line in MIMS:
+        draw.place(cell, x, y)
+        sign = 1 if side == "top" else -1
+        plate = y + MIM + 0.60 if side == "top" else y - 0.60
+        low, high = sorted((plate + sign * 0.30, plate + sign * 1.20))
+        via_y = (low + high) / 2
+        draw.square("topvia1", tab + 0.82, via_y, 0.42)
+        draw.box("topmetal1", tab, y + MIM - 0.80 if side == "top" else y + 0.80, tab + 1.64, via_y + sign * 0.63)
+        tap_x, tap_y = taps[net]
+        if line is None:
+            # the island beside the tap's Metal3, straight down to it
+            draw.box("metal5", tap_x - 0.35, low, tab + 1.23, high)
+            draw.stack(tap_x, via_y, "metal3", "metal5")
+            draw.box("metal3", tap_x - HALF_TRACK, via_y, tap_x + HALF_TRACK, tap_y)
+            continue
+        # Metal4 from the island to a line across the divider, then down to the tap
         x = tab + 1.45
         draw.box("metal5", tab + 0.31, low, x + 0.35, high)
         draw.stack(x, via_y, "metal4", "metal5")
-        draw.box("metal4", x - kit.TRACK / 2, line, x + kit.TRACK / 2, via_y)
-        tap_x, tap_y = taps[net]
-        draw.box("metal4", tap_x - 0.35, line - kit.TRACK / 2, x + kit.TRACK / 2, line + kit.TRACK / 2)
+        draw.box("metal4", x - HALF_TRACK, line, x + HALF_TRACK, via_y)
+        draw.box("metal4", tap_x - 0.35, line - HALF_TRACK, x + HALF_TRACK, line + HALF_TRACK)
         draw.stack(tap_x, line, "metal3", "metal4")
-        draw.box("metal3", tap_x - kit.TRACK / 2, tap_y, tap_x + kit.TRACK / 2, line)
-
-
-def labels(draw, taps):
-    """Ports and the probed nets, each on a bus or rail of its net."""
-    spots = {
-        "VDD":   ("metal2", 10.0, -1.20),
-        "VSS":   ("metal2", 10.0, -18.70),
-        "PDN":   ("metal2", 84.95, -5.09),
-        "VREF":  ("metal3", taps["VREF"][0], -73.20),
-        "VREFL": ("metal3", taps["VREFL"][0], -75.50),
-        "VREFH": ("metal3", taps["VREFH"][0], -75.50),
-    }
-    for net, x, top, bottom in BUSES:
-        if net in PORTS + PROBED and net not in spots:
-            spots[net] = ("metal3", x, (top + bottom) / 2)
-    for net in PORTS + PROBED:
-        metal, x, y = spots[net]
-        half = 0.19 if metal == "metal3" else 0.50
-        other = 0.19 if net == "VREF" else 0.50 if metal == "metal3" else 0.19
-        draw.label(net, metal, x - half, y - other, x + half, y + other)
+        draw.box("metal3", tap_x - HALF_TRACK, tap_y, tap_x + HALF_TRACK, line)
 
 
 if __name__ == "__main__":
