@@ -13,7 +13,7 @@ rropamp buffers slow monitor voltages, such as received optical power and laser 
 
 An EN input, driven directly by 1.2 V core logic, turns the amplifier off. Off, it draws a few nA and its output is high-impedance, so two or more rropamp followers can share one ADC input and the one being read drives it (section 1.3).
 
-Every figure in this datasheet comes from ngspice on the kit's models. Figures marked as extracted were simulated with the input stage extracted from its drawn layout (devices and wiring capacitance) and the other five blocks, the EN receiver among them, from their schematics. No part has been fabricated.
+Every figure in this datasheet comes from ngspice on the kit's models. Every block is drawn. Figures of the sign-off run (section 2.1) were simulated with all six blocks extracted from their layouts (devices and wiring capacitance); older figures name the blocks that their run extracted. No part has been fabricated.
 
 1.1 Block diagram
 -----------------
@@ -23,15 +23,26 @@ The amplifier is built from the six blocks below, each one subcircuit in ``cells
 ===================  ==================================================================  =========
 Block                Function                                                            View
 ===================  ==================================================================  =========
-rropamp_enable       Schmitt EN receiver, PD and PDN at VDD levels                        schematic
-rropamp_bias         beta-multiplier, start-up, cascode replicas, reference divider      schematic
+rropamp_enable       Schmitt EN receiver, PD and PDN at VDD levels                        drawn
+rropamp_bias         beta-multiplier, start-up, cascode replicas, reference divider      drawn
 rropamp_input        NMOS and PMOS pairs, current switch, NMOS tail mirror, correction   drawn
-rropamp_summing      two cascoded mirrors that add the pair currents                     schematic
-rropamp_classab      floating current source and floating class-AB control               schematic
-rropamp_output       output pair, split Miller capacitance, current limit of 2 to 5 mA    schematic
+rropamp_summing      two cascoded mirrors that add the pair currents                     drawn
+rropamp_classab      floating current source and floating class-AB control               drawn
+rropamp_output       output pair, split Miller capacitance, current limit of 2 to 5 mA    drawn
 ===================  ==================================================================  =========
 
-The input stage is drawn common-centroid (section 3, last figure). Every row ends in dummies, and the layout build computes the centroid of each matched group from the placed devices and stops when one lies more than 0.05 um from its pair's centre. It measures |input_area|, is clean in DRC and matches its schematic in LVS (|input_area_run|).
+Each block is drawn by its own script from the kit's PCells (section 3, last figures). Every row ends in dummies, and each layout build computes the centroid of each matched group from the placed devices and stops when one lies more than 0.05 um from its pair's centre. Each block is clean in the kit's DRC, matches its schematic in LVS and has one row of its own on a bench in which it alone is extracted, in a sign-off configuration of its own. The areas and those rows are given in the table below, from ``signoff run`` of each block's configuration (|blocks_run|).
+
+===================  =========  ==============================================  ===========  =========
+Block                Area, um2  Row with the block alone extracted              Worst        Limit
+===================  =========  ==============================================  ===========  =========
+rropamp_input        12,816     input gm deviation, 0 V to VDD                  |input_gm|   20 %
+rropamp_summing      2,721      follower phase margin, three common modes      |summing_pm|  55 deg
+rropamp_classab      1,160      follower phase margin, three common modes      |classab_pm|  55 deg
+rropamp_output       3,842      follower phase margin, three common modes      |output_pm|   55 deg
+rropamp_bias         8,344      open-loop UGF, three common modes               |bias_ugf|   10 MHz
+rropamp_enable       3,764      EN hysteresis, receiver alone                   |en_hyst|    50 mV
+===================  =========  ==============================================  ===========  =========
 
 .. include:: matched_nets.rst
 
@@ -156,9 +167,19 @@ The node shared by two followers (inputs at 0.3 VDD and 0.7 VDD) is shown below 
 
 .. image:: rropamp_handover.png
 
-The drawn input stage is shown below, with the NWell and its PMOS rows at the top and the NMOS rows inside the substrate ring at the bottom.
+The drawn input stage is shown below, with the NWell and its PMOS rows at the top and the NMOS rows inside the substrate ring at the bottom, and after it the summing stage, the class-AB control, the output stage (the two Miller halves over its rows), the bias and the EN receiver.
 
 .. image:: rropamp_input_layout.png
+
+.. image:: rropamp_summing_layout.png
+
+.. image:: rropamp_classab_layout.png
+
+.. image:: rropamp_output_layout.png
+
+.. image:: rropamp_bias_layout.png
+
+.. image:: rropamp_enable_layout.png
 
 4. Changes from the published 0.5 um design
 ===========================================

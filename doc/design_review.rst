@@ -225,7 +225,7 @@ The review also worked the cases below and found them sound. The table gives wha
 5. Findings on the shared node, the power-down mode as built and the drawing plan
 ==================================================================================
 
-A review of the plan to draw the other blocks added R27, and a review of the landed power-down mode and of the shared node added R32 to R37 (R28 to R31 and R38 concern the drawing of the other blocks and are not built yet). The figures below come from ``signoff run signoff/rropamp.toml`` of 2026-12-26 03:37 UTC, with the input stage extracted and the other blocks from their schematics, unless another run is named.
+A review of the plan to draw the other blocks added R27, and a review of the landed power-down mode and of the shared node added R32 to R37 (R28 to R31 and R38 concern the drawing of the other blocks and are in section 6). The figures below come from ``signoff run signoff/rropamp.toml`` of 2026-12-26 03:37 UTC, with the input stage extracted and the other blocks from their schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +271,46 @@ A review of the plan to draw the other blocks added R27, and a review of the lan
      - low
      - The datasheet's generated tables quote each planted fault's row as the fault's run printed it (``doc/tables.py``), and the datasheet's prose on the model fault cites that table. ``make thd`` was run again on the committed tree.
      - ``doc/datasheet_tables.rst`` from the run above, and ``doc/thd.rst`` (``make thd`` of 2026-12-26 01:51 to 01:59 UTC on commit 43573f4: -93.4 dBc on the transistors, -99.6 dBc on the model at tt).
+
+6. Findings on the drawing of the other blocks
+==============================================
+
+The review of the drawing plan (R28 to R31) and the second review of the drawn input stage (R38) are answered by the five blocks drawn since, each by a script of its own on shared kit primitives, and by the input stage's script moved onto the same primitives. The block figures below come from ``signoff run`` of each block's configuration on a clone of commit ef31331 (2026-12-26 08:28 UTC), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - The macro would get no DRC, LVS or LEF check, because the amplifier's configuration is of kind models.
+     - high
+     - Not built yet: the macro and its configuration of kind analog come after the five blocks.
+     - ``signoff/pending`` (rropamp_macro).
+   * - R29
+     - A circuit fault planted only in the SPICE of a drawn block never reaches the simulation, which reads the block's GDS.
+     - high
+     - The start-up fault (XMSU's gate to VSS) and the divider fault (XSD's gate to VSS) are planted in the bias's schematic and its layout script, the sense fault of the output stage (XMSP's drain left open) in the output stage's schematic and script, and each of their entries builds the layout again (``build = "make layout"``). Each block's configuration has a drawing error that its LVS must catch.
+     - The fault entries on startup_loop, enable_time and pd_current, and the new one on output_short, which a faults-only run on a copy printed as "22.20115 mA (at most 5) at ff_hot; 4 values from 11.719 to 22.201, 4 outside" (output stage extracted). The LVS faults of the summing stage, class-AB control, output stage, bias and EN receiver, each caught.
+   * - R30
+     - The bias's area budget of 5,000 um2 was smaller than its devices.
+     - medium
+     - A budget of 9,000 um2.
+     - The bias measures 8,344 um2 (DRC clean, LVS match).
+   * - R31
+     - The drawn rppd segments of XR1 add their contact resistance (+2.9 % on eight) and move every current, while LVS passes and a start-up row is blind to it; an enable row at -40 C never sees the off level.
+     - medium
+     - XR1 is drawn and simulated as eight segments of 7.875 um between dummy segments, 8,445 Ohm at tt against 8,447 Ohm before. The bias configuration's row is the open-loop UGF with the bias alone extracted. The EN receiver's configuration judges en_hysteresis on the receiver alone, EN ramped up and back, which crosses both levels.
+     - Row bias_unity_gain_frequency, 11.81 MHz at worst (ss_hot, cm +1) against at least 10 MHz. The loop current at tt, V(NR) over XR1 in the open-loop bench, is 9.990 uA with the bias extracted against 9.962 uA before (``doc/failures.rst``, note 42). Row en_hysteresis of the receiver's configuration, 124.6 mV at worst (ss_cold) against at least 50 mV.
+   * - R38
+     - The input stage's script still carried a small router: 589 lines, a via search that needed gate-pad merging, a metal-1 check that repeats the kit's DRC, a second centroid computation for the tests, PCell probing and track heights typed one by one.
+     - low
+     - The script is 237 lines on the kit primitives: every unit takes its net's track nearest its row, the channels are typed as net orders with one pitch, the tests draw the rows and check the centroids of the placed instances, the PCell rule is held against the PCells in ``tests/test_kit.py``, and the rings come from the kit's ring. No gate pad needed merging in the drawing before the change.
+     - An XOR of the old and new GDS on every layer is empty but for the tap rings' contacts, which the kit's ring places on its own pitch. The area is 12,815.7 um2 as before, every centroid offset prints 0.000 um, and ``make caps`` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF, as before. DRC and LVS of the input stage's configuration pass.
+
+Two figures of the plan were not met. The EN receiver measures 3,764 um2 against a budget of 300 um2, set before the Schmitt receiver, whose long devices alone hold 205 um2 of gate (``doc/failures.rst``, note 37). The class-AB control's translinear pairs stand side by side on one centre line, as the plan's table asks, and not on one centroid, since halves of XMFP and XMFN raised the supply current by 5.2 uA (note 39).
+

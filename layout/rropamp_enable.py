@@ -122,7 +122,8 @@ def placement(rows=ROWS):
 def build(out):
     draw = kit.Drawing(TOP)
 
-    # Rows, each unit to its channels
+    # Rows, each unit to its channels; no device is matched to another
+    print("centroid: the receiver has no matched group")
     for name, spec, x, base, side in placement():
         units, _, _, gate_channel, strip_channel, _ = ROWS[name]
         gate_tracks = {net: y for net, y in CHANNELS[gate_channel]}

@@ -30,11 +30,24 @@ The figure below shows the amplifier's five blocks and the nets between them. A 
                                 +-----------------------------+
 ```
 
-The input stage is drawn by `layout/rropamp_input.py` from the kit's sg13_hv PCells; the other five blocks, the EN receiver among them, are schematic. The script lists each row left to right as its units appear, and every row ends in a dummy with gate, source and drain on its rail. In the NWell (top) the PMOS pair sits common-centroid in two rows of 16 two-finger units (ABBA above BAAB). Each row holds four units of the steering switch, two on each side of the pair, and three fingers of the tail device at its ends, two at one end and one at the other, swapped between the rows. The PMOS row of the two correction windows, interleaved about one centre, lies below them. Inside the substrate ring (bottom) the NMOS pair sits common-centroid in two rows, above the tail mirror folded into two rows and the NMOS row of the correction windows. The odd finger of the mirror's output device is drawn as two halves of 2 um, one in each mirror row, placed mirror-wise about the centre. The build computes the width-weighted centroid of every matched device from the placed instances, prints its offset from its pair's centre, and stops when one lies more than 0.05 um away or a row does not end in a dummy.
+Every block is drawn by a short script of its own in `layout/`, on a small module of the kit's primitives, `layout/kit.py` (a PCell call, a MOS unit with its gate bar and its strips taken to given tracks, via pairs, a tap ring, a port label and the centroid check). Each script lists every row left to right as its units appear, ends every row in a dummy with gate, source and drain on its rail, types out each channel's net order with its tracks one pitch apart, and labels every port, and every net that a bench reads inside the block, on metal in the top cell. The build computes the width-weighted centroid of every matched group from the placed instances, prints its offset from its pair's centre, and stops when one lies more than 0.05 um away or a row does not end in a dummy. The schematics in `cells/` stay the LVS source and carry no estimated wire loads, since every block is simulated from its extraction. The blocks are listed in the table below with their areas and the length of their scripts.
 
-In each channel the tail and switch tracks run nearest the row, then a rail track, then the two drain tracks. INP and INN have rail tracks and rail buses on both sides, and the tail nets have a bus on each side of the cell. Every connection from a device to its track and from a track to its bus has two vias. `make caps` prints the wiring capacitance of each matched pair of nets from the extracted netlist. The picture is made by `make plot` from the built GDS.
+| Block | Drawing | Area | Budget | Script |
+|-------|---------|------|--------|--------|
+| rropamp_input | PMOS pair common-centroid in two rows (ABBA above BAAB) with the steering switch and tail split about the centre, NMOS pair likewise, tail mirror folded into two rows, correction windows interleaved about one centre | 12,816 um2 | 15,000 um2 | 237 lines |
+| rropamp_summing | XMPS1/XMPS2 and XMNS1/XMNS2 common-centroid (ABBA), the cascodes split about the same centre, fold nodes of both sides on mirror-image tracks | 2,721 um2 | 3,000 um2 | 189 lines |
+| rropamp_classab | each translinear pair side by side on one centre line (XMFP beside XMDP2, XMFN beside XMDN2, the floating source beside them), the stack replicas at the edge that faces the output pair | 1,160 um2 | 1,500 um2 | 233 lines |
+| rropamp_output | XMPO in 12 fingers and XMNO in 8, each with its sense device beside it, the limit's mirrors common-centroid, the Miller halves over the rows with their nulling resistors mirror-wise, OUT and the supplies on plates sized for the limited current | 3,842 um2 | 6,000 um2 | 313 lines |
+| rropamp_bias | XMN1 at the centre of XMN2's eight units (3 x 3), the mirror sources interleaved, XR1 in eight rppd segments between dummy segments, the divider in 104 rhigh units of 4 um, the three MIMs beside | 8,344 um2 | 9,000 um2 | 449 lines |
+| rropamp_enable | the long devices in 50 um segments in series, one to a row | 3,764 um2 | 300 um2 | 177 lines |
+
+The EN receiver is far over the plan's budget, which predates the Schmitt receiver whose long devices hold 205 um2 of gate alone (`doc/failures.rst`, note 37). The output stage's metal carries the limited current at the kit's current-density rule with a margin of at least 1.1 (note 44). `make caps` prints the wiring capacitance of each matched pair of nets of the input stage from its extracted netlist. The pictures are made by `make plot` from the built GDS, the input stage first.
 
 ![Layout of the input stage](doc/rropamp_input_layout.png)
+
+![Layout of the summing stage](doc/rropamp_summing_layout.png) ![Layout of the class-AB control](doc/rropamp_classab_layout.png)
+
+![Layout of the output stage](doc/rropamp_output_layout.png) ![Layout of the bias](doc/rropamp_bias_layout.png) ![Layout of the EN receiver](doc/rropamp_enable_layout.png)
 
 The ports of the top cell are given in the table below.
 
@@ -120,9 +133,9 @@ Other targets are listed below.
 |--------|--------|
 | `make tables` | regenerates the gm/ID tables in `sizing/tables/` from ngspice |
 | `make test` | the project's own tests only |
-| `make layout` | draws the input stage into `build/gds/rropamp_input.gds` |
-| `make rules` | the project's own check of two kit rules (LU.b and wide-metal space) on the built GDS |
-| `make plot` | redraws `doc/rropamp_input_layout.png` from the built GDS |
+| `make layout` | draws every block into `build/gds/CELL.gds`, each by its own script |
+| `make rules` | the project's own check of two kit rules (LU.b and wide-metal space) on each built GDS |
+| `make plot` | redraws `doc/CELL_layout.png` of every block from its built GDS |
 | `make caps` | extracts the drawn input stage and prints the wiring capacitance of INP/INN, PFOLD1/PFOLD2 and NFOLD1/NFOLD2 and the ratio of each pair |
 | `make model` | compiles the Verilog-A model `model/rropamp.va` with OpenVAF |
 | `make thd` | follower THD of the transistors and the model at tt, and the model against frequency (`doc/thd.rst`) |
@@ -134,7 +147,7 @@ Other targets are listed below.
 | `make noise-shares` | input-noise share of each block and device at 1 MHz, typical corner, three common modes |
 | `make clean` | removes `build/` |
 
-`make check` runs the tests (each module in a process of its own, side by side, by `tests/run.py`), draws the layout, runs `make rules`, compiles the model, then `signoff run` on `signoff/rropamp.toml` (every row of the amplifier, with the input stage extracted from its layout) and on `signoff/rropamp_input.toml` (DRC, LVS and extraction of the drawn input stage, and its own gm row) side by side, each into its log in `build/signoff/`, and prints both logs once both have ended. CI runs `.ci/run`, which installs what is missing and calls `make sim` and then `make check` on its clean checkout. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
+`make check` runs the tests (each module in a process of its own, side by side, by `tests/run.py`), draws every block, runs `make rules`, compiles the model, then `signoff run` on each configuration in `signoff/` side by side, each into its log in `build/signoff/`, and prints every log once all have ended. `signoff/rropamp.toml` judges every row of the amplifier with all six blocks extracted from their layouts. Each block has a configuration of its own, `signoff/CELL.toml`, which runs the kit's DRC, Magic and netgen LVS and a capacitance extraction of that block, one row on a bench in which that block alone is extracted and the others are schematic, and a planted drawing error that its LVS must catch. The amplifier's configuration runs with all cores, the block configurations with two each beside it. CI runs `.ci/run`, which installs what is missing and calls `make sim` and then `make check` on its clean checkout. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` and passes on `SIGNOFF OPEN` or `SIGNOFF PASS`.
 
 ## 5. Layout of the repository
 
@@ -142,7 +155,7 @@ Other targets are listed below.
 |--------|----------|
 | `cells/` | one subcircuit per block and the top level |
 | `model/` | the Verilog-A model, the plain ngspice decks and the bench that fit it to the transistors and judge it, and the THD comparison |
-| `layout/` | the input stage's layout script, the own rule check and the plot script |
+| `layout/` | one layout script per block, the kit primitives that they share, the own rule check, the plot and capacitance scripts |
 | `benches/` | one ngspice deck per figure group of the limits and of the power-down rows, the DC servo, the open-loop fixture, and a PMOS-pair follower for comparison, which is not part of the IP |
 | `sizing/` | `gmid.py` and the gm/ID tables it writes |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
