@@ -17,7 +17,6 @@ let points   = floor(supply/step + 1.5)
 let level    = vector(points)*step
 let gm_mhz   = vector(points)
 let loop_now = vector(points)
-let fold     = vector(2)
 let held     = vector(2)
 let retried  = 0
 let index    = 0
@@ -60,26 +59,12 @@ while index < points
   let index = index + 1
 end
 
-* Fold-node headroom where each pair works alone: NFOLD at 0 V, PFOLD at VDD
-alter vsrc dc = 0
-let offset = supply/2
-alter v.xservo.vservo dc = $&offset
-op
-let fold[0] = (v(xdut.nfold1) + v(xdut.nfold2) + abs(v(xdut.nfold1) - v(xdut.nfold2)))/2
-alter vsrc dc = $&supply
-let offset = -supply/2
-alter v.xservo.vservo dc = $&offset
-op
-let fold[1] = v(vdd) - (v(xdut.pfold1) + v(xdut.pfold2) - abs(v(xdut.pfold1) - v(xdut.pfold2)))/2
-
 let gm_max_mhz    = maximum(gm_mhz)
 let gm_min_mhz    = minimum(gm_mhz)
 let deviation_pct = 100*(gm_max_mhz - gm_min_mhz)/(gm_max_mhz + gm_min_mhz)
 let loop_min_mv   = minimum(loop_now)
 let loop_max_mv   = maximum(loop_now)
-let nfold_v       = fold[0]
-let pfold_gap_v   = fold[1]
 let retried_points = retried
-print gm_max_mhz gm_min_mhz deviation_pct loop_min_mv loop_max_mv nfold_v pfold_gap_v retried_points
+print gm_max_mhz gm_min_mhz deviation_pct loop_min_mv loop_max_mv retried_points
 .endc
 .end

@@ -276,7 +276,7 @@ The model's UGF is within 1.4 % of the transistors' at mid-supply and within 5.2
 
 The model's enable delay and supply current off are fitted on the enable deck. Its half time then agrees to within 0.04 % and its supply current off to within 0.05 % at every corner, which checks the fit and predicts nothing. Its enable time to 1 mV differs from the transistors' (0.65 to 0.83 us) by 2.3 % to 6.2 %. These figures come from the model bench of the sign-off run named in section 2.1. The handover of two model followers, which is not fitted, was 12 % to 26 % shorter than that of two transistor followers (0.63 against 0.77 us at tt, 0.64 against 0.87 us at ss_cold) in the model bench of ``signoff run signoff/rropamp.toml`` of 2026-12-26 02:46 UTC, which still ran the handover deck; the model_handover bench, which no row runs, compares it now. The model has no wrong-way move of the node after an edge, which the transistors show (section 3).
 
-Each corner's card is also judged where it was not fitted, into 30 pF in place of 10 pF, by the row model_load (``model/load.py``). Its bench refits the card's small-signal, slew and swing parameters on the same decks and then runs the open loop and one 20 mV follower step into 30 pF on the transistors and on the card. The figure is the worse of the UGF error and the largest difference between the two step responses, in % of the step: 2.51 % to 3.05 % at the four corners (3.05 % at ss_cold), against at most 10 %. At tt the UGF into 30 pF is 12.50 MHz on the model against 12.59 MHz on the transistors, and the overshoot of the step 12.9 % against 14.2 %, while the settling time to 0.2 mV, which jumps by half a ringing period, reads 55.5 against 81 ns. The model's output current limits meet the transistors' with OUT held at a rail to within 0.5 %, and its EN switch levels, fitted on the receiver alone, meet the transistor follower's on a slow EN ramp to within 1.3 mV at tt (rising 0.8006 against 0.8010 V, falling 0.6553 against 0.6541 V) (model bench of the same run).
+Each corner's card is also judged where it was not fitted, into 30 pF in place of 10 pF, by the row model_load. Once the card is fitted, the model bench runs the open loop and one 20 mV follower step into 30 pF on the transistors and on the card (``model/load.sp``). The figure is the worse of the UGF error and the largest difference between the two step responses, in % of the step: 2.51 % to 3.05 % at the four corners (3.05 % at ss_cold), against at most 10 %. At tt the UGF into 30 pF is 12.50 MHz on the model against 12.59 MHz on the transistors, and the overshoot of the step 12.9 % against 14.2 %, while the settling time to 0.2 mV, which jumps by half a ringing period, reads 55.5 against 81 ns. The model's output current limits meet the transistors' with OUT held at a rail to within 0.5 %, and its EN switch levels, fitted on the receiver alone, meet the transistor follower's on a slow EN ramp to within 1.3 mV at tt (rising 0.8006 against 0.8010 V, falling 0.6553 against 0.6541 V) (model bench of the same run).
 
 Two model faults are planted. One writes the gm grid onto the card divided by 2 pi, as if its ``|A| f`` readings were angular frequencies; it breaks the fit's own identity and so tests the fitting code, and model_ugf_agreement catches it. The other drops the output's load term, ``rout load_c dv2/dt``, from the model's equations, a slip that a refit cannot absorb, and model_load catches it. The last table of section 2.1 quotes each fault's row as its run printed it.
 

@@ -259,7 +259,7 @@ A review of the plan to draw the other blocks added R27, and a review of the lan
    * - R35
      - The model rows were met close to where the model is fitted: a copy with both Miller halves cut to a quarter failed phase_margin at tt while both model rows passed, and into 30 pF the tt card settled 32 % faster than the transistors.
      - high
-     - One card a corner, still fitted at 10 pF and the corner's supply, and judged into 30 pF by the row model_load on a bench of its own (``model/load.py``): the worse of the open-loop UGF error and the largest difference of the two responses to one 20 mV step, in % of the step. The model gained the output current limit and the EN switch levels, each fitted on its bench. A second planted model fault drops the output's load term from the equations, which no refit can absorb.
+     - One card a corner, still fitted at 10 pF and the corner's supply, and judged into 30 pF by the row model_load (``model/load.py``, on the model bench since the six blocks were drawn, section 6): the worse of the open-loop UGF error and the largest difference of the two responses to one 20 mV step, in % of the step. The model gained the output current limit and the EN switch levels, each fitted on its bench. A second planted model fault drops the output's load term from the equations, which no refit can absorb.
      - Row model_load, 3.05 % at worst (ss_cold) against at most 10 %, and its fault, which the fault's run printed as "20.8349 % (at most 10) at ff_hot; 4 values from 14.288 to 20.835, 4 outside".
    * - R36
      - Shared-node stability was shown with one disabled twin, while several buffers share a node.

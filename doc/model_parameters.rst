@@ -42,12 +42,12 @@ Figure               Row                  Limit            Compared
 ugf_error_pct        model_ugf_agreement  at most 10 %     first 0 dB crossing of the open loop, common mode at mid-supply, unsigned
 ugf_sides_error_pct  model_ugf_sides      at most 10 %     the same at common modes of 0.1 V and VDD - 0.1 V, the worse side
 thd_dbc              thd_model            at most -60 dBc  THD+N of the model follower, 2.6 Vpp at 10 kHz, all energy but the fundamental over ten settled periods
-error_pct            model_load           at most 10 %     the card into 30 pF: the worse of the open-loop UGF error and the largest difference of the responses to one 20 mV step, in % of the step (model_load bench)
+load_error_pct       model_load           at most 10 %     the card into 30 pF: the worse of the open-loop UGF error and the largest difference of the responses to one 20 mV step, in % of the step
 ===================  ===================  ===============  ========================================================
 
 The transistors' follower THD+N is left to the THD bench (``make thd``), which the model bench does not repeat.
 
-The model_load bench (``model/load.py``) fits the card of the model bench again, from the same decks and by the same code, and then runs ``model/load.sp`` on both netlists with the load raised to 30 pF. It leaves out the EN, off-state and current-limit decks and fits, so its card keeps the model's defaults for en_delay, idd_off, en_rise, en_fall, limit_source and limit_sink; with EN held at 1.08 V and currents far below either limit, no figure of the bench reaches them, and every other parameter is the model bench's. No parameter is fitted into 30 pF. The step difference is taken after each response is referred to its own level before the step, so an offset does not count, while a ringing period that differs does, because half a period moves the waveform by up to twice its overshoot. The bench also prints the overshoot and the settling time to 0.2 mV of both netlists.
+Once the card is fitted and judged, the model bench runs ``model/load.sp`` on both netlists with the load raised to 30 pF and compares them (``model/load.py``). No parameter is fitted into 30 pF. The step difference is taken after each response is referred to its own level before the step, so an offset does not count, while a ringing period that differs does, because half a period moves the waveform by up to twice its overshoot. The bench also prints the overshoot and the settling time to 0.2 mV of both netlists, each figure under the prefix load\_.
 
 The power-down figures of the model and the transistors are printed at every corner from the same decks, and no row reads them. They are listed below.
 

@@ -719,6 +719,12 @@ def main(argv):
         fit_limits(behaviour, card, parameters, transistors)
         model = judge(behaviour, ramp="ramp" in transistors, handover=options.handover)
         lines = report(parameters, transistors, model)
+
+        # The same card into 30 pF, where nothing is fitted
+        import load
+        simulate(circuit, "load.sp")
+        simulate(behaviour, "load.sp")
+        lines += [f"load_{name} = {value:.6g}" for name, value in load.compare(circuit, behaviour).items()]
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

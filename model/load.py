@@ -2,8 +2,6 @@
 # ---------------------------------------------------------------------------
 # load.py  Judge the fitted model into 30 pF
 # ---------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -63,43 +61,3 @@ def compare(transistor_folder, model_folder):
     figures["step_difference_pct"] = step_difference_pct(transistor, model)
     figures["error_pct"] = extract.worst([figures["ugf_error_pct"], figures["step_difference_pct"]])
     return figures
-
-
-def main(argv):
-    parser = argparse.ArgumentParser(description="judge the fitted model into 30 pF at one corner")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    options = parser.parse_args(argv)
-    if not options.folder or options.vdd is None:
-        print("load: no run folder or supply (SIGNOFF_DIR, SIGNOFF_VDD)", file=sys.stderr)
-        return 2
-    folder = Path(options.folder)
-
-    try:
-        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise ExtractError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
-
-        # The model bench's card, fitted into 10 pF on the same decks by the same code. EN stays on and
-        # the currents stay far below the limits here, so the EN, off-state and limit decks and fits are
-        # left out, which shortens by about a quarter the bench that a planted fault reruns at every corner.
-        circuit = extract.workspace(folder / "transistors", extract.transistor_netlist(header, netlist))
-        parameters, _ = extract.fit(circuit, options.vdd, judged=False, switched=False)
-        card = folder / "rropamp_fit.spice"
-        card.write_text(extract.model_card(parameters))
-        behaviour = extract.workspace(folder / "model", extract.model_netlist(header, card.resolve()))
-
-        # Both into 30 pF
-        extract.simulate(circuit, "load.sp")
-        extract.simulate(behaviour, "load.sp")
-        figures = compare(circuit, behaviour)
-    except ExtractError as error:
-        print(f"load: {error}", file=sys.stderr)
-        return 1
-
-    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

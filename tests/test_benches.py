@@ -54,8 +54,6 @@ class GmBenchTest(unittest.TestCase):
         self.assertAlmostEqual(values["deviation_pct"], 100 * 0.33 / 2.33, delta=0.1)
         self.assertAlmostEqual(values["gm_max_mhz"], 10 * 1.33 / math.sqrt(1.01), delta=0.1)
         self.assertAlmostEqual(values["gm_min_mhz"], 10 / math.sqrt(1.01), delta=0.1)
-        self.assertAlmostEqual(values["nfold_v"], 0.31, delta=1e-6)
-        self.assertAlmostEqual(values["pfold_gap_v"], 0.33, delta=1e-6)
         self.assertAlmostEqual(values["loop_min_mv"], LOOP_MV, delta=0.01)
         self.assertAlmostEqual(values["loop_max_mv"], LOOP_MV, delta=0.01)
 

@@ -2,12 +2,10 @@
 # test_load.py  The model judged into 30 pF, on known answers
 # ---------------------------------------------------------------------------
 import math
-import os
 import sys
 import tempfile
 import unittest
 from pathlib import Path
-from unittest import mock
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -113,12 +111,6 @@ class CompareTest(unittest.TestCase):
             write_wave(Path(transistors) / "step_load.txt", second_order(1.65, 0.02, 20e6, 0.5))
             with self.assertRaises(extract.ExtractError):
                 load.compare(Path(transistors), Path(model))
-
-    def test_bench_without_netlist_exits_non_zero(self):
-        with tempfile.TemporaryDirectory() as folder:
-            environment = {"SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}
-            with mock.patch.dict(os.environ, environment):
-                self.assertEqual(load.main(["--folder", folder, "--vdd", "3.3"]), 1)
 
 
 if __name__ == "__main__":
