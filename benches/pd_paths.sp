@@ -27,7 +27,7 @@ save i(vsup) v(xdut.pd) v(xdut.xbias.nr)
 + @n.xdut.xoutput.xmcp.nsg13_hv_pmos[ids] @n.xdut.xoutput.xkp.nsg13_hv_pmos[ids]
 + @n.xdut.xoutput.xmtn.nsg13_hv_pmos[ids] @n.xdut.xoutput.xmdn.nsg13_hv_pmos[ids]
 + @n.xdut.xoutput.xmmn.nsg13_hv_pmos[ids]
-+ @n.xdut.xenable.xml1.nsg13_hv_pmos[ids]  @n.xdut.xenable.xmp1.nsg13_hv_pmos[ids]
++ @n.xdut.xenable.xml.nsg13_hv_pmos[ids]  @n.xdut.xenable.xmp1.nsg13_hv_pmos[ids]
 + @n.xdut.xenable.xmp2.nsg13_hv_pmos[ids]  @n.xdut.xenable.xmh.nsg13_hv_pmos[ids]
 + @n.xdut.xenable.xmpy.nsg13_hv_pmos[ids] @n.xdut.xenable.xmf.nsg13_hv_nmos[ids]
 + @n.xdut.xbias.xsbp.nsg13_hv_pmos[ids]   @n.xdut.xbias.xsbpc.nsg13_hv_pmos[ids]
@@ -51,7 +51,7 @@ let limit_now = abs(@n.xdut.xoutput.xmsp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xoutp
 +             + abs(@n.xdut.xoutput.xmcp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xoutput.xkp.nsg13_hv_pmos[ids])
 +             + abs(@n.xdut.xoutput.xmtn.nsg13_hv_pmos[ids]) + abs(@n.xdut.xoutput.xmdn.nsg13_hv_pmos[ids])
 +             + abs(@n.xdut.xoutput.xmmn.nsg13_hv_pmos[ids])
-let rx_now   = abs(@n.xdut.xenable.xml1.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmp1.nsg13_hv_pmos[ids])
+let rx_now   = abs(@n.xdut.xenable.xml.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmp1.nsg13_hv_pmos[ids])
 +            + abs(@n.xdut.xenable.xmp2.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmh.nsg13_hv_pmos[ids])
 +            + abs(@n.xdut.xenable.xmpy.nsg13_hv_pmos[ids]) + abs(@n.xdut.xenable.xmf.nsg13_hv_nmos[ids])
 let sw_now   = abs(@n.xdut.xbias.xsbp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xbias.xsbpc.nsg13_hv_pmos[ids])

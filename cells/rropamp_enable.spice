@@ -5,10 +5,10 @@
 * low while the amplifier is off, both at VDD levels. While PD is high, XMF
 * feeds S1, so EN must pull it down through XMI2 and XMI3 before XMI1 can
 * take X down: this sets the rising level. Once on, XMF is off and the
-* whole stack holds X against the load XML1 and XML2 alone, down to the
-* falling level. XMF conducts once PD has risen by one threshold, so on
-* disable the feedback takes hold while PD is still low, and a noisy EN
-* cannot turn the receiver back on.
+* whole stack holds X against XML alone, down to the falling level. XMF
+* conducts once PD has risen by one threshold, so on disable the feedback
+* takes hold while PD is still low, and a noisy EN cannot turn the
+* receiver back on.
 *
 * Every device that draws from VDD on an edge is long, so the receiver
 * draws a few uA at most, however slowly EN moves. PDN comes from X in one
@@ -29,8 +29,7 @@
 XMI1   X      EN     S1     VSS  sg13_hv_nmos  w=1.5u  l=0.45u  $ the stack pulls 9.4 to 16.2 uA at 1.08 V
 XMI2   S1     EN     S2     VSS  sg13_hv_nmos  w=1.5u  l=0.45u  $ with XMI3 leaks 7.0 nA at 0.3 V, ff_hot, 6x less than one
 XMI3   S2     EN     VSS    VSS  sg13_hv_nmos  w=1.5u  l=0.45u
-XML1   L1     VSS    VDD    VDD  sg13_hv_pmos  w=0.5u  l=50u    $ with XML2 0.28 to 0.49 uA, sets the falling level
-XML2   X      VSS    L1     VDD  sg13_hv_pmos  w=0.5u  l=50u    $ drawn as two 50 um segments in series
+XML    X      VSS    VDD    VDD  sg13_hv_pmos  w=0.5u  l=100u   $ 0.28 to 0.49 uA, sets the falling level
 XMF    VDD    PD     S1     VSS  sg13_hv_nmos  w=0.5u  l=40u    $ 1.8 to 3.6 uA while off, sets the rising level
 
 * PDN from X, held while PD is low
@@ -45,9 +44,6 @@ XMN2   PD     Y      VSS    VSS  sg13_hv_nmos  w=0.5u  l=20u    $ slow fall, so 
 XMP2   PD     Y      VDD    VDD  sg13_hv_pmos  w=0.5u  l=10u    $ charges PD on disable, at most 5.0 uA
 
 * weak pull-down
-XMK1   EN     VDD    K1     VSS  sg13_hv_nmos  w=0.5u  l=50u    $ the four hold a floating EN low, under 1.5 uA at VDD
-XMK2   K1     VDD    K2     VSS  sg13_hv_nmos  w=0.5u  l=50u    $ drawn as 50 um segments in series
-XMK3   K2     VDD    K3     VSS  sg13_hv_nmos  w=0.5u  l=50u
-XMK4   K3     VDD    VSS    VSS  sg13_hv_nmos  w=0.5u  l=50u
+XMK    EN     VDD    VSS    VSS  sg13_hv_nmos  w=0.5u  l=200u   $ holds a floating EN low, under 1.5 uA at VDD
 
 .ends rropamp_enable

@@ -305,12 +305,12 @@ The review of the drawing plan (R28 to R31) and the second review of the drawn i
      - The drawn rppd segments of XR1 add their contact resistance (+2.9 % on eight) and move every current, while LVS passes and a start-up row is blind to it; an enable row at -40 C never sees the off level.
      - medium
      - XR1 is drawn and simulated as eight segments of 7.875 um between dummy segments, 8,445 Ohm at tt against 8,447 Ohm before. The bias configuration's row is the open-loop UGF with the bias alone extracted. The EN receiver's configuration judges en_hysteresis on the receiver alone, EN ramped up and back, which crosses both levels.
-     - Row bias_unity_gain_frequency, 11.81 MHz at worst (ss_hot, cm +1) against at least 10 MHz. The loop current at tt, V(NR) over XR1 in the open-loop bench, is 9.990 uA with the bias extracted against 9.962 uA before (``doc/failures.rst``, note 42). Row en_hysteresis of the receiver's configuration, 124.6 mV at worst (ss_cold) against at least 50 mV.
+     - Row bias_unity_gain_frequency, 11.81 MHz at worst (ss_hot, cm +1) against at least 10 MHz. The loop current at tt, V(NR) over XR1 in the open-loop bench, is 9.990 uA with the bias extracted against 9.962 uA before (``doc/failures.rst``, note 42). Row en_hysteresis of the receiver's configuration, 136.2 mV at worst (ss_cold) against at least 50 mV.
    * - R38
      - The input stage's script still carried a small router: 589 lines, a via search that needed gate-pad merging, a metal-1 check that repeats the kit's DRC, a second centroid computation for the tests, PCell probing and track heights typed one by one.
      - low
      - The script is 237 lines on the kit primitives: every unit takes its net's track nearest its row, the channels are typed as net orders with one pitch, the tests draw the rows and check the centroids of the placed instances, the PCell rule is held against the PCells in ``tests/test_kit.py``, and the rings come from the kit's ring. No gate pad needed merging in the drawing before the change.
      - An XOR of the old and new GDS on every layer is empty but for the tap rings' contacts, which the kit's ring places on its own pitch. The area is 12,815.7 um2 as before, every centroid offset prints 0.000 um, and ``make caps`` gives INP/INN 205.25/205.65 fF, PFOLD1/PFOLD2 51.56/51.73 fF and NFOLD1/NFOLD2 76.30/76.35 fF, as before. DRC and LVS of the input stage's configuration pass.
 
-Two figures of the plan were not met. The EN receiver measures 3,764 um2 against a budget of 300 um2, set before the Schmitt receiver, whose long devices alone hold 205 um2 of gate (``doc/failures.rst``, note 37). The class-AB control's translinear pairs stand side by side on one centre line, as the plan's table asks, and not on one centroid, since halves of XMFP and XMFN raised the supply current by 5.2 uA (note 39).
+Two figures of the plan were not met. The EN receiver measures 7,254 um2 against a budget of 300 um2, set before the Schmitt receiver, whose long devices alone hold 205 um2 of gate and whose 200 um pull-down sets the cell's width (``doc/failures.rst``, notes 37 and 47). The class-AB control's translinear pairs stand side by side on one centre line, as the plan's table asks, and not on one centroid, since halves of XMFP and XMFN raised the supply current by 5.2 uA (note 39).
 

@@ -199,7 +199,7 @@ The same run took 45.5 minutes on six jobs, 26 minutes of rows and 19.5 of plant
 37. EN receiver far over its area budget
 ========================================
 
-The plan gave the EN receiver 300 um2, a figure set before the Schmitt receiver. The Schmitt receiver draws a few microamps on a slow EN only because every device that conducts from VDD on an edge is long: the pull-down is 200 um long, the load 100 um, the feedback device 40 um and three more 10 to 20 um, all 0.5 um wide, which is 205 um2 of gate alone. Drawn as 50 um segments in series (the schematic lists the same segments), one segment to a row with its own gate and strip channels, the cell measures 3,764 um2, 12.5 times the budget and about a ninth of the six blocks' area. The receiver's rows (en_hysteresis, en_crowbar, en_current) rest on those lengths, so the area was left as drawn. Series segments in place of one long device were checked on the receiver's own configuration: en_hysteresis reads 124.6 mV at worst (ss_cold) with the receiver extracted, against 116.9 mV for the schematic with its wire loads (``signoff run signoff/rropamp_enable.toml`` of 2026-12-26 07:06 UTC).
+The plan gave the EN receiver 300 um2, a figure set before the Schmitt receiver. The Schmitt receiver draws a few microamps on a slow EN only because every device that conducts from VDD on an edge is long: the pull-down is 200 um long, the load 100 um, the feedback device 40 um and four more 10 to 20 um, all 0.5 um wide, which is 205 um2 of gate alone. Each long device is one gate (note 47), so the pull-down alone sets a row 207 um long, and the cell measures 7,254 um2 in three rows, 24 times the budget. The receiver's rows (en_hysteresis, en_crowbar, en_current) rest on those lengths, so the area was left as drawn; en_hysteresis reads 136.2 mV at worst (ss_cold) on the receiver's own configuration with it extracted (``signoff run signoff/rropamp_enable.toml`` of 2026-12-26 09:41 UTC), against 116.9 mV for the schematic with its wire loads before.
 
 38. Short lone gates and their contact
 ======================================
@@ -246,3 +246,9 @@ The first faults-only run of the output stage's planted sense fault, in a copy w
 =============================
 
 ``make plot`` in the working tree and ``make layout`` in a clone for a sign-off run, started within seconds of each other, stopped one build with 'No such file or directory: /tmp/rfnmos_code_pre.py' (2026-12-26 08:28 UTC). The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes them after the import, so two builds at once remove each other's files. A sign-off run builds the layout in the copy of every planted fault of a drawn block, and the configurations run side by side, so this would fail faults at random. Each layout build now gives the library a temporary folder of its own.
+
+47. Series segments of the EN receiver's long devices
+=====================================================
+
+The EN receiver was first drawn with its 200 um pull-down and 100 um load as 50 um segments in series, one to a row (3,764 um2), and the schematic listed the same segments. In the input stage's configuration, where the EN receiver is simulated from that schematic, the gm bench at ff_hot met failed operating points at three common modes (five in a scratch run of the same tree). Each ended in 'Transient op failed, timestep too small' and an ac analysis in trouble at the node between the first two segments, and these ngspice errors voided the run: "1 of 4 runs gave no value: at ff_hot" (``.ci/run`` on a clean clone of 345b279, 2026-12-26 09:15 UTC). With the single devices of the schematic before, the failed points of the scratch run ended in the transient fallback's rail state, which the bench takes again, and the run printed no error (scratch ``signoff sim`` of input_gm at ff_hot, 09:35 to 09:40 UTC, 3.74 % either way). Each long device is now drawn as one gate, and the schematic is that of before, less its wire loads. The failed operating points themselves are the servo's (note 40).
+

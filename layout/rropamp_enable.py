@@ -15,87 +15,69 @@ TOP = "rropamp_enable"
 # Units
 # ============================================================================
 # symbol: (device, kind, finger width, length, fingers, gate, source, drain)
-# The 100 um load and the 200 um pull-down are drawn as series segments of
-# 50 um, as the schematic has them, so that no row runs past 60 um. End
+# The 200 um pull-down and the 100 um load stay single devices, one gate
+# each, so that the schematic holds no node between series segments: with
+# such nodes a failed operating point of the servo-held benches ended in
+# ngspice errors in place of the transient fallback's rail state. End
 # dummies are 2 um long so that the stubs of two rows facing one gate
 # channel never land on one via.
 
 PMOS_UNITS = {
-    "d":  ("dummy", PMOS, 0.5, 2.0,  1, "VDD", "VDD", "VDD"),
-    "L1": ("XML1",  PMOS, 0.5, 50.0, 1, "VSS", "VDD", "L1"),
-    "L2": ("XML2",  PMOS, 0.5, 50.0, 1, "VSS", "L1",  "X"),
-    "P1": ("XMP1",  PMOS, 0.5, 12.0, 1, "X",   "VDD", "PDN"),
-    "PY": ("XMPY",  PMOS, 0.5, 12.0, 1, "X",   "VDD", "Y"),
-    "P2": ("XMP2",  PMOS, 0.5, 10.0, 1, "Y",   "VDD", "PD"),
-    "H":  ("XMH",   PMOS, 2.0, 0.4,  1, "PD",  "VDD", "PDN"),
+    "d":  ("dummy", PMOS, 0.5, 2.0,   1, "VDD", "VDD", "VDD"),
+    "L":  ("XML",   PMOS, 0.5, 100.0, 1, "VSS", "VDD", "X"),
+    "P1": ("XMP1",  PMOS, 0.5, 12.0,  1, "X",   "VDD", "PDN"),
+    "PY": ("XMPY",  PMOS, 0.5, 12.0,  1, "X",   "VDD", "Y"),
+    "P2": ("XMP2",  PMOS, 0.5, 10.0,  1, "Y",   "VDD", "PD"),
+    "H":  ("XMH",   PMOS, 2.0, 0.4,   1, "PD",  "VDD", "PDN"),
 }
 
 NMOS_UNITS = {
-    "d":  ("dummy", NMOS, 0.5, 2.0,  1, "VSS", "VSS", "VSS"),
-    "K1": ("XMK1",  NMOS, 0.5, 50.0, 1, "VDD", "K1",  "EN"),
-    "K2": ("XMK2",  NMOS, 0.5, 50.0, 1, "VDD", "K2",  "K1"),
-    "K3": ("XMK3",  NMOS, 0.5, 50.0, 1, "VDD", "K3",  "K2"),
-    "K4": ("XMK4",  NMOS, 0.5, 50.0, 1, "VDD", "VSS", "K3"),
-    "F":  ("XMF",   NMOS, 0.5, 40.0, 1, "PD",  "S1",  "VDD"),
-    "N1": ("XMN1",  NMOS, 0.5, 10.0, 1, "X",   "VSS", "PDN"),
-    "N2": ("XMN2",  NMOS, 0.5, 20.0, 1, "Y",   "VSS", "PD"),
-    "NY": ("XMNY",  NMOS, 0.5, 1.0,  1, "X",   "VSS", "Y"),
-    "I1": ("XMI1",  NMOS, 1.5, 0.45, 1, "EN",  "S1",  "X"),
-    "I2": ("XMI2",  NMOS, 1.5, 0.45, 1, "EN",  "S2",  "S1"),
-    "I3": ("XMI3",  NMOS, 1.5, 0.45, 1, "EN",  "VSS", "S2"),
+    "d":  ("dummy", NMOS, 0.5, 2.0,   1, "VSS", "VSS", "VSS"),
+    "K":  ("XMK",   NMOS, 0.5, 200.0, 1, "VDD", "VSS", "EN"),
+    "F":  ("XMF",   NMOS, 0.5, 40.0,  1, "PD",  "S1",  "VDD"),
+    "N1": ("XMN1",  NMOS, 0.5, 10.0,  1, "X",   "VSS", "PDN"),
+    "N2": ("XMN2",  NMOS, 0.5, 20.0,  1, "Y",   "VSS", "PD"),
+    "NY": ("XMNY",  NMOS, 0.5, 1.0,   1, "X",   "VSS", "Y"),
+    "I1": ("XMI1",  NMOS, 1.5, 0.45,  1, "EN",  "S1",  "X"),
+    "I2": ("XMI2",  NMOS, 1.5, 0.45,  1, "EN",  "S2",  "S1"),
+    "I3": ("XMI3",  NMOS, 1.5, 0.45,  1, "EN",  "VSS", "S2"),
 }
 
 # ============================================================================
 # Floor plan
 # ============================================================================
 # Rows from the top, each centred on x = 0; the gate edge is the Activ edge
-# that faces the gate bars. Rows that face one gate channel share it.
+# that faces the gate bars. The pull-down's row sets the cell's width, and
+# the two NMOS rows face one gate channel.
 #
 # row: (units, gate edge y, gates, gate channel, strip channel, left to right)
 
 ROWS = {
-    "P1": (PMOS_UNITS, -3.18,  "down", "P1/P2 gates", "P1 strips", "d L1 d"),
-    "P2": (PMOS_UNITS, -6.42,  "up",   "P1/P2 gates", "P2 strips", "d L2 d"),
-    "P3": (PMOS_UNITS, -14.38, "down", "P3 gates",    "P3 strips", "d P1 PY P2 H d"),
-    "N1": (NMOS_UNITS, -25.54, "down", "N1/N2 gates", "N1 strips", "d K1 d"),
-    "N2": (NMOS_UNITS, -28.78, "up",   "N1/N2 gates", "N2 strips", "d K2 d"),
-    "N3": (NMOS_UNITS, -34.62, "down", "N3/N4 gates", "N3 strips", "d K3 d"),
-    "N4": (NMOS_UNITS, -37.86, "up",   "N3/N4 gates", "N4 strips", "d K4 d"),
-    "N5": (NMOS_UNITS, -43.70, "down", "N5/N6 gates", "N5 strips", "d F N1 d"),
-    "N6": (NMOS_UNITS, -48.80, "up",   "N5/N6 gates", "N6 strips", "d N2 NY I1 I2 I3 d"),
+    "P1": (PMOS_UNITS, -6.54,  "down", "P1 gates",    "P1 strips", "d L P1 PY P2 H d"),
+    "N1": (NMOS_UNITS, -17.70, "down", "N1/N2 gates", "N1 strips", "d K d"),
+    "N2": (NMOS_UNITS, -23.42, "up",   "N1/N2 gates", "N2 strips", "d F N2 N1 NY I1 I2 I3 d"),
 }
 
 # Metal2 tracks of each channel from the top down, one pitch apart
 CHANNELS = {
-    "P1 strips":   kit.channel(-1.19,  ["VDD", "L1"]),
-    "P1/P2 gates": kit.channel(-4.49,  ["VDD", "VSS"]),
-    "P2 strips":   kit.channel(-7.79,  ["X", "L1", "VDD"]),
-    "P3 strips":   kit.channel(-9.65,  ["PD", "Y", "PDN", "VDD"]),
-    "P3 gates":    kit.channel(-15.69, ["X", "Y", "PD", "VDD"]),
-    "N1 strips":   kit.channel(-22.93, ["VSS", "EN", "K1"]),
-    "N1/N2 gates": kit.channel(-26.85, ["VDD", "VSS"]),
-    "N2 strips":   kit.channel(-30.15, ["K1", "K2", "VSS"]),
-    "N3 strips":   kit.channel(-32.01, ["VSS", "K2", "K3"]),
-    "N3/N4 gates": kit.channel(-35.93, ["VDD", "VSS"]),
-    "N4 strips":   kit.channel(-39.23, ["K3", "VSS"]),
-    "N5 strips":   kit.channel(-40.47, ["VSS", "VDD", "S1", "PDN"]),
-    "N5/N6 gates": kit.channel(-45.01, ["PD", "X", "Y", "EN", "VSS"]),
-    "N6 strips":   kit.channel(-51.17, ["VSS", "PD", "Y", "X", "S1", "S2"]),
+    "P1 strips":   kit.channel(-1.19,  ["VDD", "X", "PDN", "Y", "PD"]),
+    "P1 gates":    kit.channel(-7.85,  ["X", "Y", "PD", "VSS", "VDD"]),
+    "N1 strips":   kit.channel(-15.71, ["VSS", "EN"]),
+    "N1/N2 gates": kit.channel(-19.01, ["VDD", "VSS", "PD", "X", "Y", "EN"]),
+    "N2 strips":   kit.channel(-25.79, ["VSS", "VDD", "S1", "S2", "PD", "PDN", "Y", "X"]),
 }
 
-# Rings: centre lines of the ntap ring round the PMOS rows and of the ptap
+# Rings: centre lines of the ntap ring round the PMOS row and of the ptap
 # ring round the NMOS rows; each rail's tracks in its own ring tie to it
-RING_X  = 30.90
-NTAP    = (-18.74, 0.00)
-PTAP    = (-55.46, -21.74)
+RING_X  = 104.90
+NTAP    = (-11.52, 0.00)
+PTAP    = (-31.32, -14.52)
 TRACK_END = RING_X + 0.20
 
-# Metal3 buses, (net, x); each runs from its net's top track to its bottom
-# one. The segment chains' buses share x, since their spans never overlap.
+# Metal3 buses, (net, x); each runs from its net's top track to its bottom one
 BUSES = [
-    ("VDD", -29.60), ("VSS", -28.70), ("EN", -27.80), ("PD", -26.90),
-    ("PDN", -26.00), ("X", -25.10), ("Y", -24.20), ("S1", -23.30),
-    ("L1", 28.70), ("K1", 28.70), ("K2", 27.80), ("K3", 28.70),
+    ("VDD", -101.80), ("VSS", -100.90), ("EN", -100.00), ("PD", -99.10),
+    ("PDN", -98.20), ("X", -97.30), ("Y", -96.40),
 ]
 
 PORTS = ["VDD", "VSS", "EN", "PD", "PDN"]
@@ -165,7 +147,7 @@ def build(out):
             draw.label(net, "metal3", x - kit.TRACK / 2, ys[-1] - kit.TRACK / 2, x + kit.TRACK / 2, ys[-1] + kit.TRACK / 2)
 
     # Every net that more than one channel carries needs a bus
-    for net in {name for name, _ in tracks} - {"VDD", "VSS"}:
+    for net in sorted({name for name, _ in tracks} - {"VDD", "VSS"}):
         channels = [title for title, entries in CHANNELS.items() if any(n == net for n, _ in entries)]
         if len(channels) > 1 and net not in {name for name, _ in BUSES}:
             raise LayoutError(f"{net} runs in {channels} with no bus")

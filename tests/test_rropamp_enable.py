@@ -24,26 +24,25 @@ class EnableLayoutTest(unittest.TestCase):
 
     def test_row_without_end_dummy_stops(self):
         rows = dict(rropamp_enable.ROWS)
-        units, base, side, gates, strips, text = rows["N6"]
-        rows["N6"] = (units, base, side, gates, strips, text.rsplit(" ", 1)[0])
+        units, base, side, gates, strips, text = rows["N2"]
+        rows["N2"] = (units, base, side, gates, strips, text.rsplit(" ", 1)[0])
         with mock.patch.object(rropamp_enable, "ROWS", rows), self.assertRaises(LayoutError):
             rropamp_enable.placement(rows)
 
-    def test_segments_add_up_to_the_long_devices(self):
-        lengths = {}
-        for units in (rropamp_enable.PMOS_UNITS, rropamp_enable.NMOS_UNITS):
-            for device, _, width, length, fingers, *_ in units.values():
-                lengths.setdefault(device[:4], 0.0)
-                lengths[device[:4]] += length if device != "dummy" else 0.0
-        self.assertAlmostEqual(lengths["XMK1"] + lengths["XMK2"] + lengths["XMK3"] + lengths["XMK4"], 200.0)
-        self.assertAlmostEqual(lengths["XML1"] + lengths["XML2"], 100.0)
+    def test_long_devices_are_single_units(self):
+        # the schematic's 200 um pull-down and 100 um load, each drawn once
+        placed = [spec for _, spec, *_ in rropamp_enable.placement()]
+        for device, length in (("XMK", 200.0), ("XML", 100.0)):
+            units = [spec for spec in placed if spec[0] == device]
+            self.assertEqual(len(units), 1, device)
+            self.assertEqual((units[0][3], units[0][4]), (length, 1))
 
     def test_net_without_bus_stops_the_build(self):
-        buses = [bus for bus in rropamp_enable.BUSES if bus[0] != "S1"]
+        buses = [bus for bus in rropamp_enable.BUSES if bus[0] != "PDN"]
         with mock.patch.object(rropamp_enable, "BUSES", buses), tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(LayoutError) as caught:
                 rropamp_enable.build(Path(folder) / "enable.gds")
-        self.assertIn("S1", str(caught.exception))
+        self.assertIn("PDN", str(caught.exception))
 
 
 if __name__ == "__main__":

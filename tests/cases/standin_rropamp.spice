@@ -72,7 +72,7 @@ XOUTPUT VDD   VSS   OFF   standin_output
 .ends rropamp
 
 .subckt standin_enable VDD VSS OFF
-XML1    DML   DML   VDD  VDD  sg13_hv_pmos w=1u  l=1u
+XML     DML   DML   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BML     DML   VSS   I = v(OFF, VSS)*{iload}
 XMP1    DP1   DP1   VDD  VDD  sg13_hv_pmos w=1u  l=1u
 BMP1    DP1   VSS   I = v(OFF, VSS)*{iinv1}

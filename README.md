@@ -39,9 +39,9 @@ Every block is drawn by a short script of its own in `layout/`, on a small modul
 | rropamp_classab | each translinear pair side by side on one centre line (XMFP beside XMDP2, XMFN beside XMDN2, the floating source beside them), the stack replicas at the edge that faces the output pair | 1,160 um2 | 1,500 um2 | 233 lines |
 | rropamp_output | XMPO in 12 fingers and XMNO in 8, each with its sense device beside it, the limit's mirrors common-centroid, the Miller halves over the rows with their nulling resistors mirror-wise, OUT and the supplies on plates sized for the limited current | 3,842 um2 | 6,000 um2 | 313 lines |
 | rropamp_bias | XMN1 at the centre of XMN2's eight units (3 x 3), the mirror sources interleaved, XR1 in eight rppd segments between dummy segments, the divider in 104 rhigh units of 4 um, the three MIMs beside | 8,344 um2 | 9,000 um2 | 449 lines |
-| rropamp_enable | the long devices in 50 um segments in series, one to a row | 3,764 um2 | 300 um2 | 177 lines |
+| rropamp_enable | the 200 um pull-down in a row of its own, the 100 um load with the inverters' PMOS in another, each long device one gate | 7,254 um2 | 300 um2 | 160 lines |
 
-The EN receiver is far over the plan's budget, which predates the Schmitt receiver whose long devices hold 205 um2 of gate alone (`doc/failures.rst`, note 37). The output stage's metal carries the limited current at the kit's current-density rule with a margin of at least 1.1 (note 44). `make caps` prints the wiring capacitance of each matched pair of nets of the input stage from its extracted netlist. The pictures are made by `make plot` from the built GDS, the input stage first.
+The EN receiver is far over the plan's budget, which predates the Schmitt receiver, whose long devices hold 205 um2 of gate alone and set a row 207 um long (`doc/failures.rst`, notes 37 and 47). The output stage's metal carries the limited current at the kit's current-density rule with a margin of at least 1.1 (note 44). `make caps` prints the wiring capacitance of each matched pair of nets of the input stage from its extracted netlist. The pictures are made by `make plot` from the built GDS, the input stage first.
 
 ![Layout of the input stage](doc/rropamp_input_layout.png)
 
