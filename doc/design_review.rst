@@ -275,7 +275,7 @@ A review of the plan to draw the other blocks added R27, and a review of the lan
 6. Findings on the drawing of the other blocks
 ==============================================
 
-The review of the drawing plan (R28 to R31) and the second review of the drawn input stage (R38) are answered by the five blocks drawn since, each by a script of its own on shared kit primitives, and by the input stage's script moved onto the same primitives. The block figures below come from ``signoff run`` of each block's configuration on a clone of commit ef31331 (2026-12-26 08:28 UTC), unless another run is named.
+The review of the drawing plan (R28 to R31) and the second review of the drawn input stage (R38) are answered by the five blocks drawn since, each by a script of its own on shared kit primitives, and by the input stage's script moved onto the same primitives. The block figures below come from ``signoff run`` of each block's configuration in the CI run of commit b95cbe0 (2026-12-26, 09:50 to 09:55 UTC), unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +295,7 @@ The review of the drawing plan (R28 to R31) and the second review of the drawn i
      - A circuit fault planted only in the SPICE of a drawn block never reaches the simulation, which reads the block's GDS.
      - high
      - The start-up fault (XMSU's gate to VSS) and the divider fault (XSD's gate to VSS) are planted in the bias's schematic and its layout script, the sense fault of the output stage (XMSP's drain left open) in the output stage's schematic and script, and each of their entries builds the layout again (``build = "make layout"``). Each block's configuration has a drawing error that its LVS must catch.
-     - The fault entries on startup_loop, enable_time and pd_current, and the new one on output_short, which a faults-only run on a copy printed as "22.20115 mA (at most 5) at ff_hot; 4 values from 11.719 to 22.201, 4 outside" (output stage extracted). The LVS faults of the summing stage, class-AB control, output stage, bias and EN receiver, each caught.
+     - The fault entries on startup_loop, enable_time and pd_current, and the new one on output_short, which the CI run printed as "22.14357 mA (at most 5) at ff_hot; 4 values from 11.676 to 22.144, 4 outside", with every block extracted. In the same run the start-up fault printed "99.99991 % (at most 5) at ss_cold temp=-40; 4 values from 100 to 100, 4 outside" and the divider fault "4055.424 nA (at most 100) at ff_hot; 4 values from 1505.1 to 4055.4, 4 outside". The LVS faults of the summing stage, class-AB control, output stage, bias and EN receiver, each caught.
    * - R30
      - The bias's area budget of 5,000 um2 was smaller than its devices.
      - medium

@@ -2,7 +2,7 @@
 rropamp design failures
 =======================
 
-Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 24 concern the power-down mode, and notes 25 to 34 the shared node: the start-up order, the benches that read nets, the Schmitt receiver and the output current limit. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted. Notes 37 to 45 concern the drawing of the other five blocks.
+Each note gives what failed, its cause and the fix. Figures name the run that made them. Notes 1 to 7 are on the schematic, before the input stage was drawn. Notes 8 and 9 concern the drawn input stage, and notes 10 to 12 the Verilog-A model. Notes 20 to 24 concern the power-down mode, and notes 25 to 34 the shared node: the start-up order, the benches that read nets, the Schmitt receiver and the output current limit. Its scratch runs simulated every block from its schematic, and its ``signoff sim`` runs had the input stage extracted. Notes 37 to 48 concern the drawing of the other five blocks.
 
 1. PMOS pair at gm/ID 20
 ========================
@@ -252,3 +252,8 @@ The first faults-only run of the output stage's planted sense fault, in a copy w
 
 The EN receiver was first drawn with its 200 um pull-down and 100 um load as 50 um segments in series, one to a row (3,764 um2), and the schematic listed the same segments. In the input stage's configuration, where the EN receiver is simulated from that schematic, the gm bench at ff_hot met failed operating points at three common modes (five in a scratch run of the same tree). Each ended in 'Transient op failed, timestep too small' and an ac analysis in trouble at the node between the first two segments, and these ngspice errors voided the run: "1 of 4 runs gave no value: at ff_hot" (``.ci/run`` on a clean clone of 345b279, 2026-12-26 09:15 UTC). With the single devices of the schematic before, the failed points of the scratch run ended in the transient fallback's rail state, which the bench takes again, and the run printed no error (scratch ``signoff sim`` of input_gm at ff_hot, 09:35 to 09:40 UTC, 3.74 % either way). Each long device is now drawn as one gate, and the schematic is that of before, less its wire loads. The failed operating points themselves are the servo's (note 40).
 
+
+48. Sign-off run too long with six blocks drawn
+===============================================
+
+With every block extracted, the amplifier's rows took 1,767 s (``make signoff`` on a clone of ef31331, 2026-12-26 08:27 UTC), against 1,064 s with the input stage alone extracted. The bias adds 1,420 wiring capacitors and its 104 divider units, and every extracted block adds nodes, so each operating point of the gm sweep, which needs about 500 Newton iterations of gmin stepping from a cold start, took about 1.6 s: the gm bench's 34 runs (four corners and 30 mismatch samples, 133 common modes each) spent 6,868 CPU-seconds, the start-up bench 1,706, the model bench 1,113 and the model_load bench 982. Three pieces of work that no row reads were taken out. The model_load bench fitted the model bench's card again before judging it into 30 pF, so the model bench now judges its own card into 30 pF and model_load reads that figure. The gm bench no longer solves the two fold-node operating points, which no row reads and the open-loop bench prints. The model bench compares the follower's EN switch levels on a slow ramp only in the model_handover bench, which no row runs. Five ways to shorten the operating points themselves were tried on twelve points of the gm sweep at tt (scratch runs between 08:55 and 09:15 UTC) and none helped: skipping the first plain Newton attempt saved 8 %, KLU and a reltol of 1e-3 nothing, gminfactor 10 cost 36 % more, and nodesets on eighteen inner nodes left the iteration count unchanged. With these, ``.ci/run`` on a clean clone of b95cbe0 passed in 2,936 s (48 min 56 s) on 8 cores: the amplifier's rows took 1,530 s and its six planted faults 1,296 s, of which the two model faults, each rerunning the whole model bench at four corners, were the last to end. The limit of 50 minutes is met by little.

@@ -105,6 +105,7 @@ class PowerDownTableTest(unittest.TestCase):
         self.assertEqual(row(text, "Output", "current,", "sunk")[-5:], ["3.23", "4.23", "5.23", "6.23", "mA"])
         self.assertEqual(row(text, "Node", "jump,")[-5:], ["1347", "1348", "1349", "1350", "mV"])
         self.assertIn("ended SIGNOFF PASS. Its benches of the amplifier ran with the input stage extracted", text)
+        self.assertIn("the level and ramp benches ran the EN receiver alone, from its schematic.", text)
         self.assertIn("It ran with the schematic of every block", text)
 
     def test_highest_total_either_way(self):
