@@ -256,4 +256,4 @@ The EN receiver was first drawn with its 200 um pull-down and 100 um load as 50 
 48. Sign-off run too long with six blocks drawn
 ===============================================
 
-With every block extracted, the amplifier's rows took 1,767 s (``make signoff`` on a clone of ef31331, 2026-12-26 08:27 UTC), against 1,064 s with the input stage alone extracted. The bias adds 1,420 wiring capacitors and its 104 divider units, and every extracted block adds nodes, so each operating point of the gm sweep, which needs about 500 Newton iterations of gmin stepping from a cold start, took about 1.6 s: the gm bench's 34 runs (four corners and 30 mismatch samples, 133 common modes each) spent 6,868 CPU-seconds, the start-up bench 1,706, the model bench 1,113 and the model_load bench 982. Three pieces of work that no row reads were taken out. The model_load bench fitted the model bench's card again before judging it into 30 pF, so the model bench now judges its own card into 30 pF and model_load reads that figure. The gm bench no longer solves the two fold-node operating points, which no row reads and the open-loop bench prints. The model bench compares the follower's EN switch levels on a slow ramp only in the model_handover bench, which no row runs. Five ways to shorten the operating points themselves were tried on twelve points of the gm sweep at tt (scratch runs between 08:55 and 09:15 UTC) and none helped: skipping the first plain Newton attempt saved 8 %, KLU and a reltol of 1e-3 nothing, gminfactor 10 cost 36 % more, and nodesets on eighteen inner nodes left the iteration count unchanged. With these, ``.ci/run`` on a clean clone of b95cbe0 passed in 2,936 s (48 min 56 s) on 8 cores: the amplifier's rows took 1,530 s and its six planted faults 1,296 s, of which the two model faults, each rerunning the whole model bench at four corners, were the last to end. The limit of 50 minutes is met by little.
+With every block extracted, the amplifier's rows took 1,767 s (``make signoff`` on a clone of ef31331, 2026-12-26 08:27 UTC), against 1,064 s with the input stage alone extracted. The bias adds 1,420 wiring capacitors and its 104 divider units, and every extracted block adds nodes, so each operating point of the gm sweep, which needs about 500 Newton iterations of gmin stepping from a cold start, took about 1.6 s: the gm bench's 34 runs (four corners and 30 mismatch samples, 133 common modes each) spent 6,868 CPU-seconds, the start-up bench 1,706, the model bench 1,113 and the model_load bench 982. Three pieces of work that no row reads were taken out. The model_load bench fitted the model bench's card again before judging it into 30 pF, so the model bench now judges its own card into 30 pF and model_load reads that figure. The gm bench no longer solves the two fold-node operating points, which no row reads and the open-loop bench prints. The model bench compares the follower's EN switch levels on a slow ramp only in the model_handover bench, which no row runs. Five ways to shorten the operating points themselves were tried on twelve points of the gm sweep at tt (scratch runs between 08:55 and 09:15 UTC) and none helped: skipping the first plain Newton attempt saved 8 %, KLU and a reltol of 1e-3 nothing, gminfactor 10 cost 36 % more, and nodesets on eighteen inner nodes left the iteration count unchanged. With these, ``.ci/run`` on a clean clone of b95cbe0 passed in 2,936 s (48 min 56 s) on 8 cores: the amplifier's rows took 1,530 s and its six planted faults 1,296 s, of which the two model faults, each rerunning the whole model bench at four corners, were the last to end. A second ``.ci/run`` on a clean clone of e9f15f1, whose changes from b95cbe0 are in documents and one table generator, printed the same figures and fault texts and passed in 3,025 s (50 min 25 s): rows 1,644 s, faults 1,264 s. The 50 minutes that CI may take are therefore not met with margin; a run varies by about two minutes, and the two model faults set its end.
