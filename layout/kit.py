@@ -89,6 +89,13 @@ def gates(length, fingers):
             for index in range(fingers)]
 
 
+def row_width(units, symbols):
+    """Width of a row of units placed UNIT_GAP apart, from the first Activ
+    edge to the last."""
+    widths = [unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
+    return sum(widths) + UNIT_GAP * (len(widths) - 1)
+
+
 def channel(top, nets, pitch=PITCH):
     """A channel's Metal2 tracks from the top down: each entry of nets is a
     net or (net, from x, to x); the centres step down by one pitch."""
@@ -263,17 +270,24 @@ def check_row_ends(name, units, symbols):
             raise LayoutError(f"row {name} does not end in a dummy with every terminal on its rail")
 
 
-def check_centroids(centres, groups, limit=CENTROID_LIMIT):
-    """Prints each matched device's offset from its pair's width-weighted
-    centre, and stops when one lies beyond the limit in x or y. centres
-    holds (device, weight, x, y) of every unit; groups holds (pair,
-    devices that share the pair's centre)."""
+def weighted_sums(centres):
+    """Per device, [weight, weight x, weight y] summed over its units, from
+    (device, weight, x, y) of every placed unit."""
     sums = {}
     for device, weight, x, y in centres:
         total = sums.setdefault(device, [0.0, 0.0, 0.0])
         total[0] += weight
         total[1] += weight * x
         total[2] += weight * y
+    return sums
+
+
+def check_centroids(centres, groups, limit=CENTROID_LIMIT):
+    """Prints each matched device's offset from its pair's width-weighted
+    centre, and stops when one lies beyond the limit in x or y. centres
+    holds (device, weight, x, y) of every unit; groups holds (pair,
+    devices that share the pair's centre)."""
+    sums = weighted_sums(centres)
     lines, failures = [], []
     for pair, followers in groups:
         missing = [device for device in pair + tuple(followers) if device not in sums]

@@ -104,18 +104,13 @@ BESIDE = 3.30           # one unit of 2 um length and the gap between units
 # Placement
 # ============================================================================
 
-def row_width(units, symbols):
-    widths = [unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
-    return sum(widths) + kit.UNIT_GAP * (len(widths) - 1)
-
-
 def placement(rows=ROWS):
     """Every unit as (row, spec, x of its left edge, gate edge y, gates)."""
     placed = []
     for name, (units, centre, side, _, _, text) in rows.items():
         symbols = text.split()
         kit.check_row_ends(name, units, symbols)
-        x = -row_width(units, symbols) / 2
+        x = -kit.row_width(units, symbols) / 2
         for symbol in symbols:
             spec = units[symbol]
             half = spec[2] / 2
@@ -147,12 +142,7 @@ def check_beside(centres, pairs, limit=BESIDE):
     """Prints the offset of each pair's second device from its first, from
     the width-weighted centres of the placed units, and stops when one lies
     off the first's centre line or further away in x than the limit."""
-    sums = {}
-    for device, weight, x, y in centres:
-        total = sums.setdefault(device, [0.0, 0.0, 0.0])
-        total[0] += weight
-        total[1] += weight * x
-        total[2] += weight * y
+    sums = kit.weighted_sums(centres)
     failures = []
     for first, second in pairs:
         missing = [device for device in (first, second) if device not in sums]
@@ -170,7 +160,7 @@ def check_beside(centres, pairs, limit=BESIDE):
 
 def ring_x(rows=ROWS):
     """Centre of the rings' sides, from the longest row."""
-    return max(row_width(units, text.split()) for units, *_, text in rows.values()) / 2 + RING_CLEAR
+    return max(kit.row_width(units, text.split()) for units, *_, text in rows.values()) / 2 + RING_CLEAR
 
 
 # ============================================================================
@@ -183,7 +173,7 @@ def build(out):
 
     # pSD over the PMOS row
     units, centre, _, _, _, text = ROWS["P"]
-    half = row_width(units, text.split()) / 2
+    half = kit.row_width(units, text.split()) / 2
     height = max(units[symbol][2] for symbol in text.split())
     draw.box("psd", -half - 0.18, centre - height / 2 - 0.40, half + 0.18, centre + height / 2 + 0.40)
 

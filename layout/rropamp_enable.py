@@ -93,11 +93,10 @@ def placement(rows=ROWS):
     for name, (units, base, side, _, _, text) in rows.items():
         symbols = text.split()
         kit.check_row_ends(name, units, symbols)
-        widths = [kit.unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
-        x = -(sum(widths) + kit.UNIT_GAP * (len(widths) - 1)) / 2
-        for symbol, width in zip(symbols, widths):
+        x = -kit.row_width(units, symbols) / 2
+        for symbol in symbols:
             placed.append((name, units[symbol], x, base, side))
-            x += width + kit.UNIT_GAP
+            x += kit.unit_width(units[symbol][3], units[symbol][4]) + kit.UNIT_GAP
     return placed
 
 
@@ -115,8 +114,7 @@ def build(out):
     for name, (units, base, side, _, _, text) in ROWS.items():
         if units is PMOS_UNITS:
             height = max(units[symbol][2] for symbol in text.split())
-            half = (sum(kit.unit_width(units[s][3], units[s][4]) for s in text.split())
-                    + kit.UNIT_GAP * (len(text.split()) - 1)) / 2
+            half = kit.row_width(units, text.split()) / 2
             sign = -1 if side == "up" else 1
             draw.box("psd", -half - 0.18, base - sign * 0.40, half + 0.18, base + sign * (height + 0.40))
 

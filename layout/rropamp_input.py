@@ -164,7 +164,7 @@ def draw_rows(draw, rows=ROWS):
         widths = [kit.unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
         gate_tracks = nearest(CHANNELS[gate_channel], side == "down")
         strip_tracks = nearest(CHANNELS[strip_channel], side == "up")
-        x = -(sum(widths) + kit.UNIT_GAP * (len(widths) - 1)) / 2
+        x = -kit.row_width(units, symbols) / 2
         for symbol, width in zip(symbols, widths):
             spec = units[symbol]
             draw.unit(spec, x, base, side, gate_tracks[spec[5]], strip_tracks)
@@ -187,8 +187,7 @@ def build(out):
             continue
         symbols = text.split()
         height = max(units[symbol][2] for symbol in symbols)
-        half = (sum(kit.unit_width(units[s][3], units[s][4]) for s in symbols)
-                + kit.UNIT_GAP * (len(symbols) - 1)) / 2
+        half = kit.row_width(units, symbols) / 2
         sign = -1 if side == "up" else 1
         draw.box("psd", -half - 0.18, base - sign * 0.40, half + 0.18, base + sign * (height + 0.40))
 

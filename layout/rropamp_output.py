@@ -229,8 +229,7 @@ def build(out):
     for name in ("P1", "P2"):
         units, left, base, side, _, _, text = ROWS[name]
         symbols = text.split()
-        right = left + sum(kit.unit_width(units[s][3], units[s][4]) for s in symbols) \
-            + kit.UNIT_GAP * (len(symbols) - 1)
+        right = left + kit.row_width(units, symbols)
         height = max(units[s][2] for s in symbols)
         sign = 1 if side == "down" else -1
         draw.box("psd", left - 0.18, base - sign * 0.40, right + 0.18, base + sign * (height + 0.40))

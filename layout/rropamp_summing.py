@@ -86,18 +86,13 @@ CENTROIDS = [
 # Placement
 # ============================================================================
 
-def row_width(units, symbols):
-    widths = [unit_width(units[symbol][3], units[symbol][4]) for symbol in symbols]
-    return sum(widths) + kit.UNIT_GAP * (len(widths) - 1)
-
-
 def placement(rows=ROWS):
     """Every unit as (row, spec, x of its left edge, gate edge y, gates)."""
     placed = []
     for name, (units, base, side, _, _, text) in rows.items():
         symbols = text.split()
         kit.check_row_ends(name, units, symbols)
-        x = -row_width(units, symbols) / 2
+        x = -kit.row_width(units, symbols) / 2
         for symbol in symbols:
             spec = units[symbol]
             placed.append((name, spec, x, base, side))
@@ -126,7 +121,7 @@ def place(rows=ROWS):
 
 def ring_x(rows=ROWS):
     """Centre of the rings' sides, from the longest row."""
-    return max(row_width(units, text.split()) for units, *_, text in rows.values()) / 2 + RING_CLEAR
+    return max(kit.row_width(units, text.split()) for units, *_, text in rows.values()) / 2 + RING_CLEAR
 
 
 # ============================================================================
@@ -139,7 +134,7 @@ def build(out):
 
     # pSD over the PMOS row
     units, base, _, _, _, text = ROWS["P"]
-    half = row_width(units, text.split()) / 2
+    half = kit.row_width(units, text.split()) / 2
     height = max(units[symbol][2] for symbol in text.split())
     draw.box("psd", -half - 0.18, base - 0.40, half + 0.18, base + height + 0.40)
 

@@ -72,6 +72,16 @@ class ShortGateTest(unittest.TestCase):
         self.assertEqual((round(bars[0].left, 3), round(bars[0].right, 3)), (0.34, 2.34))
 
 
+class RowWidthTest(unittest.TestCase):
+
+    def test_known_row(self):
+        # 1.68 + 3.06 + 1.68 um of Activ and two gaps of 0.60 um
+        units = {"d": ("dummy", kit.NMOS, 1.0, 1.0, 1, "VSS", "VSS", "VSS"),
+                 "a": ("XA", kit.NMOS, 10.0, 1.0, 2, "G", "S", "D")}
+        self.assertAlmostEqual(kit.row_width(units, ["d", "a", "d"]), 7.62, places=6)
+        self.assertAlmostEqual(kit.row_width(units, ["a"]), 3.06, places=6)
+
+
 class ChannelTest(unittest.TestCase):
 
     def test_tracks_step_by_one_pitch(self):
