@@ -62,7 +62,7 @@ PARAMETERS = [
      lambda printed, vdd: printed["reversal_high_mv"]),
     ("CMRR", "100 Hz, common mode VDD/2", "rejection", "dB", 1,
      lambda printed, vdd: printed["cmrr_100hz_db"]),
-    ("CMRR", "1 MHz, common mode VDD/2", "rejection", "dB", 1,
+    ("CMRR", "1 MHz, common mode VDD/2, INP through 1 kOhm and INN driven directly", "rejection", "dB", 1,
      lambda printed, vdd: printed["cmrr_1mhz_db"]),
     ("PSRR from VDD", "100 Hz, common mode VDD/2", "rejection", "dB", 1,
      lambda printed, vdd: printed["psrr_100hz_db"]),

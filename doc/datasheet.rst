@@ -69,7 +69,7 @@ EN has a weak pull-down, so a floating EN turns the amplifier off.
 
 The receive-power and bias-monitor voltages reach the monitor ADC through rropamp followers that share one ADC input, as shown below. Exactly one EN is high at a time. The follower being read drives the node, and every other follower is off with its output high-impedance.
 
-At most three rropamp followers share one node: the phase margin of the one that drives is specified with two disabled followers on its output (row phase_margin_shared). Switch the node break-before-make: the EN of the follower being left falls before the EN of the next one rises. The node is then undriven for a moment, and the ADC samples it once the new follower's enable time has passed (section 2.3). If software raises the next EN first, or an output is shorted to a rail, each output's current limit holds the supply current to a few milliamps (section 2.4).
+At most three rropamp followers share one node: the phase margin of the one that drives is specified with two disabled followers on its output (row phase_margin_shared). Switch the node break-before-make: the EN of the follower being left falls before the EN of the next one rises. The node is then undriven for a moment, and the ADC samples it once the handover time has passed (section 2.3). If software raises the next EN first, or an output is shorted to a rail, each output's current limit holds the supply current to a few milliamps (section 2.4).
 
 .. image:: rropamp_application.png
 
@@ -111,7 +111,9 @@ The figures below are those that a user of an op-amp looks for beyond the sign-o
 
 The output never turns back as the input is driven 0.3 V beyond either rail, so there is no phase reversal.
 
-The drawn input stage was repaired after a review: its rows were rewritten with dummies at every end and every matched centroid on its pair's centre, the mirror was folded into two rows, and the drain, tail and input tracks were reordered so that each matched pair of nets sees the same neighbours. The rejection before and after the repair is compared in the table below. The figures before come from ``signoff sim signoff/rropamp.toml rejection --corner tt,ss_cold,ss_hot,ff_hot`` of 2026-12-25 04:45 UTC on the earlier drawing (21,903 um2, PFOLD1/PFOLD2 wiring 44.15/57.98 fF), and the figures after from the same command of 2026-12-25 06:40 UTC on the repaired drawing. Both have the input stage extracted.
+The drive of the 1 MHz CMRR row, INP through 1 kOhm and INN directly, is unbalanced: with both inputs driven alike, CMRR at 1 MHz is markedly lower.
+
+The drawn input stage was repaired after a review: its rows were rewritten with dummies at every end and every matched centroid on its pair's centre, the mirror was folded into two rows, and the drain, tail and input tracks were reordered so that each matched pair of nets sees the same neighbours. The rejection before and after the repair, at common mode VDD/2 with INP driven through 1 kOhm and INN driven directly, is compared in the table below. The figures before come from ``signoff sim signoff/rropamp.toml rejection --corner tt,ss_cold,ss_hot,ff_hot`` of 2026-12-25 04:45 UTC on the earlier drawing (21,903 um2, PFOLD1/PFOLD2 wiring 44.15/57.98 fF), and the figures after from the same command of 2026-12-25 06:40 UTC on the repaired drawing. Both have the input stage extracted.
 
 =======================  ======  ======  =======  =======  ======  ======  ======  ======
 Figure (dB)              tt              ss_cold           ss_hot          ff_hot
@@ -124,7 +126,7 @@ PSRR from VDD, 100 Hz    93.6    93.6    100.3    100.3    86.7    86.7    76.1 
 PSRR from VDD, 1 MHz     28.8    28.9    27.6     27.6     26.7    26.7    30.4    30.4
 =======================  ======  ======  =======  =======  ======  ======  ======  ======
 
-The repair moves CMRR at 1 MHz by 0.2 to 0.6 dB, although the imbalance of the PFOLD1/PFOLD2 wiring fell from 24 % to under 1 %. Without mismatch, the simulated rejection is therefore not set by the wiring of the input stage.
+The repair moves CMRR at 1 MHz by 0.2 to 0.6 dB, although the imbalance of the PFOLD1/PFOLD2 wiring fell from 24 % to under 1 %. Without mismatch, the rejection simulated with this drive is therefore not set by the wiring of the input stage.
 
 Follower THD+N (all energy but DC and the fundamental, over ten settled periods) at 2.6 Vpp and 10 kHz is -93.4 dBc on the transistors at tt (``make thd`` of 2026-12-25 07:17 UTC, input stage extracted), and the model gives -99.6 dBc at the same corner (``doc/thd.rst``).
 
@@ -163,7 +165,7 @@ The follower's DC error (output less input) over an input from 0 V to VDD at tt 
 
 rropamp holds its error within 0.1 mV from 0.04 V to VDD - 0.01 V at tt. The PMOS-pair follower holds 1 mV only up to VDD - 0.42 V at tt and VDD - 0.55 V at ss_cold (the last point of the 10 mV sweep within 1 mV), where its tail source leaves saturation and its gain collapses. At 0.15 V below VDD its error is -126 mV at tt and -303 mV at ss_cold, so monitor readings near full scale would be compressed (``make curves``, rropamp with the input stage extracted).
 
-The node shared by two followers (inputs at 0.3 VDD and 0.7 VDD) is shown below at tt as EN of one falls and EN of the other rises at 20 us, and back at 50 us (``make curves``, input stage extracted). The node holds its last value for about 0.25 us after each edge, while the follower being enabled wakes, and settles within 1 mV of its new value 0.72 us after the first edge and 0.77 us after the second. After the second edge it first moves the wrong way, by 0.21 V for about 0.2 us, so a reading must wait for the handover time.
+The node shared by two followers (inputs at 0.3 VDD and 0.7 VDD) is shown below at tt as EN of one falls and EN of the other rises at 20 us, and back at 50 us (``make curves``). The picture was simulated with the input stage extracted and the other five blocks as schematics, and its node settles faster than that of the drawn amplifier. With every block extracted, the node settles within 1 mV 2.05 us after the first edge and 2.08 us after the second at tt (section 2.3), so a reading must wait for the handover time.
 
 .. image:: rropamp_handover.png
 
@@ -274,7 +276,7 @@ gm is scaled by on as well, and while off the first stage is held at mid-supply.
 
 The model's UGF is within 1.4 % of the transistors' at mid-supply and within 5.2 % at 0.1 V from either rail, at every corner (rows model_ugf_agreement and model_ugf_sides of the sign-off run named in section 2.1). Its follower THD+N at 2.6 Vpp and 10 kHz is -99.6 dBc at tt, 6.2 dB below the transistors' -93.4 dBc (``make thd`` of 2026-12-26 01:51 to 01:59 UTC, ``doc/thd.rst``). The gaps and the slew rates agree with the transistors' to under 0.1 % because they are fitted from the same decks on which they are printed. In a scratch run at tt on the earlier drawing, with the Miller halves cut to a quarter, the refitted model followed the transistors within 1.3 %, so the model row does not catch that slip, and the transistors' phase margin row is the one that must.
 
-The model's enable delay and supply current off are fitted on the enable deck. Its half time then agrees to within 0.04 % and its supply current off to within 0.05 % at every corner, which checks the fit and predicts nothing. Its enable time to 1 mV differs from the transistors' (0.65 to 0.83 us) by 2.3 % to 6.2 %. These figures come from the model bench of the sign-off run named in section 2.1. The handover of two model followers, which is not fitted, was 12 % to 26 % shorter than that of two transistor followers (0.63 against 0.77 us at tt, 0.64 against 0.87 us at ss_cold) in the model bench of ``signoff run signoff/rropamp.toml`` of 2026-12-26 02:46 UTC, which still ran the handover deck; the model_handover bench, which no row runs, compares it now. The model has no wrong-way move of the node after an edge, which the transistors show (section 3).
+The model's enable delay and supply current off are fitted on the enable deck. Its half time then agrees to within 0.04 % and its supply current off to within 0.05 % at every corner, which checks the fit and predicts nothing. Its enable time to 1 mV differs from the transistors' (0.65 to 0.83 us) by 2.3 % to 6.2 %. These figures come from the model bench of the sign-off run named in section 2.1. The handover of two model followers, which is not fitted, was 12 % to 26 % shorter than that of two transistor followers (0.63 against 0.77 us at tt, 0.64 against 0.87 us at ss_cold) in the model bench of ``signoff run signoff/rropamp.toml`` of 2026-12-26 02:46 UTC, which still ran the handover deck, with the input stage extracted and the other blocks as schematics; the model_handover bench, which no row runs, compares it now. The model has no wrong-way move of the node after an edge, which the transistors show (section 3).
 
 Each corner's card is also judged where it was not fitted, into 30 pF in place of 10 pF, by the row model_load. Once the card is fitted, the model bench runs the open loop and one 20 mV follower step into 30 pF on the transistors and on the card (``model/load.sp``). The figure is the worse of the UGF error and the largest difference between the two step responses, in % of the step: 2.51 % to 3.05 % at the four corners (3.05 % at ss_cold), against at most 10 %. At tt the UGF into 30 pF is 12.50 MHz on the model against 12.59 MHz on the transistors, and the overshoot of the step 12.9 % against 14.2 %, while the settling time to 0.2 mV, which jumps by half a ringing period, reads 55.5 against 81 ns. The model's output current limits meet the transistors' with OUT held at a rail to within 0.5 %, and its EN switch levels, fitted on the receiver alone, meet the transistor follower's on a slow EN ramp to within 1.3 mV at tt (rising 0.8006 against 0.8010 V, falling 0.6553 against 0.6541 V) (model bench of the same run).
 

@@ -122,7 +122,7 @@ A review of what had landed read the layout script, the built GDS with its extra
      - The drain nets coupled unequally to the tail nets: PFOLD1/PFOLD2 wiring 44.15/57.98 fF, of which 10.9/22.1 fF to NTAIL.
      - medium
      - In each channel the tail and switch tracks run nearest the row, then a rail track, then the drains. The tails are bused on both sides, and the drain and input tracks are mirror images that end past their last unit.
-     - ``make caps``: PFOLD1/PFOLD2 51.56/51.73 fF (ratio 0.997), NFOLD1/NFOLD2 76.30/76.35 fF (0.999), PFOLD to NTAIL 6.86/6.87 fF. CMRR at 1 MHz moved from 59.3 to 59.8 dB at tt and by 0.2 to 0.6 dB at the other corners (datasheet, section 2.2).
+     - ``make caps``: PFOLD1/PFOLD2 51.56/51.73 fF (ratio 0.997), NFOLD1/NFOLD2 76.30/76.35 fF (0.999), PFOLD to NTAIL 6.86/6.87 fF. CMRR at 1 MHz, with INP driven through 1 kOhm and INN directly, moved from 59.3 to 59.8 dB at tt and by 0.2 to 0.6 dB at the other corners (datasheet, section 2.2).
    * - R15
      - INP coupled 10.1 fF to VREF and 1.0 fF to VBP, INN 1.6 fF and 9.8 fF.
      - medium
